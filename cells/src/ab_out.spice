@@ -1,0 +1,22 @@
+* ab_out: floating class-AB control (Monticelli), the output pair and the two Miller capacitors,
+* each with an rppd nulling resistor; CCP/CCN are the capacitors' gate-side ends, which reach
+* GP/GN through S_cc in trim_sw (open during the trim decisions).
+.subckt ab_out VDD VSS GP GN OUT VABP VABN CCP CCN
+*.iopin VDD
+*.iopin VSS
+*.ipin GP
+*.ipin GN
+*.opin OUT
+*.ipin VABP
+*.ipin VABN
+*.iopin CCP
+*.iopin CCN
+XMAP GN VABP GP VDD sg13_hv_pmos w=20u l=0.5u ng=2 m=1 ; class-AB control, low Vov: Iq insensitive to the branch current
+XMAN GP VABN GN VSS sg13_hv_nmos w=6u l=0.5u ng=1 m=1 ; class-AB control
+XMOP OUT GP VDD VDD sg13_hv_pmos w=120u l=0.5u ng=8 m=1 ; Iq 130 uA; sources 150 uA into 10 kOhm at VDD-0.15 V
+XMON OUT GN VSS VSS sg13_hv_nmos w=36u l=0.5u ng=4 m=1 ; Iq 130 uA; sinks 150 uA at 0.15 V
+XCP CCP OUTc1 cap_cmim w=20u l=20u m=1 ; Cc/2 ~0.6 pF: UGF = gm1/(2 pi Cc) ~16 MHz
+XRP OUTc1 OUT VSS rppd w=1u l=3u m=1 b=0 ; Rz ~0.8 kOhm ~ 1.5/gm_out: moves the zero into the LHP
+XCN CCN OUTc2 cap_cmim w=20u l=20u m=1 ; = XCP
+XRN OUTc2 OUT VSS rppd w=1u l=3u m=1 b=0 ; = XRP
+.ends

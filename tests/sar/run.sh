@@ -1,0 +1,70 @@
+#!/usr/bin/env bash
+# Logic benches of trim_sar (Icarus 13, Yosys). Builds in $SIGNOFF_DIR, else build/sar.
+#   1. tb_trim_sar.sv on the RTL: self-checking search bench -> cases, failures
+#   2. tb_reset.sv on the RTL and on Yosys's generic gate netlist (flops and gates simulated from
+#      Yosys's simcells.v, where an unknown state propagates instead of taking an else branch)
+#      -> unknown_outputs: output bits ever x/z after reset release + 1 clock, in either run
+#   3. Yosys count of flops without asynchronous reset and of latches -> unreset_flops, added to
+#      failures (rst_n must clear every flop, design review R8)
+# Prints `failures = N` and `unknown_outputs = N` as the last lines; exits non-zero when a tool
+# fails or a bench does not print its line.
+set -u -o pipefail
+cd "$(dirname "$0")/../.."
+B=${SIGNOFF_DIR:-build/sar}
+mkdir -p "$B"
+
+die() { echo "sar: $*" >&2; exit 1; }
+for t in iverilog vvp yosys yosys-config; do command -v $t >/dev/null || die "$t not found"; done
+SIMCELLS=$(yosys-config --datdir)/simcells.v
+[ -f "$SIMCELLS" ] || die "Yosys simcells.v not found"
+
+# one figure from a log: exactly one line `NAME = integer`
+fig() {
+  local v
+  v=$(grep -E "^$1 = [0-9]+$" "$2" | sed 's/.* = //')
+  [ "$(printf '%s\n' "$v" | grep -c .)" = 1 ] || die "$2: no single line '$1 = N'"
+  echo "$v"
+}
+
+# 1. search bench
+iverilog -g2012 -o "$B/tb_trim_sar.vvp" rtl/trim_sar.sv tests/sar/tb_trim_sar.sv \
+  || die "iverilog failed (tb_trim_sar)"
+vvp -n "$B/tb_trim_sar.vvp" > "$B/tb_trim_sar.log" 2>&1 || die "vvp failed (tb_trim_sar)"
+grep '^FAIL' "$B/tb_trim_sar.log" | head -20
+cases=$(fig cases "$B/tb_trim_sar.log") || exit 1
+bench_failures=$(fig failures "$B/tb_trim_sar.log") || exit 1
+
+# 2. reset test, RTL and gate level
+iverilog -g2012 -o "$B/tb_reset.vvp" rtl/trim_sar.sv tests/sar/tb_reset.sv \
+  || die "iverilog failed (tb_reset)"
+vvp -n "$B/tb_reset.vvp" > "$B/tb_reset.log" 2>&1 || die "vvp failed (tb_reset)"
+fig unknown_outputs "$B/tb_reset.log" >/dev/null || exit 1
+
+cat > "$B/gl.ys" <<YS
+read_slang rtl/trim_sar.sv
+synth -top trim_sar -flatten
+tee -q -o $B/unreset.txt select -count t:\$_DFF_[NP]_ t:\$_DFFE_[NP][NP]_ t:\$_SDFF*_ t:\$_SDFFE*_ t:\$_SDFFCE*_ t:\$_DLATCH*_ t:\$_SR_*_
+tee -q -o $B/flops.txt select -count t:\$_*DFF*_ t:\$_DLATCH*_
+write_verilog -noattr $B/trim_sar_gl.v
+YS
+yosys -q -l "$B/yosys.log" -s "$B/gl.ys" > /dev/null 2>&1 || die "yosys failed (see $B/yosys.log)"
+unreset=$(grep -oE '^[0-9]+ objects' "$B/unreset.txt" | cut -d' ' -f1)
+flops=$(grep -oE '^[0-9]+ objects' "$B/flops.txt" | cut -d' ' -f1)
+[ -n "$unreset" ] && [ -n "$flops" ] && [ "$flops" -gt 0 ] || die "no flop count from yosys"
+
+iverilog -g2012 -o "$B/tb_reset_gl.vvp" "$B/trim_sar_gl.v" "$SIMCELLS" tests/sar/tb_reset.sv \
+  || die "iverilog failed (tb_reset, gate level)"
+vvp -n "$B/tb_reset_gl.vvp" > "$B/tb_reset_gl.log" 2>&1 || die "vvp failed (tb_reset, gate level)"
+fig unknown_outputs "$B/tb_reset_gl.log" >/dev/null || exit 1
+
+# output bits unknown in either run (union of the names each run lists)
+unknown=$(cat "$B/tb_reset.log" "$B/tb_reset_gl.log" | grep '^unknown after reset: ' | sort -u | tee /dev/stderr | grep -c .)
+
+echo "cases = $cases"
+echo "bench_failures = $bench_failures"
+echo "flops = $flops"
+echo "unreset_flops = $unreset"
+echo "completed_trims_rtl = $(fig completed_trims "$B/tb_reset.log")"
+echo "completed_trims_gl = $(fig completed_trims "$B/tb_reset_gl.log")"
+echo "failures = $((bench_failures + unreset))"
+echo "unknown_outputs = $unknown"
