@@ -13,7 +13,7 @@ SRC_CELLS   := bias cgm_core fc_sum ab_out trim_dac
 NETLISTS    := $(patsubst %,build/netlists/%.spice,$(CELLS))
 CONFIGS     := $(wildcard signoff/*.toml)
 
-.PHONY: all build netlists test test-tools signoff top-tt
+.PHONY: all build netlists test test-tools test-flow signoff top-tt
 all: build top-tt
 
 build: netlists
@@ -46,7 +46,11 @@ top-tt: build
 test-tools:
 	bash tests/tools/run.sh
 
-test: build test-tools signoff
+# flow/run.sh reads the flow's reports: its reading is tested on planted report folders
+test-flow:
+	bash tests/flow/run_test.sh
+
+test: build test-tools test-flow signoff
 
 signoff: build
 	@set -o pipefail; for config in $(CONFIGS); do \
@@ -55,3 +59,8 @@ signoff: build
 	  signoff run $$config | tee build/$$(basename $$config .toml).signoff.txt || exit 1; \
 	  tail -n 1 build/$$(basename $$config .toml).signoff.txt | grep -Eq '^SIGNOFF (PASS|OPEN)' || exit 1; \
 	done
+
+# The trim-interface leaf cells are typed out by tools/io_sch/*.py (sizes and reasons there).
+.PHONY: io-sch
+io-sch:
+	for cell in ls_up trim_sw cmp_rd; do (cd tools/io_sch && python3 $$cell.py) || exit 1; done

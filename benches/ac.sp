@@ -2,11 +2,17 @@
 * cgm_buffer in normal mode (code 100000, TMODE = TDEC = 0), load 5 pF || 10 kOhm to VDD/2, IN
 * through 50 Ohm.  The probe sits between OUT and FB (the Kelvin sense, which the follower joins
 * to OUT at the load): a 0 V source vpr in series and a current source ipr into the FB side.
-* Two ac runs (voltage injection, then current injection) give the loop gain
-*   T = -1 / (1 - 1/(2 (Iv Vi - Vv Ii) + Vv + Ii))   (Tian's formula)
+* Two ac runs give the loop gain by Middlebrook's double injection: with the voltage injected,
+* Tv = -v(OUT)/v(FB side); with the current injected, Ti = -i(vpr)/(1 + i(vpr)) (the current
+* returned by the output over the current into the FB side); T = (Tv Ti - 1)/(Tv + Ti + 2).
+* Gain margin: -|T| in dB where the phase of T first reaches -180 deg; where it does not within
+* 2 GHz, -|T| at 2 GHz (a lower bound).
 * at Vcm = 0.15, 0.5, 1.0, VDD/2, VDD-1.0, VDD-0.5, VDD-0.15 V (the output's range).
 * Prints per point ugf_mhz_N, pm_deg_N, gm_db_N and the worst as ugf_mhz, pm_deg, gain_margin_db.
+.include ../netlist/cgm_amp.spice
+.include ../netlist/cgm_buffer.spice
 .param vdd=3.3 vddl=1.2 vcm=1.65
+.csparam vddc={vdd}
 vdd vdd 0 {vdd}
 vddl vddl 0 {vddl}
 riref iref_s iref 10meg
@@ -30,10 +36,10 @@ let points = vector(7)
 let points[0] = 0.15
 let points[1] = 0.5
 let points[2] = 1.0
-let points[3] = $&vdd/2
-let points[4] = $&vdd-1.0
-let points[5] = $&vdd-0.5
-let points[6] = $&vdd-0.15
+let points[3] = vddc/2
+let points[4] = vddc-1.0
+let points[5] = vddc-0.5
+let points[6] = vddc-0.15
 let k = 0
 while k < 7
   let v = points[k]
@@ -42,15 +48,13 @@ while k < 7
   alter vpr acmag = 1
   alter ipr acmag = 0
   ac dec 50 1k 2g
-  let iv = i(vpr)
-  let vv = v(x)
+  let tv = -v(out)/v(x)
   set first = "$curplot"
   alter vpr acmag = 0
   alter ipr acmag = 1
   ac dec 50 1k 2g
-  let ii = i(vpr)
-  let vi = v(x)
-  let t = -1/(1 - 1/(2*({$first}.iv*vi - {$first}.vv*ii) + {$first}.vv + ii))
+  let ti = -i(vpr)/(1 + i(vpr))
+  let t = ({$first}.tv*ti - 1)/({$first}.tv + ti + 2)
   let mag = db(t)
   let ph = 180/pi*cph(t)
   let f = frequency

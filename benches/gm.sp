@@ -15,13 +15,13 @@ iiref 0 iref_s 10u
 vcm cm 0 1.65
 vdp inp cm dc 0.5m
 vdn cm inn dc 0.5m
-xbias vdd 0 iref VB1 VB3 VCN VCP VPS VABN VABP VX bias
+xbias vdd 0 iref VB1 VB3 VCN VCP VCNF VCPF VPS VABN VABP VX bias
 xcore vdd 0 inp inn VB1 VB3 VCN VCP cdn1 cdn2 cdp1 cdp2 cgm_core
 vdn1 dn1 cdn1 0
 vdn2 dn2 cdn2 0
 vdp1 cdp1 dp1 0
 vdp2 cdp2 dp2 0
-xsum vdd 0 dn1 dn2 dp1 dp2 VPS VCP VCN VABP VABN gp gn fc_sum
+xsum vdd 0 dn1 dn2 dp1 dp2 VPS VCPF VCNF VABP VABN gp gn fc_sum
 vgp gp 0 {vdd-0.8}
 vgn gn 0 0.8
 xout vdd 0 gp gn out VABP VABN gp gn ab_out

@@ -3,6 +3,8 @@
 * 0.5 V at 2 us, back at 4 us; load 5 pF || 10 kOhm to VDD/2.  Settling time: from the middle
 * of the input edge to the last time |OUT - final| exceeds 1 mV, the final value being the mean
 * of OUT over the last 100 ns before the next edge.  Prints rise_ns, fall_ns and time_ns (worst).
+.include ../netlist/cgm_amp.spice
+.include ../netlist/cgm_buffer.spice
 .param vdd=3.3 vddl=1.2
 vdd vdd 0 {vdd}
 vddl vddl 0 {vddl}
@@ -16,9 +18,8 @@ rcmp cmp 0 1meg
 rl out mid 10k
 cl out mid 5p
 vmid mid 0 {vdd/2}
-.tran 1n 6u 0 2n
 .control
-run
+tran 1n 6u 0 2n
 meas tran vfin_r avg v(out) from=3.9u to=4.0u
 meas tran vfin_f avg v(out) from=5.9u to=6.0u
 let er = abs(v(out) - vfin_r)

@@ -2,6 +2,8 @@
 * cgm_buffer in normal mode (code 100000), IN from a sine source through 50 Ohm, load
 * 5 pF || 10 kOhm to VDD/2.  Three periods; tools/thd_post.tcl takes the last two (coherent,
 * whole periods) from thd.dat and prints thd_dbc (harmonics 2 to 9).
+.include ../netlist/cgm_amp.spice
+.include ../netlist/cgm_buffer.spice
 .param vdd=3.3 vddl=1.2
 vdd vdd 0 {vdd}
 vddl vddl 0 {vddl}
@@ -15,9 +17,8 @@ rcmp cmp 0 1meg
 rl out mid 10k
 cl out mid 5p
 vmid mid 0 {vdd/2}
-.tran 10n 300u 0 40n
 .control
-run
+tran 10n 300u 0 40n
 set wr_singlescale
 set wr_vecnames
 wrdata thd.dat v(out)

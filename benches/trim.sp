@@ -5,6 +5,9 @@
 * offset is OUT - IN at IN = VDD/2 over 16.0-16.5 us; then IN = 0.2 V (18.0-18.5 us) and
 * IN = VDD - 0.2 V (20.0-20.5 us) give the offset's change over common mode.
 * IN through 50 Ohm, clock and logic through 1 kOhm with 2 ns edges, load 5 pF || 10 kOhm to VDD/2.
+.include ../netlist/cgm_amp.spice
+.include ../netlist/cgm_buffer.spice
+.include ../netlist/sar_dig.spice
 .param vdd=3.3 vddl=1.2
 vdd vdd 0 {vdd}
 vddl vddl 0 {vddl}
@@ -23,41 +26,41 @@ xdut vdd 0 vddl iref in out out t0 t1 t2 t3 t4 t5 tm td cmp cgm_buffer
 rl out mid 10k
 cl out mid 5p
 vmid mid 0 {vdd/2}
-.tran 5n 20.5u 0 10n
-.meas tran vos_pre avg par('v(out)-v(in)') from=2.0u to=2.5u
-.meas tran vos_mid avg par('v(out)-v(in)') from=16.0u to=16.5u
-.meas tran vos_lo avg par('v(out)-v(in)') from=18.0u to=18.5u
-.meas tran vos_hi avg par('v(out)-v(in)') from=20.0u to=20.5u
-.meas tran t_en when v(en)={vddl/2} rise=1
-.meas tran t_done when v(done)={vddl/2} rise=1
-.meas tran b0 find v(t0) at=16.5u
-.meas tran b1 find v(t1) at=16.5u
-.meas tran b2 find v(t2) at=16.5u
-.meas tran b3 find v(t3) at=16.5u
-.meas tran b4 find v(t4) at=16.5u
-.meas tran b5 find v(t5) at=16.5u
 .control
-run
+tran 5n 20.5u 0 10n
+let d = v(out) - v(in)
+meas tran vos_pre avg d from=2.0u to=2.5u
+meas tran vos_mid avg d from=16.0u to=16.5u
+meas tran vos_lo avg d from=18.0u to=18.5u
+meas tran vos_hi avg d from=20.0u to=20.5u
+meas tran t_en when v(en)=0.54 rise=1
+meas tran t_done when v(done)=0.54 rise=1
+meas tran b0 find v(t0) at=16.5u
+meas tran b1 find v(t1) at=16.5u
+meas tran b2 find v(t2) at=16.5u
+meas tran b3 find v(t3) at=16.5u
+meas tran b4 find v(t4) at=16.5u
+meas tran b5 find v(t5) at=16.5u
 let vos_abs_mv = abs(vos_mid)*1e3
 let vos_untrimmed_mv = vos_pre*1e3
 let done_clocks = (t_done - t_en)/100n
 echo "vos_abs_mv = $&vos_abs_mv"
 echo "vos_untrimmed_mv = $&vos_untrimmed_mv"
 echo "done_clocks = $&done_clocks"
-let code = (b0 > 0.5) + 2*(b1 > 0.5) + 4*(b2 > 0.5) + 8*(b3 > 0.5) + 16*(b4 > 0.5) + 32*(b5 > 0.5)
+let code = (b0 gt 0.5) + 2*(b1 gt 0.5) + 4*(b2 gt 0.5) + 8*(b3 gt 0.5) + 16*(b4 gt 0.5) + 32*(b5 gt 0.5)
 echo "trim_code = $&code"
 let vmx = vos_mid
 let vmn = vos_mid
-if vos_lo > vmx
+if vos_lo gt vmx
   let vmx = vos_lo
 end
-if vos_hi > vmx
+if vos_hi gt vmx
   let vmx = vos_hi
 end
-if vos_lo < vmn
+if vos_lo lt vmn
   let vmn = vos_lo
 end
-if vos_hi < vmn
+if vos_hi lt vmn
   let vmn = vos_hi
 end
 let vos_cm_delta_mv = (vmx - vmn)*1e3

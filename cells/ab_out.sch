@@ -26,31 +26,31 @@ C {lab_pin.sym} 380 0 0 0 {name=l6 lab=VABN}
 C {lab_pin.sym} 420 30 0 1 {name=l7 lab=GN}
 C {lab_pin.sym} 420 0 0 1 {name=l8 lab=VSS}
 T {class-AB control} 460 40 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 800 0 0 0 {name=MOP l=0.5u w=120u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 0 0 0 {name=MOP l=0.5u w=200u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 30 0 1 {name=l9 lab=OUT}
 C {lab_pin.sym} 780 0 0 0 {name=l10 lab=GP}
 C {lab_pin.sym} 820 -30 0 1 {name=l11 lab=VDD}
 C {lab_pin.sym} 820 0 0 1 {name=l12 lab=VDD}
-T {Iq 130 uA; sources 150 uA into 10 kOhm at VDD-0.15 V} 860 40 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 0 0 0 {name=MON l=0.5u w=36u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {Iq 130 uA; wide so that at VDD-0.15 V (triode, 150 uA into 10 kOhm) gm_out keeps the UGF >= 10 MHz} 860 40 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 0 0 0 {name=MON l=0.5u w=60u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 -30 0 1 {name=l13 lab=OUT}
 C {lab_pin.sym} 1180 0 0 0 {name=l14 lab=GN}
 C {lab_pin.sym} 1220 30 0 1 {name=l15 lab=VSS}
 C {lab_pin.sym} 1220 0 0 1 {name=l16 lab=VSS}
-T {Iq 130 uA; sinks 150 uA at 0.15 V} 1260 40 0 0 0.15 0.15 {}
+T {Iq 130 uA; wide for gm at 0.15 V (triode, sinking 150 uA)} 1260 40 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 0 260 0 0 {name=CP model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 230 0 1 {name=l17 lab=CCP}
 C {lab_pin.sym} 0 290 0 1 {name=l18 lab=OUTc1}
 T {Cc/2 ~0.6 pF: UGF = gm1/(2 pi Cc) ~16 MHz} 60 300 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 400 260 0 0 {name=RP w=1u l=3u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 400 260 0 0 {name=RP w=1u l=13u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 230 0 1 {name=l19 lab=OUTc1}
 C {lab_pin.sym} 400 290 0 1 {name=l20 lab=OUT}
-T {Rz ~0.8 kOhm ~ 1.5/gm_out: moves the zero into the LHP} 460 300 0 0 0.15 0.15 {}
+T {Rz ~3.5 kOhm > 1/gm_out: the zero moves into the LHP near 70 MHz and adds ~12 deg at the UGF} 460 300 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 800 260 0 0 {name=CN model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
 C {lab_pin.sym} 800 230 0 1 {name=l21 lab=CCN}
 C {lab_pin.sym} 800 290 0 1 {name=l22 lab=OUTc2}
 T {= XCP} 860 300 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 1200 260 0 0 {name=RN w=1u l=3u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1200 260 0 0 {name=RN w=1u l=13u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 230 0 1 {name=l23 lab=OUTc2}
 C {lab_pin.sym} 1200 290 0 1 {name=l24 lab=OUT}
 T {= XRP} 1260 300 0 0 0.15 0.15 {}

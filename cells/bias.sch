@@ -12,10 +12,12 @@ C {opin.sym} -400 -80 0 0 {name=p4 lab=VB1}
 C {opin.sym} -400 -40 0 0 {name=p5 lab=VB3}
 C {opin.sym} -400 0 0 0 {name=p6 lab=VCN}
 C {opin.sym} -400 40 0 0 {name=p7 lab=VCP}
-C {opin.sym} -400 80 0 0 {name=p8 lab=VPS}
-C {opin.sym} -400 120 0 0 {name=p9 lab=VABN}
-C {opin.sym} -400 160 0 0 {name=p10 lab=VABP}
-C {opin.sym} -400 200 0 0 {name=p11 lab=VX}
+C {opin.sym} -400 80 0 0 {name=p8 lab=VCNF}
+C {opin.sym} -400 120 0 0 {name=p9 lab=VCPF}
+C {opin.sym} -400 160 0 0 {name=p10 lab=VPS}
+C {opin.sym} -400 200 0 0 {name=p11 lab=VABN}
+C {opin.sym} -400 240 0 0 {name=p12 lab=VABP}
+C {opin.sym} -400 280 0 0 {name=p13 lab=VX}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=MB0 l=4u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=IREF}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=IREF}
@@ -130,69 +132,93 @@ C {lab_pin.sym} 780 1040 0 0 {name=l74 lab=VCN}
 C {lab_pin.sym} 820 1070 0 1 {name=l75 lab=VSS}
 C {lab_pin.sym} 820 1040 0 1 {name=l76 lab=VSS}
 T {W/L 0.25: Vgs ~1.5 V at 10 uA} 860 1080 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 1040 0 0 {name=MS l=4u w=12u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 1070 0 1 {name=l77 lab=VPS}
-C {lab_pin.sym} 1180 1040 0 0 {name=l78 lab=VPS}
-C {lab_pin.sym} 1220 1010 0 1 {name=l79 lab=VDD}
-C {lab_pin.sym} 1220 1040 0 1 {name=l80 lab=VDD}
-T {fc_sum top sources: diode = 1/4 of a top source at I0 + IREF/2, so each source carries 4 I0 (the largest n half-tail) + 20 uA (the branch floor) 1/4 of MT1/MT2} 1260 1080 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 1300 0 0 {name=MS1 l=10u w=1.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 1270 0 1 {name=l81 lab=VPS}
-C {lab_pin.sym} -20 1300 0 0 {name=l82 lab=VX}
-C {lab_pin.sym} 20 1330 0 1 {name=l83 lab=VSS}
-C {lab_pin.sym} 20 1300 0 1 {name=l84 lab=VSS}
-T {copy of MR2: I0} 60 1340 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 1300 0 0 {name=MS2 l=4u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 1270 0 1 {name=l85 lab=VPS}
-C {lab_pin.sym} 380 1300 0 0 {name=l86 lab=IREF}
-C {lab_pin.sym} 420 1330 0 1 {name=l87 lab=VSS}
-C {lab_pin.sym} 420 1300 0 1 {name=l88 lab=VSS}
-T {half of MB0: IREF/2} 460 1340 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 800 1300 0 0 {name=MA1 l=10u w=5.2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 820 1330 0 1 {name=l89 lab=VABN}
-C {lab_pin.sym} 780 1300 0 0 {name=l90 lab=VX}
-C {lab_pin.sym} 820 1270 0 1 {name=l91 lab=VDD}
-C {lab_pin.sym} 820 1300 0 1 {name=l92 lab=VDD}
-T {class-AB references at 2 I0: VABN = Vgs(MON / 8.7) + Vgs(MAN), VABP likewise, so the output quiescent current is 8.7 x 2 I0 = 130 uA and follows I0 (gm_out tracks gm1) copy of MR1: I0} 860 1340 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 1300 0 0 {name=MA2 l=10u w=5.2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 1330 0 1 {name=l93 lab=VABN}
-C {lab_pin.sym} 1180 1300 0 0 {name=l94 lab=VX}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 1040 0 0 {name=MI3 l=4u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 1010 0 1 {name=l77 lab=VCPF}
+C {lab_pin.sym} 1180 1040 0 0 {name=l78 lab=IREF}
+C {lab_pin.sym} 1220 1070 0 1 {name=l79 lab=VSS}
+C {lab_pin.sym} 1220 1040 0 1 {name=l80 lab=VSS}
+T {fc_sum cascode biases: the folding nodes sit ~0.3 V from the rails, so the cascodes keep Vds >= 0.2 V down to GP = VDD - Vsg(MOP) and GN = Vgs(MON) (0.6-0.7 V at ff, 105 C) IREF copy} 1260 1080 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1300 0 0 {name=MCPF l=4u w=8.4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1330 0 1 {name=l81 lab=VCPF}
+C {lab_pin.sym} -20 1300 0 0 {name=l82 lab=VCPF}
+C {lab_pin.sym} 20 1270 0 1 {name=l83 lab=VDD}
+C {lab_pin.sym} 20 1300 0 1 {name=l84 lab=VDD}
+T {W/L 2.1: Vsg ~1.25 V at 10 uA} 60 1340 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 1300 0 0 {name=MPD l=4u w=16u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 1330 0 1 {name=l85 lab=VCNF}
+C {lab_pin.sym} 380 1300 0 0 {name=l86 lab=vpb}
+C {lab_pin.sym} 420 1270 0 1 {name=l87 lab=VDD}
+C {lab_pin.sym} 420 1300 0 1 {name=l88 lab=VDD}
+T {sources 10 uA into the VCNF diode} 460 1340 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 1300 0 0 {name=MCNF l=4u w=3.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 1270 0 1 {name=l89 lab=VCNF}
+C {lab_pin.sym} 780 1300 0 0 {name=l90 lab=VCNF}
+C {lab_pin.sym} 820 1330 0 1 {name=l91 lab=VSS}
+C {lab_pin.sym} 820 1300 0 1 {name=l92 lab=VSS}
+T {W/L 0.9: Vgs ~1.1 V at 10 uA} 860 1340 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 1300 0 0 {name=MS l=4u w=48u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 1330 0 1 {name=l93 lab=VPS}
+C {lab_pin.sym} 1180 1300 0 0 {name=l94 lab=VPS}
 C {lab_pin.sym} 1220 1270 0 1 {name=l95 lab=VDD}
 C {lab_pin.sym} 1220 1300 0 1 {name=l96 lab=VDD}
-T {copy of MR1: I0} 1260 1340 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 1560 0 0 {name=MA3 l=0.5u w=6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 1530 0 1 {name=l97 lab=VABN}
-C {lab_pin.sym} -20 1560 0 0 {name=l98 lab=VABN}
-C {lab_pin.sym} 20 1590 0 1 {name=l99 lab=an}
+T {fc_sum top sources: diode = 1/4 of a top source at I0 + IREF/2, so each source carries 4 I0 (the largest n half-tail) + 20 uA (the branch floor) 1/4 of MT1/MT2} 1260 1340 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1560 0 0 {name=MS1 l=10u w=1.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1530 0 1 {name=l97 lab=VPS}
+C {lab_pin.sym} -20 1560 0 0 {name=l98 lab=VX}
+C {lab_pin.sym} 20 1590 0 1 {name=l99 lab=VSS}
 C {lab_pin.sym} 20 1560 0 1 {name=l100 lab=VSS}
-T {= MAN} 60 1600 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 1560 0 0 {name=MA4 l=0.5u w=4.2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 1530 0 1 {name=l101 lab=an}
-C {lab_pin.sym} 380 1560 0 0 {name=l102 lab=an}
+T {copy of MR2: I0} 60 1600 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 1560 0 0 {name=MS2 l=4u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 1530 0 1 {name=l101 lab=VPS}
+C {lab_pin.sym} 380 1560 0 0 {name=l102 lab=IREF}
 C {lab_pin.sym} 420 1590 0 1 {name=l103 lab=VSS}
 C {lab_pin.sym} 420 1560 0 1 {name=l104 lab=VSS}
-T {= MON / 8.7} 460 1600 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 1560 0 0 {name=MA5 l=10u w=1.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 1530 0 1 {name=l105 lab=VABP}
+T {half of MB0: IREF/2} 460 1600 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 1560 0 0 {name=MA1 l=10u w=5.2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 1590 0 1 {name=l105 lab=VABN}
 C {lab_pin.sym} 780 1560 0 0 {name=l106 lab=VX}
-C {lab_pin.sym} 820 1590 0 1 {name=l107 lab=VSS}
-C {lab_pin.sym} 820 1560 0 1 {name=l108 lab=VSS}
-T {copy of MR2: I0} 860 1600 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 1560 0 0 {name=MA6 l=10u w=1.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 1530 0 1 {name=l109 lab=VABP}
+C {lab_pin.sym} 820 1530 0 1 {name=l107 lab=VDD}
+C {lab_pin.sym} 820 1560 0 1 {name=l108 lab=VDD}
+T {class-AB references at 2 I0: VABN = Vgs(MON / 8.7) + Vgs(MAN), VABP likewise, so the output quiescent current is 8.7 x 2 I0 = 130 uA and follows I0 (gm_out tracks gm1) copy of MR1: I0} 860 1600 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 1560 0 0 {name=MA2 l=10u w=5.2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 1590 0 1 {name=l109 lab=VABN}
 C {lab_pin.sym} 1180 1560 0 0 {name=l110 lab=VX}
-C {lab_pin.sym} 1220 1590 0 1 {name=l111 lab=VSS}
-C {lab_pin.sym} 1220 1560 0 1 {name=l112 lab=VSS}
-T {copy of MR2: I0} 1260 1600 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 1820 0 0 {name=MA7 l=0.5u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 1850 0 1 {name=l113 lab=VABP}
-C {lab_pin.sym} -20 1820 0 0 {name=l114 lab=VABP}
-C {lab_pin.sym} 20 1790 0 1 {name=l115 lab=ap}
-C {lab_pin.sym} 20 1820 0 1 {name=l116 lab=VDD}
-T {= MAP} 60 1860 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 1820 0 0 {name=MA8 l=0.5u w=13.8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 420 1850 0 1 {name=l117 lab=ap}
-C {lab_pin.sym} 380 1820 0 0 {name=l118 lab=ap}
-C {lab_pin.sym} 420 1790 0 1 {name=l119 lab=VDD}
-C {lab_pin.sym} 420 1820 0 1 {name=l120 lab=VDD}
-T {= MOP / 8.7} 460 1860 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1220 1530 0 1 {name=l111 lab=VDD}
+C {lab_pin.sym} 1220 1560 0 1 {name=l112 lab=VDD}
+T {copy of MR1: I0} 1260 1600 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1820 0 0 {name=MA3 l=0.5u w=6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1790 0 1 {name=l113 lab=VABN}
+C {lab_pin.sym} -20 1820 0 0 {name=l114 lab=VABN}
+C {lab_pin.sym} 20 1850 0 1 {name=l115 lab=an}
+C {lab_pin.sym} 20 1820 0 1 {name=l116 lab=VSS}
+T {= MAN} 60 1860 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 1820 0 0 {name=MA4 l=0.5u w=6.9u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 1790 0 1 {name=l117 lab=an}
+C {lab_pin.sym} 380 1820 0 0 {name=l118 lab=an}
+C {lab_pin.sym} 420 1850 0 1 {name=l119 lab=VSS}
+C {lab_pin.sym} 420 1820 0 1 {name=l120 lab=VSS}
+T {= MON / 8.7} 460 1860 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 1820 0 0 {name=MA5 l=10u w=1.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 1790 0 1 {name=l121 lab=VABP}
+C {lab_pin.sym} 780 1820 0 0 {name=l122 lab=VX}
+C {lab_pin.sym} 820 1850 0 1 {name=l123 lab=VSS}
+C {lab_pin.sym} 820 1820 0 1 {name=l124 lab=VSS}
+T {copy of MR2: I0} 860 1860 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 1820 0 0 {name=MA6 l=10u w=1.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 1790 0 1 {name=l125 lab=VABP}
+C {lab_pin.sym} 1180 1820 0 0 {name=l126 lab=VX}
+C {lab_pin.sym} 1220 1850 0 1 {name=l127 lab=VSS}
+C {lab_pin.sym} 1220 1820 0 1 {name=l128 lab=VSS}
+T {copy of MR2: I0} 1260 1860 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 2080 0 0 {name=MA7 l=0.5u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 2110 0 1 {name=l129 lab=VABP}
+C {lab_pin.sym} -20 2080 0 0 {name=l130 lab=VABP}
+C {lab_pin.sym} 20 2050 0 1 {name=l131 lab=ap}
+C {lab_pin.sym} 20 2080 0 1 {name=l132 lab=VDD}
+T {= MAP} 60 2120 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 2080 0 0 {name=MA8 l=0.5u w=23u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 2110 0 1 {name=l133 lab=ap}
+C {lab_pin.sym} 380 2080 0 0 {name=l134 lab=ap}
+C {lab_pin.sym} 420 2050 0 1 {name=l135 lab=VDD}
+C {lab_pin.sym} 420 2080 0 1 {name=l136 lab=VDD}
+T {= MOP / 8.7} 460 2120 0 0 0.15 0.15 {}

@@ -5,9 +5,9 @@
 * of Metal2 over 50-150 um per inter-block net; a drawn cell's nets will drop theirs.
 * GP/GN and CCP/CCN are separate ports: S_cc (in trim_sw) joins them in normal operation.
 .subckt cgm_amp VDD VSS IREF VX INP INN OUT GP GN CCP CCN B0 B1 B2 B3 B4 B5 BB0 BB1 BB2 BB3 BB4 BB5 TM TMB
-xbias VDD VSS IREF VB1 VB3 VCN VCP VPS VABN VABP VX bias
+xbias VDD VSS IREF VB1 VB3 VCN VCP VCNF VCPF VPS VABN VABP VX bias
 xcore VDD VSS INP INN VB1 VB3 VCN VCP DN1 DN2 DP1 DP2 cgm_core
-xsum VDD VSS DN1 DN2 DP1 DP2 VPS VCP VCN VABP VABN GP GN fc_sum
+xsum VDD VSS DN1 DN2 DP1 DP2 VPS VCPF VCNF VABP VABN GP GN fc_sum
 xout VDD VSS GP GN OUT VABP VABN CCP CCN ab_out
 xdac VDD VSS IREF VX DN1 DN2 B0 B1 B2 B3 B4 B5 BB0 BB1 BB2 BB3 BB4 BB5 TM TMB trim_dac
 * estimated wire loads (Metal2, 0.2 fF/um)
@@ -15,6 +15,8 @@ cw_vb1 VB1 VSS 20f
 cw_vb3 VB3 VSS 20f
 cw_vcn VCN VSS 30f
 cw_vcp VCP VSS 30f
+cw_vcnf VCNF VSS 20f
+cw_vcpf VCPF VSS 20f
 cw_vps VPS VSS 20f
 cw_vabn VABN VSS 20f
 cw_vabp VABP VSS 20f

@@ -2,7 +2,7 @@
 * M5/M13 at 4 I0, cascode biases, the fc_sum source bias and the class-AB references.
 * Design values measured on the kit (sg13_hv, tt, 27 C, L = 2 um, square-law fit 5-80 uA at
 * W/L = 5): Vtn = 0.58 V, |Vtp| = 0.63 V, beta'n = 91.5 uA/V2, beta'p = 26.4 uA/V2, mun/mup = 3.47.
-.subckt bias VDD VSS IREF VB1 VB3 VCN VCP VPS VABN VABP VX
+.subckt bias VDD VSS IREF VB1 VB3 VCN VCP VCNF VCPF VPS VABN VABP VX
 *.iopin VDD
 *.iopin VSS
 *.ipin IREF
@@ -10,6 +10,8 @@
 *.opin VB3
 *.opin VCN
 *.opin VCP
+*.opin VCNF
+*.opin VCPF
 *.opin VPS
 *.opin VABN
 *.opin VABP
@@ -40,9 +42,15 @@ XMI2 vpb IREF VSS VSS sg13_hv_nmos w=4u l=4u ng=1 m=1 ; IREF copy
 XMPB vpb vpb VDD VDD sg13_hv_pmos w=16u l=4u ng=1 m=1 ; pMOS mirror of IREF
 XMPC VCN vpb VDD VDD sg13_hv_pmos w=16u l=4u ng=1 m=1 ; sources 10 uA into the VCN diode
 XMCN VCN VCN VSS VSS sg13_hv_nmos w=1u l=4u ng=1 m=1 ; W/L 0.25: Vgs ~1.5 V at 10 uA
+* fc_sum cascode biases: the folding nodes sit ~0.3 V from the rails, so the cascodes keep
+* Vds >= 0.2 V down to GP = VDD - Vsg(MOP) and GN = Vgs(MON) (0.6-0.7 V at ff, 105 C)
+XMI3 VCPF IREF VSS VSS sg13_hv_nmos w=4u l=4u ng=1 m=1 ; IREF copy
+XMCPF VCPF VCPF VDD VDD sg13_hv_pmos w=8.4u l=4u ng=1 m=1 ; W/L 2.1: Vsg ~1.25 V at 10 uA
+XMPD VCNF vpb VDD VDD sg13_hv_pmos w=16u l=4u ng=1 m=1 ; sources 10 uA into the VCNF diode
+XMCNF VCNF VCNF VSS VSS sg13_hv_nmos w=3.5u l=4u ng=1 m=1 ; W/L 0.9: Vgs ~1.1 V at 10 uA
 * fc_sum top sources: diode = 1/4 of a top source at I0 + IREF/2, so each source carries
 * 4 I0 (the largest n half-tail) + 20 uA (the branch floor)
-XMS VPS VPS VDD VDD sg13_hv_pmos w=12u l=4u ng=1 m=1 ; 1/4 of MT1/MT2
+XMS VPS VPS VDD VDD sg13_hv_pmos w=48u l=4u ng=4 m=1 ; 1/4 of MT1/MT2
 XMS1 VPS VX VSS VSS sg13_hv_nmos w=1.5u l=10u ng=1 m=1 ; copy of MR2: I0
 XMS2 VPS IREF VSS VSS sg13_hv_nmos w=2u l=4u ng=1 m=1 ; half of MB0: IREF/2
 * class-AB references at 2 I0: VABN = Vgs(MON / 8.7) + Vgs(MAN), VABP likewise, so the output
@@ -50,9 +58,9 @@ XMS2 VPS IREF VSS VSS sg13_hv_nmos w=2u l=4u ng=1 m=1 ; half of MB0: IREF/2
 XMA1 VABN VX VDD VDD sg13_hv_pmos w=5.2u l=10u ng=1 m=1 ; copy of MR1: I0
 XMA2 VABN VX VDD VDD sg13_hv_pmos w=5.2u l=10u ng=1 m=1 ; copy of MR1: I0
 XMA3 VABN VABN an VSS sg13_hv_nmos w=6u l=0.5u ng=1 m=1 ; = MAN
-XMA4 an an VSS VSS sg13_hv_nmos w=4.2u l=0.5u ng=1 m=1 ; = MON / 8.7
+XMA4 an an VSS VSS sg13_hv_nmos w=6.9u l=0.5u ng=1 m=1 ; = MON / 8.7
 XMA5 VABP VX VSS VSS sg13_hv_nmos w=1.5u l=10u ng=1 m=1 ; copy of MR2: I0
 XMA6 VABP VX VSS VSS sg13_hv_nmos w=1.5u l=10u ng=1 m=1 ; copy of MR2: I0
 XMA7 VABP VABP ap VDD sg13_hv_pmos w=20u l=0.5u ng=2 m=1 ; = MAP
-XMA8 ap ap VDD VDD sg13_hv_pmos w=13.8u l=0.5u ng=1 m=1 ; = MOP / 8.7
+XMA8 ap ap VDD VDD sg13_hv_pmos w=23u l=0.5u ng=1 m=1 ; = MOP / 8.7
 .ends

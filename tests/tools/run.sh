@@ -18,6 +18,12 @@ for src in cells/src/*.spice; do
   # every device of the source is in the schematic, with its sizes
   check "$cell: device count" "[ \$(grep -c '^X' $src) -eq \$(grep -c 'sg13g2_pr/' cells/$cell.sch) ]"
 done
+# the trim-interface schematics are what tools/io_sch/*.py type out now
+mkdir -p "$work/io/tools" "$work/io/cells"; cp -r tools/io_sch "$work/io/tools/"
+for cell in ls_up trim_sw cmp_rd; do
+  (cd "$work/io/tools/io_sch" && python3 $cell.py)
+  check "cells/$cell.sch is what tools/io_sch/$cell.py types out" "cmp -s $work/io/cells/$cell.sch cells/$cell.sch"
+done
 # a hand-made source: known device count and labels
 cat > "$work/ok.spice" <<'SRC'
 .subckt okcell A Y VSS

@@ -1,0 +1,116 @@
+trim_sw bench: Ron of each switch over its signal range, off leakage, VMID and divider current
+* Plain deck: no models, no temperature (signoff or the hand-run wrapper in mk/io.mk adds them).
+* x1 normal follower (TM=TD=0): S_in, S_fb, S_cc1, S_cc2 closed; the A sides are swept 0..VDD
+*    and 1 uA is drawn from each B side: Ron = (V(A)-V(B))/1 uA.
+* x2 trim, decide (TM=TD=1): S_mid_p/n closed, 100 nA drawn from INP and INN for their Ron;
+*    S_in, S_fb, S_cc open with their A sides swept 0..VDD against INP/INN at VMID and CCB at VDD-A:
+*    off leakage is the largest current of the A-side ammeters.
+* x3 trim (TM=1), pins at VDD/2: VMID and divider current.  x4 normal (TM=0): divider current off.
+* Self-check: a 1 kOhm bench resistor measured the same way must read 1000 Ohm within 1 %, else no
+* figure is printed (the run then fails for its missing figures).
+.param vdd=3.3 vddl=1.2
+.param itest=1u imid=100n
+.include build/netlists/trim_sw.spice
+
+vvdd  vdd  0 {vdd}
+vvdd3 vdd3 0 {vdd}
+vvdd4 vdd4 0 {vdd}
+vss   vss  0 0
+vsig  sig  0 0
+ehalf half 0 vdd 0 0.5
+erev  rev  0 vdd sig 1
+* control levels: normal (TM=TD=0) and trim/decide (TM=TD=1)
+vlo   lo   0 0
+vhi   hi   0 {vdd}
+
+* x1: normal, Ron sweep
+vam1  sig a1 0
+x1    vdd vss a1 a1 b1in b1fb a1 b1c1 a1 b1c2 lo hi lo hi trim_sw
+i1in  b1in 0 {itest}
+i1fb  b1fb 0 {itest}
+i1c1  b1c1 0 {itest}
+i1c2  b1c2 0 {itest}
+* x2: trim and decide, Ron of S_mid, off leakage (one ammeter per A pin)
+vamin sig a2in 0
+vamfb sig a2fb 0
+vamc1 sig a2c1 0
+vamc2 sig a2c2 0
+x2    vdd vss a2in a2fb b2p b2n a2c1 rev a2c2 rev hi lo hi lo trim_sw
+i2p   b2p 0 {imid}
+i2n   b2n 0 {imid}
+* x3: trim, unloaded; x4: normal
+x3    vdd3 vss half half b3p b3n half half half half hi lo lo hi trim_sw
+x4    vdd4 vss half half half half half half half half lo hi lo hi trim_sw
+* self-check of the method: 1 kOhm with the same test current
+rref  sig bref 1k
+iref  bref 0 {itest}
+
+.control
+save v(vdd) v(sig) v(a1) v(b1in) v(b1fb) v(b1c1) v(b1c2) v(b2p) v(b2n) v(x2.vmid) v(x3.vmid) v(bref) i(vamin) i(vamfb) i(vamc1) i(vamc2) i(vvdd3) i(vvdd4)
+op
+let vddv = v(vdd)
+let ron_midp = (v(x2.vmid) - v(b2p))/100e-9
+let ron_midn = (v(x2.vmid) - v(b2n))/100e-9
+let rmid = ron_midp
+if ron_midn > ron_midp
+  let rmid = ron_midn
+end
+let vmid = v(x3.vmid)
+let idt = -i(vvdd3)*1e6
+let ido = -i(vvdd4)*1e9
+set f_mid = "$&rmid"
+set f_vmid = "$&vmid"
+set f_idt = "$&idt"
+set f_ido = "$&ido"
+set f_vdd = "$&vddv"
+let hi_v = vddv - 0.8
+set f_hicc = "$&hi_v"
+dc vsig 0 $f_vdd 0.01
+let r_in = (v(a1) - v(b1in))/1e-6
+let r_fb = (v(a1) - v(b1fb))/1e-6
+let r_c1 = (v(a1) - v(b1c1))/1e-6
+let r_c2 = (v(a1) - v(b1c2))/1e-6
+let r_ref = (v(sig) - v(bref))/1e-6
+meas dc rin_max  max r_in
+meas dc rfb_max  max r_fb
+meas dc rc1_max  max r_c1 from=0.8 to=$f_hicc
+meas dc rc2_max  max r_c2 from=0.8 to=$f_hicc
+meas dc rref_max max r_ref
+meas dc rref_min min r_ref
+let ilk = abs(i(vamin))
+let ilk_fb = abs(i(vamfb))
+let ilk_c1 = abs(i(vamc1))
+let ilk_c2 = abs(i(vamc2))
+meas dc lk_in max ilk
+meas dc lk_fb max ilk_fb
+meas dc lk_c1 max ilk_c1
+meas dc lk_c2 max ilk_c2
+let rcc = rc1_max
+if rc2_max > rc1_max
+  let rcc = rc2_max
+end
+let ioff = lk_in
+if lk_fb > ioff
+  let ioff = lk_fb
+end
+if lk_c1 > ioff
+  let ioff = lk_c1
+end
+if lk_c2 > ioff
+  let ioff = lk_c2
+end
+let ioff_na = ioff*1e9
+if (rref_max > 1010) | (rref_min < 990)
+  echo "error: the 1 kOhm self-check reads $&rref_min .. $&rref_max Ohm: figures withheld"
+else
+  echo "ron_fb_max_ohm = $&rfb_max"
+  echo "ron_in_max_ohm = $&rin_max"
+  echo "ron_cc_max_ohm = $&rcc"
+  echo "ron_mid_max_ohm = $f_mid"
+  echo "ioff_max_na = $&ioff_na"
+  echo "vmid_v = $f_vmid"
+  echo "idiv_trim_ua = $f_idt"
+  echo "idiv_off_na = $f_ido"
+end
+.endc
+.end

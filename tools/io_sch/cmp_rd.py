@@ -1,0 +1,17 @@
+import os, sys; from sch import Sch
+W = dict(n1=('0.5u','4u'), p1=('2.6u','4u'), hdr=('4u','0.5u'), ftr=('1u','0.5u'), pu=('0.5u','0.5u'),
+         n2=('0.5u','0.45u'), p2=('1u','0.4u'))
+if len(sys.argv) > 1: exec(sys.argv[1])
+s = Sch('cmp_rd: reader of OUT during trim: gated hv inverter on OUT (VDD), then an hv inverter on VDDL; CMP = OUT above ~VDD/2 and TM (typed out by tools/io_sch/cmp_rd.py)')
+s.pins('io', [('io','VDD'),('io','VDDL'),('io','VSS')])
+s.pins('in', [('in','OUT'),('in','TM'),('in','TMB')], y0=-80)
+s.pins('out', [('out','CMP')], y0=60)
+s.mos('MPH','hvp',0,-150,*W['hdr'],{'D':'SP','G':'TMB','S':'VDD','B':'VDD'},'header, on at TM=1: Ron ~ 1/8 of MP1 so the trip stays set by MP1/MN1; off at TM=0')
+s.mos('MP1','hvp',0,0,*W['p1'],{'D':'X1','G':'OUT','S':'SP','B':'VDD'},'reader p: L 4u limits the crossing current while OUT rests near VMID (reset phase); W/L 5x n puts the trip at ~VDD/2')
+s.mos('MN1','hvn',0,150,*W['n1'],{'D':'X1','G':'OUT','S':'SN','B':'VSS'},'reader n: long L, ~8 uA at the trip point at ff; Vm = (VDD-|Vtp|+r Vtn)/(1+r), r~0.9')
+s.mos('MNF','hvn',0,300,*W['ftr'],{'D':'SN','G':'TM','S':'VSS','B':'VSS'},'footer, on at TM=1: Ron small next to MN1; off at TM=0: no path from VDD')
+s.mos('MPU','hvp',300,0,*W['pu'],{'D':'X1','G':'TM','S':'VDD','B':'VDD'},'holds X1 at VDD while TM=0 (reader off), so CMP is a defined 0; off in trim')
+s.mos('MP2','hvp',600,0,*W['p2'],{'D':'CMP','G':'X1','S':'VDDL','B':'VDDL'},'down-shifter p on VDDL (thick oxide takes X1 up to VDD): Vov only ~0.3 V at ss 1.08 V yet ~10 ns into 10 fF; small so its Cgd kicks CMP little above VDDL; own n-well at VDDL')
+s.mos('MN2','hvn',600,150,*W['n2'],{'D':'CMP','G':'X1','S':'VSS','B':'VSS'},'down-shifter n: gate up to VDD, strong even small; CMP swings 0..VDDL only, safe for the kit buffer gate')
+s.mos('MCC','hvn',900,150,'2u','2u',{'D':'VSS','G':'CMP','S':'VSS','B':'VSS'},'MOS capacitor ~20 fF on CMP (inverted at VDDL): X1 kicks CMP through MP2/MN2 Cgd by under ~15 mV above VDDL; costs ns of delay, budget is 300 ns')
+s.write(os.path.join(os.path.dirname(os.path.abspath(__file__)), '..', '..', 'cells', 'cmp_rd.sch'))

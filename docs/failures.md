@@ -1,0 +1,59 @@
+# Design failures
+
+What failed on the way, its cause and its fix; newest last. Runs are `signoff sim
+signoff/buffer.toml BENCH --corner C` on the schematic unless a line says otherwise.
+
+## First cut (issue 2)
+
+1. **THD at ff was -55 dBc** (limit -66). Cause: at ff, 3.6 V, 105 C the processor's I0 grows
+   ~1.25x, so fc_sum's top sources (W/L 12) and bottom mirror (W/L 2.5) needed Vov 0.7-0.9 V and
+   sat in triode under their cascodes; the offset moved by 16 mV over common mode. Fix: top
+   sources W/L 48 (192/4 um), bottom mirror W/L 20 (80/4 um); THD ff -64 dBc.
+2. **THD at ff was still -64 dBc**, with a 1.8 mV offset step where the p pair turns off. Cause:
+   fc_sum's cascodes shared the processor mirrors' biases (VCP = VDD-1.9 V, VCN = 1.5 V), so at ff
+   the right-branch cascodes had 0.05-0.1 V across them (GP = VDD-0.62 V, GN = 0.66 V) and DP1/DP2
+   differed by 75 mV, which the p pair and the bottom mirror turned into an offset. Fix: own
+   cascode biases VCPF/VCNF for fc_sum (folding nodes ~0.3 V from the rails) and wider cascodes;
+   THD tt -84, ss -88, ff -82 dBc.
+3. **UGF 9.0 MHz at ff at VDD-0.15 V** (limit 10). Cause: the output pMOS is in triode there
+   (150 uA into the load at 0.15 V from the rail) and the second stage's gain collapses. Fix:
+   output pair 200/0.5 um and 60/0.5 um with the class-AB replicas scaled to keep Iq; 10.7 MHz.
+4. **Phase margin fell to 51 deg at ff** after fix 2. Cause: the wider cascodes and top sources
+   load the folding nodes (lower folding poles). Fix: nulling resistor 0.8 -> 3.5 kOhm, which
+   puts the Miller zero in the left half-plane near 70 MHz; PM tt 64, ff 60 deg.
+5. **Trimmed offset +0.4 to +0.65 mV on all 16 samples at tt** (limit 0.6). Cause: opening S_cc
+   for each decision injected the switches' channel charge into GP/GN, which are high-impedance in
+   open loop; the decisions were biased by ~+0.3-0.5 mV (seen at nominal: code 31 with +0.29 mV
+   read as low). Fix: S_cc sized for R_on ~0.5 kOhm instead of 0.1 kOhm (Rz is 3.5 kOhm), the
+   pMOS of S_cc1 (GP side) and the nMOS of S_cc2 (GN side) chosen so their charges cancel at OUT.
+6. **The ac bench's first loop-gain formula** (a form of Tian's) gave no unity-gain crossing.
+   Cause: its current sign convention did not match the probe's. Fix: Middlebrook's double
+   injection written out in the deck (Tv from the voltage run, Ti from the current run); its
+   results agree with an L/C loop break run by hand (UGF 15 MHz, PM 66-72 deg at typical).
+7. **Benches printed no figures**: `.meas` results are not vectors in the control section of this
+   ngspice, a `>` in a control `if` is read as an output redirect, and a deck with `.tran` and a
+   control `run` simulated twice. Fix: measures in the control section, `gt`/`lt`, no `.tran` line.
+
+## Trim interface, logic and measurement code (first cut, helpers' blocks)
+
+8. **The first decision model of the SAR bench had the half-LSB shift with the wrong sign**, so
+   every search ended 0.5-1.5 LSB off (1249 of 1264 cases). Cause: the brief wrote the extra unit
+   as +1/2 LSB of code. Fix: it acts as -1/2 LSB of code (it raises OUT); trim_dac's extra unit
+   pulls from DN2 in TMODE.
+9. **The reset test missed an unknown EN after a mid-run reset pulse** in RTL (an unknown
+   condition takes the else branch). Fix: the reset test also runs on the Yosys gate netlist and
+   counts unreset flops.
+10. **d_cosim with a missing .vvp does not stop ngspice** (all outputs stay low). Fix: the hand-run
+    check fails on that message; in signoff the DONE measure fails.
+11. **ls_up did not rest at OUT = 0 without VDDL** (symmetric latch settled high at ff). Fix: a
+    built-in power-up imbalance (unequal pull-ups, a keeper on OUT, a MOS capacitor OUTB-VDD). It
+    holds for load ratios C(OUTB)/C(OUT) up to 4; a later loss of VDDL with OUT high keeps OUT high.
+12. **ls_up did not flip at ss** with a 10 um cascode (0.3 V overdrive at VDDL 1.08 V). Fix: 20 um
+    cascode, pull-up L = 1 um; tplh 7.6 ns at ss.
+13. **VMID divider floated** (singular matrix) with a header and a footer both off. Fix: header only.
+14. **CMP rose 127 mV above VDDL** at ss on a fast OUT edge (Miller coupling). Fix: smaller
+    down-shifter devices and a 20 fF MOS capacitor on CMP.
+15. **The tcltest runner read the error text instead of the script's stdout** for a non-zero exit.
+    Fix: stdout and stderr to files.
+16. **The flow's first floorplan was moved by the floorplanner** (IFP-0028): core edges must sit on
+    the row height as well as the site width. Fix: edges on both grids.
