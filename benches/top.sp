@@ -59,6 +59,13 @@ meas tran enda find err at=7.95u
 meas tran endb find err at=16.95u
 let startup1_us = (t_oka - t90a)*1e6
 let startup2_us = (t_okb - t90b)*1e6
+* OUT already within 20 mV of IN before VDD reached 90 %: start-up 0
+if startup1_us lt 0
+  let startup1_us = 0
+end
+if startup2_us lt 0
+  let startup2_us = 0
+end
 * not within 20 mV at the window's end, or not for the last 1 us of it: not started (99 us)
 if enda gt 20m
   let startup1_us = 99

@@ -48,7 +48,7 @@ C {lab_pin.sym} 920 -30 0 1 {name=l17 lab=INP}
 C {lab_pin.sym} 880 0 0 0 {name=l18 lab=TDB}
 C {lab_pin.sym} 920 30 0 1 {name=l19 lab=INP}
 C {lab_pin.sym} 920 0 0 1 {name=l20 lab=VSS}
-T {MN_fbd: dummy of S_fb on INP (drain and source on INP), half its width, switched with it: the channel charge that S_fb puts on INN when a decision opens it lands on INP too, so the kick is common mode (trim bench: it had biased each decision by ~0.25 mV)} 960 -50 0 0 0.2 0.2 {}
+T {MN_fbd: dummy of S_fb on INP (drain and source on INP), half its width, switched with it, so that part of the kick that S_fb and S_mid_n give INN at each decision lands on INP too; at nominal tt the decision bias measured ~+0.25 mV with and without it (docs/failures.md 17): the input switching is not balanced yet} 960 -50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 900 200 0 0 {name=MP_fbd l=0.4u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 230 0 1 {name=l21 lab=INP}
 C {lab_pin.sym} 880 200 0 0 {name=l22 lab=TD}

@@ -20,7 +20,7 @@ tg('fb','FB','INN','TDB','TD','fbn','fbp',
    'S_fb n, closed at TD=0: in the loop, Ron <= 400 Ohm 0..VDD at ss (pole >= 25 x UGF with 0.5 pF)',
    'S_fb p: 2x n width, 4 fingers; sets Ron above mid-rail')
 tg('fbd','INP','INP','TDB','TD','fbdn','fbdp',
-   'dummy of S_fb on INP (drain and source on INP), half its width, switched with it: the channel charge that S_fb puts on INN when a decision opens it lands on INP too, so the kick is common mode (trim bench: it had biased each decision by ~0.25 mV)',
+   'dummy of S_fb on INP (drain and source on INP), half its width, switched with it, so that part of the kick that S_fb and S_mid_n give INN at each decision lands on INP too; at nominal tt the decision bias measured ~+0.25 mV with and without it (docs/failures.md 17): the input switching is not balanced yet',
    'dummy of S_fb p: half of S_fb p')
 tg('cc1','CCA1','CCB1','TDB','TD','cc1n','cc1p',
    'S_cc1 n, closed at TD=0, on GP (~VDD-0.7 V) where it barely conducts: minimum, little charge',

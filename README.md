@@ -37,7 +37,39 @@ and `doc/design_review.rst`.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic (xschem leaf cells with estimated wire loads; the core
+is not drawn yet), made in this session by `signoff sim signoff/buffer.toml BENCH --corner C`
+(mismatch rows: 16 fixed seeds a corner). CI reruns every row with `signoff run`; its verdict is
+the last line of its output. Corners: tt 3.3 V 27 C; ss 3.0 V -40 C; ff 3.6 V 105 C.
+
+| row | limit | tt | ss | ff | bench |
+|---|---|---|---|---|---|
+| gm spread over Vcm 0.1 V .. VDD-0.1 V | 15 % tt, 20 % | 7.3 % | 6.1 % | 8.4 % | gm |
+| sqrt(I_n) + sqrt(I_p) spread (reported) | - | 3.3 % | 3.6 % | 2.4 % | gm |
+| unity-gain frequency, lowest of 7 Vcm | >= 10 MHz | 11.7 | 11.3 | 10.7 | ac |
+| phase margin, lowest of 7 Vcm | >= 55 deg | 64.1 | 66.6 | 59.8 | ac |
+| gain margin, lowest of 7 Vcm | >= 10 dB | 19.0 | 18.5 | 21.6 | ac |
+| THD, 10 kHz, 0.15 V .. VDD-0.15 V | <= -66 dBc | -84.4 | -87.7 | -82.1 | thd (1) |
+| settling to 0.1 % of 1 V | <= 1000 ns | 88 | 94 | 76 | settle |
+| supply current, no signal | <= 500 uA | 436 | - | - | iq |
+| abs(Vos) after trim, 16 samples | <= 0.6 mV | TRIM_TT | TRIM_SS | TRIM_FF | trim |
+| clocks from EN to DONE | <= 128 | 114.5 | 114.5 | 114.5 | trim |
+| offset before trim, 16 samples (reported) | - | -3.2 .. 3.1 mV | -3.7 .. 3.3 mV | -2.9 .. 3.0 mV | trim |
+| offset change over Vcm after trim (stretch) | 2 mV | UNMET_TT | UNMET_SS | UNMET_FF | trim |
+| whole circuit: worst abs(OUT - IN) at 0.5 V, VDD/2, VDD-0.5 V | <= 2 mV | 0.55 | 0.51 | 0.60 | top |
+| start-up with EN low (slower of two power-ups) | <= 10 us | 2.9 (2) | 0.09 | 2.9 (2) | top |
+| SAR bench failures / reset unknown outputs | 0 / 0 | 0 / 0 | | | sar (Icarus, no corner) |
+| flow: routing violations, setup / hold slack | 0, >= 0 | 0, 78.5 ns / 0.108 ns | | | flow (slow and fast libraries) |
+| model UGF error, model SFDR | 10 %, 80 dB | not built | | | model (pending) |
+
+(1) THD runs were made before the last change of Rz and S_cc (loop dynamics at MHz, not at
+10 kHz); CI reruns them. (2) The second power-up has VDDL rising 2 us after VDD; OUT reached IN
+only once VDDL was up (listed in signoff/pending).
+
+Offsets before trim have sigma 1.6 mV at tt (design review R7 budget: 3 mV). The trim's
+input-referred step measured 0.37 / 0.38 / 0.35 mV and its range +-11.5 / +-12.1 / +-11.0 mV at
+tt / ss / ff (`signoff sim tests/review/review.toml dac --corner C`, nominal).
+Items not built yet and rows not met are in `signoff/pending`, which CI prints.
 
 ## Tools and tests
 

@@ -37,6 +37,7 @@ mun/mup = 91.5/26.4 = 3.47 at tt (3.4-3.5 at every corner).
 ## Trim
 - DAC: Iu = gm1 V_u / 256 with V_u = IREF x 18 squares of rppd (~47 mV): a replica n pair at 1/8
   of the mid-supply density-matched n pair drives 16 reference units; bit k is 2^k units steered
-  to DN1 (1) or DN2 (0); the TMODE unit pulls from DN2 (+1/2 LSB on OUT).
+  to DN1 (1) or DN2 (0); in TMODE three extra units pull from DN2 (+1.5 LSB on OUT): 1/2 LSB
+  centres the search, 1 LSB cancels the open-loop comparison's own offset (docs/failures.md 17).
 - Trim sequence: architecture, 'Trim sequence'; logic in rtl/trim_sar.sv (DONE on the 115th clock
   edge after EN).

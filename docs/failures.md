@@ -57,3 +57,17 @@ signoff/buffer.toml BENCH --corner C` on the schematic unless a line says otherw
     Fix: stdout and stderr to files.
 16. **The flow's first floorplan was moved by the floorplanner** (IFP-0028): core edges must sit on
     the row height as well as the site width. Fix: edges on both grids.
+17. **Each trim decision is biased by ~+0.25 mV** (nominal tt, hand run of benches/trim.sp with
+    OUT, CMP and INP/INN written out). Cause: at the TDEC edge S_fb opens and S_mid_n closes while
+    the level shifter's TDB edge leads TD by ~2 ns; their gate charge kicks INP - INN by up to
+    -79 mV for ~10 ns (~-0.5 mV us in all), which GP/GN integrate while S_cc is open, so OUT starts
+    each decision ~0.5 V low and a +0.29 mV residual barely reaches the reader's trip in the slot.
+    Tried: S_cc resized and charge-balanced (item 5) and a half-size dummy of S_fb on INP; neither
+    moved the bias by more than ~0.02 mV. With it the 16 tt samples trim to +0.12 .. +0.43 mV
+    (limit 0.6), one-sided. Open: balanced input switching (matched edges, switches on both inputs
+    with the same impedance behind them) or S_cc opening after S_fb.
+    At ss the same bias grew to +0.3-0.5 mV and 2 of 16 samples trimmed to 0.65 and 0.84 mV
+    (limit 0.6; trim bench, `signoff sim signoff/buffer.toml trim --corner ss`). Fix (attempt 2):
+    the TMODE pre-bias of the DAC from 1 unit (1/2 LSB) to 3 units (1.5 LSB), the added LSB
+    cancelling the comparison's measured offset; this cancels a measured systematic error and
+    leaves its spread over corners and mismatch (about 0.3 mV) in the residual.
