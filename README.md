@@ -52,10 +52,10 @@ the last line of its output. Corners: tt 3.3 V 27 C; ss 3.0 V -40 C; ff 3.6 V 10
 | THD, 10 kHz, 0.15 V .. VDD-0.15 V | <= -66 dBc | -84.4 | -87.7 | -82.1 | thd (1) |
 | settling to 0.1 % of 1 V | <= 1000 ns | 88 | 94 | 76 | settle |
 | supply current, no signal | <= 500 uA | 436 | - | - | iq |
-| abs(Vos) after trim, 16 samples | <= 0.6 mV | TRIM_TT | TRIM_SS | TRIM_FF | trim |
+| abs(Vos) after trim, 16 samples | <= 0.6 mV | <= 0.26 | <= 0.24 | <= 0.24 | trim |
 | clocks from EN to DONE | <= 128 | 114.5 | 114.5 | 114.5 | trim |
 | offset before trim, 16 samples (reported) | - | -3.2 .. 3.1 mV | -3.7 .. 3.3 mV | -2.9 .. 3.0 mV | trim |
-| offset change over Vcm after trim (stretch) | 2 mV | UNMET_TT | UNMET_SS | UNMET_FF | trim |
+| offset change over Vcm after trim (stretch) | 2 mV | 4.7 (unmet) | 4.7 (unmet) | 4.4 (unmet) | trim |
 | whole circuit: worst abs(OUT - IN) at 0.5 V, VDD/2, VDD-0.5 V | <= 2 mV | 0.55 | 0.51 | 0.60 | top |
 | start-up with EN low (slower of two power-ups) | <= 10 us | 2.9 (2) | 0.09 | 2.9 (2) | top |
 | SAR bench failures / reset unknown outputs | 0 / 0 | 0 / 0 | | | sar (Icarus, no corner) |
@@ -66,7 +66,9 @@ the last line of its output. Corners: tt 3.3 V 27 C; ss 3.0 V -40 C; ff 3.6 V 10
 10 kHz); CI reruns them. (2) The second power-up has VDDL rising 2 us after VDD; OUT reached IN
 only once VDDL was up (listed in signoff/pending).
 
-Offsets before trim have sigma 1.6 mV at tt (design review R7 budget: 3 mV). The trim's
+The offset's change over common mode after trim (stretch row) is unmet: the n and p pairs'
+offsets differ at random and the trim cancels only their mix at mid-supply (second review,
+case 2). Offsets before trim have sigma 1.6 mV at tt (design review R7 budget: 3 mV). The trim's
 input-referred step measured 0.37 / 0.38 / 0.35 mV and its range +-11.5 / +-12.1 / +-11.0 mV at
 tt / ss / ff (`signoff sim tests/review/review.toml dac --corner C`, nominal).
 Items not built yet and rows not met are in `signoff/pending`, which CI prints.

@@ -8,9 +8,9 @@ figures here are from the schematic (xschem leaf cells, estimated wire loads), n
 |---|---|---|---|
 | R1 | The open-loop decision cannot recover from a rail | Each bit starts from balance (3 clocks TDEC = 0, 13 open loop) in rtl/trim_sar.sv; the trim bench's decisions at nominal tt (hand run of benches/trim.sp, no mismatch, OUT, CMP and the code written out) | Every slot started within 0.6 mV of VMID (no rail carried over). The planned decide bench (code 111111 for a slot, then a half-LSB residual of the other sign) is **not written yet**. The run showed that a decision is biased by ~+0.25 mV: at the TDEC edge the switches kick INP-INN by up to -79 mV for ~10 ns, and a +0.29 mV residual barely reached the reader's trip in the slot (docs/failures.md, items 5 and 17). |
 | R2 | Phase margin budget too thin | ac bench (benches/ac.sp), 7 common modes, rows ugf, phase_margin, gain_margin; `signoff sim signoff/buffer.toml ac --corner C` | tt: UGF 11.7 MHz, PM 64 deg, GM 19 dB; ff: 10.7 MHz, 60 deg, 21 dB; ss: 11.1 MHz, 64 deg, 17 dB (before the last S_cc resizing; CI reruns them). The crossings (slow-hot 3.0 V, fast-cold 3.6 V) are **not run yet**. |
-| R3 | One-sided SAR residual | Extra DAC unit in TMODE (trim_dac); tests/sar/tb_trim_sar.sv sweeps the injected offset in 0.05 LSB steps; trim bench row vos_trimmed | SAR bench: 1264 cases, 0 failures (residual within +-1/2 LSB in the logic). Transistors: see R1 (decision bias) and the trim row in the README. |
-| R4 | Start-up row against the power-up trim | top bench: supplies and IREF ramp with EN low, IN at 0.5 V and then at VDD-0.5 V (second review, case 3); EN after start-up | see the README's results (startup, function_tt) |
+| R3 | One-sided SAR residual | Extra DAC unit in TMODE (trim_dac); tests/sar/tb_trim_sar.sv sweeps the injected offset in 0.05 LSB steps; trim bench row vos_trimmed | SAR bench: 1264 cases, 0 failures (residual within +-1/2 LSB in the logic). Transistors, 16 samples a corner after the 1.5 LSB pre-bias (docs/failures.md 17): abs(Vos) 0.001-0.26 mV tt, 0.010-0.24 ss, 0.004-0.24 ff. |
+| R4 | Start-up row against the power-up trim | top bench: supplies and IREF ramp with EN low, IN at 0.5 V and then at VDD-0.5 V (second review, case 3); EN after start-up | top bench: function 0.55 / 0.51 / 0.60 mV, start-up 2.9 / 0.09 / 2.9 us at tt / ss / ff |
 | R5 | Level shifters at slow-cold low supply | benches/ls_up.sp at ss and ff: `make io-corners` | ss: tplh 7.6 ns, tphl 1.0 ns; ff: static 3.2 nA; without VDDL OUT rests at 0 (ss, ff) |
 | R6 | Trim step follows IREF, not gm1 | benches/dac.sp: `signoff sim tests/review/review.toml dac --corner C` (nominal, no mismatch) | LSB 0.365 / 0.384 / 0.349 mV and range +-11.5 / +-12.1 / +-11.0 mV at tt / ss / ff. The crossings are **not run yet**. |
-| R7 | Summing stage dominates the untrimmed offset | trim bench, vos_untrimmed over 16 samples at each corner (CI) | tt, 16 samples (first run, before the fc_sum resizing): -3.2 to +3.1 mV, all inside +-11 mV; CI reruns it at three corners |
+| R7 | Summing stage dominates the untrimmed offset | trim bench, vos_untrimmed over 16 samples at each corner (CI) | 16 samples a corner: -3.2..+3.1 mV tt (sigma 1.6), -3.7..+3.3 ss, -2.9..+3.0 ff; all inside the +-11 mV range |
 | R8 | Power-up leaves logic and shifters unknown | tests/sar/tb_reset.sv (row sar_reset) in RTL and on the Yosys gate netlist; top bench power-up 2 with VDDL rising 2 us after VDD | sar_reset: 0 unknown outputs; 0 unreset flops of 23 |
