@@ -16,7 +16,7 @@ CONFIGS     := $(wildcard signoff/*.toml)
 .PHONY: all build netlists test test-tools test-flow signoff top-tt
 all: build top-tt
 
-build: netlists
+build: netlists build/sar/trim_sar.vvp
 
 netlists: $(NETLISTS)
 
