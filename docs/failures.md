@@ -71,3 +71,6 @@ signoff/buffer.toml BENCH --corner C` on the schematic unless a line says otherw
     the TMODE pre-bias of the DAC from 1 unit (1/2 LSB) to 3 units (1.5 LSB), the added LSB
     cancelling the comparison's measured offset; this cancels a measured systematic error and
     leaves its spread over corners and mismatch (about 0.3 mV) in the residual.
+18. **The first decide bench expected CMP = 0 for code 32 and read 1.** Cause: its code choice
+    left out the TMODE pre-bias (1.5 LSB), so code 32 was +0.30 mV in unity gain, at the
+    comparison's threshold. Fix: code 33 in that slot (-0.06 mV in unity gain, ~-1 LSB as decided).

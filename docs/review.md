@@ -6,8 +6,8 @@ figures here are from the schematic (xschem leaf cells, estimated wire loads), n
 
 | id | finding | test or run | latest result |
 |---|---|---|---|
-| R1 | The open-loop decision cannot recover from a rail | Each bit starts from balance (3 clocks TDEC = 0, 13 open loop) in rtl/trim_sar.sv; the trim bench's decisions at nominal tt (hand run of benches/trim.sp, no mismatch, OUT, CMP and the code written out) | Every slot started within 0.6 mV of VMID (no rail carried over). The planned decide bench (code 111111 for a slot, then a half-LSB residual of the other sign) is **not written yet**. The run showed that a decision is biased by ~+0.25 mV: at the TDEC edge the switches kick INP-INN by up to -79 mV for ~10 ns, and a +0.29 mV residual barely reached the reader's trip in the slot (docs/failures.md, items 5 and 17). |
-| R2 | Phase margin budget too thin | ac bench (benches/ac.sp), 7 common modes, rows ugf, phase_margin, gain_margin; `signoff sim signoff/buffer.toml ac --corner C` | tt: UGF 11.7 MHz, PM 64 deg, GM 19 dB; ff: 10.7 MHz, 60 deg, 21 dB; ss: 11.1 MHz, 64 deg, 17 dB (before the last S_cc resizing; CI reruns them). The crossings (slow-hot 3.0 V, fast-cold 3.6 V) are **not run yet**. |
+| R1 | The open-loop decision cannot recover from a rail | Each bit starts from balance (3 clocks TDEC = 0, 13 open loop) in rtl/trim_sar.sv; benches/decide.sp (`signoff sim tests/review/review.toml decide --corner tt`): code 63 (OUT at the low rail), then code 31; code 0 (high rail), then code 33 | tt, ss, ff: after the railed slots CMP ended 1 for a residual of about +1 LSB as decided (+0.66, +0.71, +0.60 mV in unity gain) and 0 for about -1 LSB (-0.06, -0.06, -0.10 mV): flips = 1 at each. The +-1/2 LSB case is **not shown** (listed in signoff/pending). Each decision carries an offset of its own (~-0.25 to -0.4 mV, the switches' kick at the TDEC edge), cancelled by 1 LSB of the TMODE pre-bias (docs/failures.md 17). |
+| R2 | Phase margin budget too thin | ac bench (benches/ac.sp), 7 common modes, rows ugf, phase_margin, gain_margin; `signoff sim signoff/buffer.toml ac --corner C` | tt: UGF 11.7 MHz, PM 64.1 deg, GM 19.0 dB; ss: 11.3 MHz, 66.6 deg, 18.5 dB; ff: 10.7 MHz, 59.8 deg, 21.6 dB. The crossings (slow-hot 3.0 V, fast-cold 3.6 V) are **not run yet**. |
 | R3 | One-sided SAR residual | Extra DAC unit in TMODE (trim_dac); tests/sar/tb_trim_sar.sv sweeps the injected offset in 0.05 LSB steps; trim bench row vos_trimmed | SAR bench: 1264 cases, 0 failures (residual within +-1/2 LSB in the logic). Transistors, 16 samples a corner after the 1.5 LSB pre-bias (docs/failures.md 17): abs(Vos) 0.001-0.26 mV tt, 0.010-0.24 ss, 0.004-0.24 ff. |
 | R4 | Start-up row against the power-up trim | top bench: supplies and IREF ramp with EN low, IN at 0.5 V and then at VDD-0.5 V (second review, case 3); EN after start-up | top bench: function 0.55 / 0.51 / 0.60 mV, start-up 2.9 / 0.09 / 2.9 us at tt / ss / ff |
 | R5 | Level shifters at slow-cold low supply | benches/ls_up.sp at ss and ff: `make io-corners` | ss: tplh 7.6 ns, tphl 1.0 ns; ff: static 3.2 nA; without VDDL OUT rests at 0 (ss, ff) |
