@@ -88,4 +88,10 @@ kind has them, and tclsh with tcllib, make and python3.
   measurement code (Tcl gm and THD post scripts with tcltest, the flow report reader), of the cell
   generators, then `signoff run signoff/buffer.toml`; it fails on SIGNOFF FAIL or ERROR.
 - `make io-corners` runs the trim-interface cells' benches at ss and ff;
-  `signoff sim tests/review/review.toml dac --corner C` the DAC step and range.
+  `signoff sim tests/review/review.toml dac --corner C` the DAC step and range, and
+  `... decide --corner C` the decision after a railed slot (design review R1).
+
+Run time: in this session's run of `.ci/run` on a clean clone (8 cores), `signoff run` spent
+1875 s in its spec group (the 48 trim samples dominate) and `.ci/run` about 33 minutes in all; on
+a 2-core machine expect about four times as long. The stretch row model_sfdr is not measured
+(no model yet) and gates nothing.
