@@ -42,15 +42,15 @@ C {sg13g2_pr/cap_cmim.sym} 0 260 0 0 {name=CP model=cap_cmim w=20u l=20u m=1 spi
 C {lab_pin.sym} 0 230 0 1 {name=l17 lab=CCP}
 C {lab_pin.sym} 0 290 0 1 {name=l18 lab=OUTc1}
 T {Cc/2 ~0.6 pF: UGF = gm1/(2 pi Cc) ~16 MHz} 60 300 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 400 260 0 0 {name=RP w=1u l=13u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 400 260 0 0 {name=RP w=1u l=17u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 230 0 1 {name=l19 lab=OUTc1}
 C {lab_pin.sym} 400 290 0 1 {name=l20 lab=OUT}
-T {Rz ~3.5 kOhm > 1/gm_out: the zero moves into the LHP near 70 MHz and adds ~12 deg at the UGF} 460 300 0 0 0.15 0.15 {}
+T {Rz ~4.6 kOhm > 1/gm_out: the zero moves into the LHP, below 70 MHz (13 um, 3.5 kOhm, put it near 70 MHz); 17 um buys back the ~3 deg that the larger n pair's tail capacitance costs} 460 300 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 800 260 0 0 {name=CN model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
 C {lab_pin.sym} 800 230 0 1 {name=l21 lab=CCN}
 C {lab_pin.sym} 800 290 0 1 {name=l22 lab=OUTc2}
 T {= XCP} 860 300 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 1200 260 0 0 {name=RN w=1u l=13u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1200 260 0 0 {name=RN w=1u l=17u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 230 0 1 {name=l23 lab=OUTc2}
 C {lab_pin.sym} 1200 290 0 1 {name=l24 lab=OUT}
 T {= XRP} 1260 300 0 0 0.15 0.15 {}

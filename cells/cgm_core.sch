@@ -149,13 +149,13 @@ C {lab_pin.sym} 380 1300 0 0 {name=l86 lab=VCN}
 C {lab_pin.sym} 420 1330 0 1 {name=l87 lab=t2b}
 C {lab_pin.sym} 420 1300 0 1 {name=l88 lab=VSS}
 T {cascode} 460 1340 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 1300 0 0 {name=M19 l=2u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 1300 0 0 {name=M19 l=4u w=16u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 1270 0 1 {name=l89 lab=DN1}
 C {lab_pin.sym} 780 1300 0 0 {name=l90 lab=INN}
 C {lab_pin.sym} 820 1330 0 1 {name=l91 lab=TN}
 C {lab_pin.sym} 820 1300 0 1 {name=l92 lab=VSS}
-T {input pairs with equal beta: n W/L 4, p W/L 14 (x 3.47); Vov 0.2 V at I0 per device, L = 2 um n pair, inverting side} 860 1340 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 1300 0 0 {name=M20 l=2u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {input pairs with equal beta: n W/L 4, p W/L 14 (x 3.47); Vov 0.2 V at I0 per device. Area is set by the n-to-p offset difference, which the mid-supply trim leaves and the handover turns into harmonics: kit mismatch 7 mV um (n) and 4.5 mV um (p) for dVt of one device. n pair, inverting side: 64 um2, sigma dVt 1.24 mV a pair (8u/2u gave 2.5 mV and THD -64.8 dBc on a sample); 24u/6u cost 6 deg PM in tail capacitance} 860 1340 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 1300 0 0 {name=M20 l=4u w=16u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 1270 0 1 {name=l93 lab=DN2}
 C {lab_pin.sym} 1180 1300 0 0 {name=l94 lab=INP}
 C {lab_pin.sym} 1220 1330 0 1 {name=l95 lab=TN}
@@ -166,7 +166,7 @@ C {lab_pin.sym} 20 1590 0 1 {name=l97 lab=DP1}
 C {lab_pin.sym} -20 1560 0 0 {name=l98 lab=INN}
 C {lab_pin.sym} 20 1530 0 1 {name=l99 lab=TP}
 C {lab_pin.sym} 20 1560 0 1 {name=l100 lab=TP}
-T {p pair in its own well (no body effect)} 60 1600 0 0 0.15 0.15 {}
+T {p pair in its own well (no body effect); 56 um2, sigma dVt 0.85 mV a pair} 60 1600 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 400 1560 0 0 {name=M22 l=2u w=28u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 1590 0 1 {name=l101 lab=DP2}
 C {lab_pin.sym} 380 1560 0 0 {name=l102 lab=INP}

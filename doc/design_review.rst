@@ -18,9 +18,13 @@ Case 2 - THD was judged without mismatch
 ----------------------------------------
 The offsets of the n and p pairs differ at random; the trim cancels only their mix at
 mid-supply, so the offset ramps between the two as the input crosses the handover region and
-adds a third harmonic that the nominal thd bench never sees. THD over the fixed-seed mismatch
-samples after the trim, as a binding row of the project's own configuration, is not built yet:
-it stands in signoff/pending (``thd_mismatch``).
+adds harmonics that the nominal thd bench never sees. The thd bench now trims each sample
+first (a bisection at mid-supply in the deck, the SAR's order of bits), and the project's row
+``thd_mismatch`` judges THD on the 16 fixed-seed samples at tt, ss and ff at the -66 dBc limit.
+The case held: with the 8/2 um n pair (sigma of dVt 2.5 mV a pair, the largest term of the
+difference) one tt sample gave -64.8 dBc. The n pair is now 16/4 um (1.24 mV), and a longer
+zero resistor buys back the phase that its tail capacitance costs; runs and attempts are in
+docs/failures.md.
 
 Case 3 - start-up could pass with a dead amplifier
 --------------------------------------------------

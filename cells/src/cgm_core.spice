@@ -42,9 +42,11 @@ XM17a t2a r2 VSS VSS sg13_hv_nmos w=12u l=2u ng=2 m=1 ; output half 1 of k = 2
 XM18a TN VCN t2a VSS sg13_hv_nmos w=12u l=1u ng=2 m=1 ; cascode
 XM17b t2b r2 VSS VSS sg13_hv_nmos w=12u l=2u ng=2 m=1 ; output half 2
 XM18b TN VCN t2b VSS sg13_hv_nmos w=12u l=1u ng=2 m=1 ; cascode
-* input pairs with equal beta: n W/L 4, p W/L 14 (x 3.47); Vov 0.2 V at I0 per device, L = 2 um
-XM19 DN1 INN TN VSS sg13_hv_nmos w=8u l=2u ng=1 m=1 ; n pair, inverting side
-XM20 DN2 INP TN VSS sg13_hv_nmos w=8u l=2u ng=1 m=1 ; n pair, non-inverting side
-XM21 DP1 INN TP TP sg13_hv_pmos w=28u l=2u ng=2 m=1 ; p pair in its own well (no body effect)
+* input pairs with equal beta: n W/L 4, p W/L 14 (x 3.47); Vov 0.2 V at I0 per device.
+* Area is set by the n-to-p offset difference, which the mid-supply trim leaves and the handover
+* turns into harmonics: kit mismatch 7 mV um (n) and 4.5 mV um (p) for dVt of one device.
+XM19 DN1 INN TN VSS sg13_hv_nmos w=16u l=4u ng=2 m=1 ; n pair, inverting side: 64 um2, sigma dVt 1.24 mV a pair (8u/2u gave 2.5 mV and THD -64.8 dBc on a sample); 24u/6u cost 6 deg PM in tail capacitance
+XM20 DN2 INP TN VSS sg13_hv_nmos w=16u l=4u ng=2 m=1 ; n pair, non-inverting side
+XM21 DP1 INN TP TP sg13_hv_pmos w=28u l=2u ng=2 m=1 ; p pair in its own well (no body effect); 56 um2, sigma dVt 0.85 mV a pair
 XM22 DP2 INP TP TP sg13_hv_pmos w=28u l=2u ng=2 m=1 ; p pair
 .ends

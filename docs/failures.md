@@ -74,3 +74,22 @@ signoff/buffer.toml BENCH --corner C` on the schematic unless a line says otherw
 18. **The first decide bench expected CMP = 0 for code 32 and read 1.** Cause: its code choice
     left out the TMODE pre-bias (1.5 LSB), so code 32 was +0.30 mV in unity gain, at the
     comparison's threshold. Fix: code 33 in that slot (-0.06 mV in unity gain, ~-1 LSB as decided).
+
+## Second review, case 2: THD over mismatch (issue 4)
+
+19. **THD after trim -64.8 dBc on one of 16 samples at tt** (limit -66; row thd_mismatch,
+    `signoff sim signoff/buffer.toml thd --corner tt --samples 16`; h3 -65.0 dBc; 16 values
+    -83.5 to -64.8 dBc). Cause: the n pair (8/2 um, 16 um2) had sigma 2.5 mV of dVt a pair, the
+    largest term of the n-to-p offset difference that the mid-supply trim leaves and the handover
+    ramps in (p pair 0.85 mV, bottom mirror ~0.7 mV, top sources ~0.3 mV, estimated from the
+    kit's mismatch parameters). Attempts, all at tt unless named:
+    - a: n pair 24/6 um and p pair 56/4 um (same W/L): PM fell from 64.1 to 50.9 deg (limit 55)
+      from the pairs' tail and drain capacitance; not kept.
+    - b: n pair 24/6 um alone: THD worst -72.3 dBc over the 16 samples, but PM 57.5 deg at tt,
+      so about 53 deg at ff (ff ran 4 deg below tt); not kept.
+    - c: b with the zero resistor 13 -> 17 um of rppd (~4.6 kOhm): PM 60.1 deg at tt, gain
+      margin 13.5 dB; ff would sit near the 55 deg limit; not kept.
+    - d (kept): n pair 16/4 um (64 um2, 1.24 mV) and the 17 um zero resistor: PM 64.5 tt,
+      59.6 ff deg; gm spread 6.6 % tt; settling 86 ns tt; THD worst over 16 samples -71.2 tt,
+      -69.9 ss, -68.4 ff dBc (ff sample 2, h2 -69.0 dBc). The margin at ff is 2.4 dB; the next
+      step would be a larger n pair with the phase bought back in the summing stage's mirror pole.
