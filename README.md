@@ -38,39 +38,45 @@ and `doc/design_review.rst`.
 ## Results
 
 Every figure below is from the schematic (xschem leaf cells with estimated wire loads; the core
-is not drawn yet), made in this session by `signoff sim signoff/buffer.toml BENCH --corner C`
-(mismatch rows: 16 fixed seeds a corner). CI reruns every row with `signoff run`; its verdict is
-the last line of its output. Corners: tt 3.3 V 27 C; ss 3.0 V -40 C; ff 3.6 V 105 C.
+is not drawn yet), made by `signoff run signoff/buffer.toml` in this session's `.ci/run` on a
+clean clone (mismatch rows: 16 fixed seeds a corner). The verdict of a run is the last line of
+its output. Corners: tt 3.3 V 27 C; ss 3.0 V -40 C; ff 3.6 V 105 C.
 
 | row | limit | tt | ss | ff | bench |
 |---|---|---|---|---|---|
-| gm spread over Vcm 0.1 V .. VDD-0.1 V | 15 % tt, 20 % | 7.3 % | 6.1 % | 8.4 % | gm |
+| gm spread over Vcm 0.1 V .. VDD-0.1 V | 15 % tt, 20 % | 6.6 % | 6.6 % | 7.8 % | gm |
 | sqrt(I_n) + sqrt(I_p) spread (reported) | - | 3.3 % | 3.6 % | 2.4 % | gm |
-| unity-gain frequency, lowest of 7 Vcm | >= 10 MHz | 11.7 | 11.3 | 10.7 | ac |
-| phase margin, lowest of 7 Vcm | >= 55 deg | 64.1 | 66.6 | 59.8 | ac |
-| gain margin, lowest of 7 Vcm | >= 10 dB | 19.0 | 18.5 | 21.6 | ac |
-| THD, 10 kHz, 0.15 V .. VDD-0.15 V | <= -66 dBc | -84.4 | -87.7 | -82.1 | thd (1) |
-| settling to 0.1 % of 1 V | <= 1000 ns | 88 | 94 | 76 | settle |
+| unity-gain frequency, lowest of 7 Vcm | >= 10 MHz | 11.6 | 11.3 | 10.6 | ac (1) |
+| phase margin, lowest of 7 Vcm | >= 55 deg | 64.5 | 67.3 | 59.6 | ac (1) |
+| gain margin, lowest of 7 Vcm | >= 10 dB | 16.3 | 16.0 | 17.6 | ac (1) |
+| THD, 10 kHz, 0.15 V .. VDD-0.15 V, nominal | <= -66 dBc | -85.4 | -89.3 | -82.2 | thd |
+| THD as above after the trim, worst of 16 samples | <= -66 dBc | -71.2 | -69.9 | -68.4 | thd |
+| settling to 0.1 % of 1 V | <= 1000 ns | 86 | 94 | 76 | settle |
 | supply current, no signal | <= 500 uA | 436 | - | - | iq |
-| abs(Vos) after trim, 16 samples | <= 0.6 mV | <= 0.26 | <= 0.24 | <= 0.24 | trim |
+| abs(Vos) after trim, 16 samples | <= 0.6 mV | <= 0.18 | <= 0.29 | <= 0.25 | trim |
 | clocks from EN to DONE | <= 128 | 114.5 | 114.5 | 114.5 | trim |
-| offset before trim, 16 samples (reported) | - | -3.2 .. 3.1 mV | -3.7 .. 3.3 mV | -2.9 .. 3.0 mV | trim |
-| offset change over Vcm after trim (stretch) | 2 mV | 4.7 (unmet) | 4.7 (unmet) | 4.4 (unmet) | trim |
-| whole circuit: worst abs(OUT - IN) at 0.5 V, VDD/2, VDD-0.5 V | <= 2 mV | 0.55 | 0.51 | 0.60 | top |
-| start-up with EN low (slower of two power-ups) | <= 10 us | 2.9 (2) | 0.09 | 2.9 (2) | top |
+| offset before trim, 16 samples (reported) | - | -3.2 .. 1.4 mV | -3.7 .. 1.7 mV | -2.8 .. 1.3 mV | trim |
+| offset change over Vcm after trim (stretch) | 2 mV | 5.1 (unmet) | 5.0 (unmet) | 4.8 (unmet) | trim |
+| whole circuit: worst abs(OUT - IN) at 0.5 V, VDD/2, VDD-0.5 V | <= 2 mV | 0.22 | 0.17 | 0.40 | top |
+| start-up with EN low (slower of two power-ups) | <= 10 us | 2.9 (2) | 0.10 | 2.9 (2) | top |
 | SAR bench failures / reset unknown outputs | 0 / 0 | 0 / 0 | | | sar (Icarus, no corner) |
 | flow: routing violations, setup / hold slack | 0, >= 0 | 0, 78.5 ns / 0.108 ns | | | flow (slow and fast libraries) |
 | model UGF error, model SFDR | 10 %, 80 dB | not built | | | model (pending) |
 
-(1) THD runs were made before the last change of Rz and S_cc (loop dynamics at MHz, not at
-10 kHz); CI reruns them. (2) The second power-up has VDDL rising 2 us after VDD; OUT reached IN
-only once VDDL was up (listed in signoff/pending).
+(1) At ss, for Vcm 2.5 V and 2.85 V, ngspice found the operating point only through its
+transient fallback (signoff notes this for the ac bench); the figures there (12.6 and 11.3 MHz,
+69.9 and 71.8 deg) lie in line with their neighbours, and the lowest margins are at other points.
+The bench's operating point is listed in signoff/pending. (2) The second power-up has VDDL rising
+2 us after VDD; OUT reached IN only once VDDL was up (listed in signoff/pending).
 
 The offset's change over common mode after trim (stretch row) is unmet: the n and p pairs'
 offsets differ at random and the trim cancels only their mix at mid-supply (second review,
-case 2). Offsets before trim have sigma 1.6 mV at tt (design review R7 budget: 3 mV). The trim's
-input-referred step measured 0.37 / 0.38 / 0.35 mV and its range +-11.5 / +-12.1 / +-11.0 mV at
-tt / ss / ff (`signoff sim tests/review/review.toml dac --corner C`, nominal).
+case 2). What that difference does to distortion is held by the THD row over the 16 trimmed
+samples; the n pair was made 16/4 um for it (docs/failures.md 19). Offsets before trim have sigma
+1.3 mV at tt over the 16 samples (design review R7 budget: 3 mV). The trim's input-referred step
+measured 0.37 / 0.38 / 0.35 mV and its range +-11.5 / +-12.1 / +-11.0 mV at tt / ss / ff
+(`signoff sim tests/review/review.toml dac --corner C`, nominal, run before the n pair's last
+change, which moved gm by under 1 %).
 Items not built yet and rows not met are in `signoff/pending`, which CI prints.
 
 ## Tools and tests
@@ -92,6 +98,7 @@ kind has them, and tclsh with tcllib, make and python3.
   `... decide --corner C` the decision after a railed slot (design review R1).
 
 Run time: in this session's run of `.ci/run` on a clean clone (8 cores), `signoff run` spent
-1875 s in its spec group (the 48 trim samples dominate) and `.ci/run` about 33 minutes in all; on
-a 2-core machine expect about four times as long. The stretch row model_sfdr is not measured
-(no model yet) and gates nothing.
+2574 s in its spec group (the 48 trim samples and the 48 trimmed THD samples dominate) and
+`.ci/run` 43 minutes in all, above the issue's aim of 30 minutes; on a 2-core machine expect
+about four times as long. The stretch row model_sfdr is not measured (no model yet) and gates
+nothing.
