@@ -38,48 +38,15 @@ rl out mid 10k
 cl out mid 5p
 vmid mid 0 {vdd/2}
 .control
-* trim by bisection at IN = VDD/2 (the sine source's DC value)
-alterparam c5=1
-reset
-op
-let d = v(out) - v(in)
-if d le 0
-  alterparam c5=0
-end
-alterparam c4=1
-reset
-op
-let d = v(out) - v(in)
-if d le 0
-  alterparam c4=0
-end
-alterparam c3=1
-reset
-op
-let d = v(out) - v(in)
-if d le 0
-  alterparam c3=0
-end
-alterparam c2=1
-reset
-op
-let d = v(out) - v(in)
-if d le 0
-  alterparam c2=0
-end
-alterparam c1=1
-reset
-op
-let d = v(out) - v(in)
-if d le 0
-  alterparam c1=0
-end
-alterparam c0=1
-reset
-op
-let d = v(out) - v(in)
-if d le 0
-  alterparam c0=0
+* trim by bisection at IN = VDD/2 (the sine source's DC value), bits 5..0
+foreach bit 5 4 3 2 1 0
+  alterparam c$bit=1
+  reset
+  op
+  let d = v(out) - v(in)
+  if d le 0
+    alterparam c$bit=0
+  end
 end
 reset
 op

@@ -1,7 +1,6 @@
-import os, sys; from sch import Sch
+import os; from sch import Sch
 W = dict(n1=('0.5u','4u'), p1=('2.6u','4u'), hdr=('4u','0.5u'), ftr=('1u','0.5u'), pu=('0.5u','0.5u'),
          n2=('0.5u','0.45u'), p2=('1u','0.4u'))
-if len(sys.argv) > 1: exec(sys.argv[1])
 s = Sch('cmp_rd: reader of OUT during trim: gated hv inverter on OUT (VDD), then an hv inverter on VDDL; CMP = OUT above ~VDD/2 and TM (typed out by tools/io_sch/cmp_rd.py)')
 s.pins('io', [('io','VDD'),('io','VDDL'),('io','VSS')])
 s.pins('in', [('in','OUT'),('in','TM'),('in','TMB')], y0=-80)

@@ -1,6 +1,5 @@
-import os, sys; from sch import Sch
+import os; from sch import Sch
 W = dict(lvn=('1u','0.13u'), cas=('20u','0.45u'), pu1=('1u','1u'), pu2=('0.5u','1.5u'), kp=('1u','0.45u'), cap=('2u','2u'))
-if len(sys.argv) > 1: exec(sys.argv[1])
 s = Sch('ls_up: cross-coupled level shifter VDDL logic to VDD; lv input nMOS under hv cascode (R5); rests at OUT=0 without VDDL (R8) (typed out by tools/io_sch/ls_up.py)')
 s.pins('io', [('io','VDD'),('io','VDDL'),('io','VSS')])
 s.pins('in', [('in','IN'),('in','INB')], y0=-80)

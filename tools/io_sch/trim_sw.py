@@ -1,8 +1,7 @@
-import os, sys; from sch import Sch
+import os; from sch import Sch
 W = dict(inn=('4u','0.45u',1), inp=('10u','0.4u',1), fbn=('20u','0.45u',2), fbp=('40u','0.4u',4), fbdn=('10u','0.45u',1), fbdp=('20u','0.4u',2),
          cc1n=('2u','0.45u',1), cc1p=('12u','0.4u',2), cc2n=('10u','0.45u',1), cc2p=('4u','0.4u',1), midn=('1u','0.45u',1), midp=('2u','0.4u',1),
          hdr=('8u','0.5u',1), ftr=('2u','0.5u',1), rseg=('0.5e-6','50e-6'))
-if len(sys.argv) > 1: exec(sys.argv[1])
 s = Sch('trim_sw: hv transmission gates of the trim configuration and the VMID divider (powered only in trim) (typed out by tools/io_sch/trim_sw.py)')
 s.pins('io', [('io','VDD'),('io','VSS')])
 s.pins('io', [('io','IN'),('io','FB'),('io','INP'),('io','INN'),('io','CCA1'),('io','CCB1'),('io','CCA2'),('io','CCB2')], y0=-120)
