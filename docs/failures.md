@@ -93,3 +93,15 @@ signoff/buffer.toml BENCH --corner C` on the schematic unless a line says otherw
       59.6 ff deg; gm spread 6.6 % tt; settling 86 ns tt; THD worst over 16 samples -71.2 tt,
       -69.9 ss, -68.4 ff dBc (ff sample 2, h2 -69.0 dBc). The margin at ff is 2.4 dB; the next
       step would be a larger n pair with the phase bought back in the summing stage's mirror pole.
+
+## Offset change over common mode after trim (stretch row)
+
+20. **vos_cm_delta 5.06 mV at tt sample 8** (stretch limit 2 mV; CI's `signoff run` this session,
+    schematic; 48 values 0.15 to 5.06 mV, 21 above 2 mV; worst 5.02 ss, 4.84 ff). Cause: the trim
+    cancels the offset at mid-supply only; near the rails one pair alone works, and the n and p
+    pairs' random offsets differ (the same difference that second review case 2 names). The
+    16/4 um n pair of item 19 lowered its share, yet 1.2 mV of n-pair sigma with 0.85 mV of
+    p pair and the mirrors leaves a difference of sigma ~1.7 mV, so 2 mV is not met at 16
+    samples. No attempt aimed at this row yet (the row gates nothing); it stays in
+    signoff/pending. The next step would be larger pairs and mirrors with the phase bought back,
+    or a second trim at one rail.
