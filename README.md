@@ -97,8 +97,9 @@ kind has them, and tclsh with tcllib, make and python3.
   `signoff sim tests/review/review.toml dac --corner C` the DAC step and range, and
   `... decide --corner C` the decision after a railed slot (design review R1).
 
-Run time: in this session's run of `.ci/run` on a clean clone (8 cores), `signoff run` spent
-2574 s in its spec group (the 48 trim samples and the 48 trimmed THD samples dominate) and
-`.ci/run` 43 minutes in all, above the issue's aim of 30 minutes; on a 2-core machine expect
-about four times as long. The stretch row model_sfdr is not measured (no model yet) and gates
+Run time: in this session's run of `.ci/run` on a clean clone of commit 0df1b44 (8 cores),
+`signoff run` spent 1988 s in its spec group (the 48 trim samples and the 48 trimmed THD samples
+dominate) and `.ci/run` 33 minutes in all, above the issue's aim of 30 minutes (an earlier run of
+the same benches took 43 minutes on the same kind of machine); on a 2-core machine expect about
+four times as long. The stretch row model_sfdr is not measured (no model yet) and gates
 nothing.
