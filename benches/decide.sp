@@ -4,9 +4,9 @@
 * TDEC = 0 (unity gain about VMID), 1.3 us open loop.  Slot 1 code 63 (OUT driven to the low
 * rail), slot 2 code 31, slot 3 code 0 (OUT to the high rail), slot 4 code 33.  The residual
 * of each slot is OUT - VMID at the end of its unity-gain phase (res2_mv, res4_mv; it includes the
-* TMODE pre-bias of 1.5 LSB, of which 1 LSB cancels the comparison's own offset of ~-0.3 mV): at
-* nominal tt about +0.66 mV in slot 2 (+1 LSB as decided: CMP must end 1) and -0.06 mV in slot 4
-* (-1 LSB as decided: CMP must end 0).  cmp2, cmp4 are CMP at the end of slots 2 and 4; flips = 1
+* TMODE pre-bias of 1.5 LSB, of which 1 LSB cancels the comparison's own threshold, a residual of
+* ~+0.3 mV before CMP reads 1, docs/failures.md 17): at nominal tt about +0.66 mV in slot 2
+* (+1 LSB as decided: CMP must end 1) and -0.06 mV in slot 4 (-1 LSB as decided: CMP must end 0).  cmp2, cmp4 are CMP at the end of slots 2 and 4; flips = 1
 * when both ended as they must.
 .include ../netlist/cgm_amp.spice
 .include ../netlist/cgm_buffer.spice

@@ -101,7 +101,7 @@ signoff/buffer.toml BENCH --corner C` on the schematic unless a line says otherw
     cancels the offset at mid-supply only; near the rails one pair alone works, and the n and p
     pairs' random offsets differ (the same difference that second review case 2 names). The
     16/4 um n pair of item 19 lowered its share, yet 1.2 mV of n-pair sigma with 0.85 mV of
-    p pair and the mirrors leaves a difference of sigma ~1.7 mV (estimated from the kit's mismatch parameters, as in item 19), so 2 mV is not met at 16
-    samples. No attempt aimed at this row yet (the row gates nothing); it stays in
+    p pair and the mirrors leaves a difference of sigma ~1.7 mV (estimated from the kit's
+    mismatch parameters, as in item 19), so 2 mV is not met at 16 samples. No attempt aimed at this row yet (the row gates nothing); it stays in
     signoff/pending. The next step would be larger pairs and mirrors with the phase bought back,
     or a second trim at one rail.

@@ -6,7 +6,7 @@ figures here are from the schematic (xschem leaf cells, estimated wire loads), n
 
 | id | finding | test or run | latest result |
 |---|---|---|---|
-| R1 | The open-loop decision cannot recover from a rail | Each bit starts from balance (3 clocks TDEC = 0, 13 open loop) in rtl/trim_sar.sv; benches/decide.sp (`signoff sim tests/review/review.toml decide --corner tt`): code 63 (OUT at the low rail), then code 31; code 0 (high rail), then code 33 | Run before the n pair's last change (16/4 um; gm moved under 1 %). tt, ss, ff: after the railed slots CMP ended 1 for a residual of about +1 LSB as decided (+0.66, +0.71, +0.60 mV in unity gain) and 0 for about -1 LSB (-0.06, -0.06, -0.10 mV): flips = 1 at each. The +-1/2 LSB case is **not shown** (listed in signoff/pending). Each decision carries an offset of its own (~-0.25 to -0.4 mV, the switches' kick at the TDEC edge), cancelled by 1 LSB of the TMODE pre-bias (docs/failures.md 17). |
+| R1 | The open-loop decision cannot recover from a rail | Each bit starts from balance (3 clocks TDEC = 0, 13 open loop) in rtl/trim_sar.sv; benches/decide.sp (`signoff sim tests/review/review.toml decide --corner tt`): code 63 (OUT at the low rail), then code 31; code 0 (high rail), then code 33 | Run before the n pair's last change (16/4 um; gm moved under 1 %). tt, ss, ff: after the railed slots CMP ended 1 for a residual of about +1 LSB as decided (+0.66, +0.71, +0.60 mV in unity gain) and 0 for about -1 LSB (-0.06, -0.06, -0.10 mV): flips = 1 at each. The +-1/2 LSB case is **not shown** (listed in signoff/pending). Each decision has a threshold of its own: a residual of ~+0.25 to +0.4 mV is needed before CMP reads 1 (the switches' kick at the TDEC edge), cancelled by 1 LSB of the TMODE pre-bias (docs/failures.md 17). |
 | R2 | Phase margin budget too thin | ac bench (benches/ac.sp), 7 common modes, rows ugf, phase_margin, gain_margin; `signoff sim signoff/buffer.toml ac --corner C` | CI (`signoff run`, this session): tt: UGF 11.6 MHz, PM 64.5 deg, GM 16.3 dB; ss: 11.3 MHz, 67.3 deg, 16.0 dB; ff: 10.6 MHz, 59.6 deg, 17.6 dB. At ss, Vcm 2.5 and 2.85 V, the operating point came only from ngspice's transient fallback (listed in signoff/pending). The crossings (slow-hot 3.0 V, fast-cold 3.6 V) are **not run yet**. |
 | R3 | One-sided SAR residual | Extra DAC unit in TMODE (trim_dac); tests/sar/tb_trim_sar.sv sweeps the injected offset in 0.05 LSB steps; trim bench row vos_trimmed | SAR bench: 1264 cases, 0 failures (residual within +-1/2 LSB in the logic). Transistors, 16 samples a corner after the 1.5 LSB pre-bias (docs/failures.md 17), CI this session: abs(Vos) 0.013-0.18 mV tt, 0.005-0.29 ss, 0.011-0.25 ff. |
 | R4 | Start-up row against the power-up trim | top bench: supplies and IREF ramp with EN low, IN at 0.5 V and then at VDD-0.5 V (second review, case 3); EN after start-up | CI this session: function 0.22 / 0.17 / 0.40 mV, start-up 2.9 / 0.10 / 2.9 us at tt / ss / ff |
