@@ -5,8 +5,9 @@
 .param vdd=3.3 c0=0 c1=0 c2=0 c3=0 c4=0 c5=0 vid=0
 .csparam vddc={vdd}
 vdd vdd 0 {vdd}
-riref iref_s iref 10meg
-iiref 0 iref_s 10u
+* IREF: 10 uA source with its 10 MOhm output resistance across it
+iiref 0 iref 10u
+riref iref 0 10meg
 xbias vdd 0 iref VB1 VB3 VCN VCP VCNF VCPF VPS VABN VABP VX bias
 vcm cm 0 {vdd/2}
 vdp inp cm {vid/2}

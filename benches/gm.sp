@@ -10,8 +10,9 @@
 .csparam vlo=0.1
 .csparam vhi={vdd-0.1}
 vdd vdd 0 {vdd}
-riref iref_s iref 10meg
-iiref 0 iref_s 10u
+* IREF: 10 uA source with its 10 MOhm output resistance across it
+iiref 0 iref 10u
+riref iref 0 10meg
 vcm cm 0 1.65
 vdp inp cm dc 0.5m
 vdn cm inn dc 0.5m

@@ -7,8 +7,9 @@
 .param vdd=3.3 vddl=1.2
 vdd vdd 0 {vdd}
 vddl vddl 0 {vddl}
-riref iref_s iref 10meg
-iiref 0 iref_s 10u
+* IREF: 10 uA source with its 10 MOhm output resistance across it
+iiref 0 iref 10u
+riref iref 0 10meg
 vin ins 0 {vdd/2}
 rin ins in 50
 vlo lo 0 0

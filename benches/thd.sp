@@ -14,8 +14,9 @@
 .param c0=0 c1=0 c2=0 c3=0 c4=0 c5=1
 vdd vdd 0 {vdd}
 vddl vddl 0 {vddl}
-riref iref_s iref 10meg
-iiref 0 iref_s 10u
+* IREF: 10 uA source with its 10 MOhm output resistance across it
+iiref 0 iref 10u
+riref iref 0 10meg
 vin ins 0 sin({vdd/2} {vdd/2-0.15} 10k 0 0 0)
 rin ins in 50
 * trim code at the 1.2 V pins, through 1 kOhm as from the logic
