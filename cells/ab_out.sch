@@ -19,7 +19,7 @@ C {lab_pin.sym} 20 30 0 1 {name=l1 lab=GN}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=VABP}
 C {lab_pin.sym} 20 -30 0 1 {name=l3 lab=GP}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VDD}
-T {class-AB control, low Vov: Iq insensitive to the branch current} 60 40 0 0 0.15 0.15 {}
+T {class-AB control, low Vov: GP-GN set by VABP/VABN; ~4 I0 each at balance} 60 40 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 400 0 0 0 {name=MAN l=0.5u w=6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 -30 0 1 {name=l5 lab=GP}
 C {lab_pin.sym} 380 0 0 0 {name=l6 lab=VABN}
@@ -31,26 +31,18 @@ C {lab_pin.sym} 820 30 0 1 {name=l9 lab=OUT}
 C {lab_pin.sym} 780 0 0 0 {name=l10 lab=GP}
 C {lab_pin.sym} 820 -30 0 1 {name=l11 lab=VDD}
 C {lab_pin.sym} 820 0 0 1 {name=l12 lab=VDD}
-T {Iq 130 uA; wide so that at VDD-0.15 V (triode, 150 uA into 10 kOhm) gm_out keeps the UGF >= 10 MHz} 860 40 0 0 0.15 0.15 {}
+T {Iq 20 I0 (~150 uA); L 0.5 um: L 1 um doubled the GP capacitance and cost 12 deg PM (docs/failures.md 21); wide for gain at VDD-0.15 V (triode, sourcing 150 uA)} 860 40 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1200 0 0 0 {name=MON l=0.5u w=60u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 -30 0 1 {name=l13 lab=OUT}
 C {lab_pin.sym} 1180 0 0 0 {name=l14 lab=GN}
 C {lab_pin.sym} 1220 30 0 1 {name=l15 lab=VSS}
 C {lab_pin.sym} 1220 0 0 1 {name=l16 lab=VSS}
-T {Iq 130 uA; wide for gm at 0.15 V (triode, sinking 150 uA)} 1260 40 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 0 260 0 0 {name=CP model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
+T {Iq 20 I0; wide for gain at 0.15 V (triode, sinking 150 uA)} 1260 40 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 0 260 0 0 {name=CP model=cap_cmim w=19u l=19u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 230 0 1 {name=l17 lab=CCP}
-C {lab_pin.sym} 0 290 0 1 {name=l18 lab=OUTc1}
-T {Cc/2 ~0.6 pF: UGF = gm1/(2 pi Cc) ~16 MHz} 60 300 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 400 260 0 0 {name=RP w=1u l=17u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 400 230 0 1 {name=l19 lab=OUTc1}
+C {lab_pin.sym} 0 290 0 1 {name=l18 lab=OUT}
+T {Cc/2 ~0.55 pF: UGF >= 11 MHz at 3.0 V, 105 C (gm1 0.6x of typical); GM >= 10 dB at 3.6 V, -40 C} 60 300 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 400 260 0 0 {name=CN model=cap_cmim w=19u l=19u m=1 spiceprefix=X}
+C {lab_pin.sym} 400 230 0 1 {name=l19 lab=CCN}
 C {lab_pin.sym} 400 290 0 1 {name=l20 lab=OUT}
-T {Rz ~4.6 kOhm > 1/gm_out: the zero moves into the LHP, below 70 MHz (13 um, 3.5 kOhm, put it near 70 MHz); 17 um buys back the ~3 deg that the larger n pair's tail capacitance costs} 460 300 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 800 260 0 0 {name=CN model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
-C {lab_pin.sym} 800 230 0 1 {name=l21 lab=CCN}
-C {lab_pin.sym} 800 290 0 1 {name=l22 lab=OUTc2}
-T {= XCP} 860 300 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 1200 260 0 0 {name=RN w=1u l=17u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1200 230 0 1 {name=l23 lab=OUTc2}
-C {lab_pin.sym} 1200 290 0 1 {name=l24 lab=OUT}
-T {= XRP} 1260 300 0 0 0.15 0.15 {}
+T {= XCP} 460 300 0 0 0.15 0.15 {}

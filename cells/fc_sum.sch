@@ -66,13 +66,13 @@ C {lab_pin.sym} 1180 260 0 0 {name=l30 lab=VCN}
 C {lab_pin.sym} 1220 290 0 1 {name=l31 lab=DP2}
 C {lab_pin.sym} 1220 260 0 1 {name=l32 lab=VSS}
 T {= MD1} 1260 300 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 520 0 0 {name=MB1 l=4u w=80u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 520 0 0 {name=MB1 l=2u w=80u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 490 0 1 {name=l33 lab=DP1}
 C {lab_pin.sym} -20 520 0 0 {name=l34 lab=L2}
 C {lab_pin.sym} 20 550 0 1 {name=l35 lab=VSS}
 C {lab_pin.sym} 20 520 0 1 {name=l36 lab=VSS}
 T {mirror input, up to 80 uA (ff: 100 uA): Vov <= 0.35 V keeps it saturated under the cascode; 320 um2 for offset} 60 560 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 520 0 0 {name=MB2 l=4u w=80u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 520 0 0 {name=MB2 l=2u w=80u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 490 0 1 {name=l37 lab=DP2}
 C {lab_pin.sym} 380 520 0 0 {name=l38 lab=L2}
 C {lab_pin.sym} 420 550 0 1 {name=l39 lab=VSS}

@@ -3,8 +3,9 @@
 * trim_dac injects into fc_sum's top summing nodes DN1/DN2.
 * Wire loads: estimated from the floorplan (core ~150 x 120 um, blocks abutting): 0.2 fF/um
 * of Metal2 over 50-150 um per inter-block net; a drawn cell's nets will drop theirs.
-* GP/GN and CCP/CCN are separate ports: S_cc (in trim_sw) joins them in normal operation.
-.subckt cgm_amp VDD VSS IREF VX INP INN OUT GP GN CCP CCN B0 B1 B2 B3 B4 B5 BB0 BB1 BB2 BB3 BB4 BB5 TM TMB
+* DN2/DP2 (the folding nodes) and CCP/CCN are separate ports: S_cc (in trim_sw) joins them in
+* normal operation (cascoded Miller compensation).
+.subckt cgm_amp VDD VSS IREF VX INP INN OUT DN2 DP2 CCP CCN B0 B1 B2 B3 B4 B5 BB0 BB1 BB2 BB3 BB4 BB5 TM TMB
 xbias VDD VSS IREF VB1 VB3 VCN VCP VCNF VCPF VPS VABN VABP VX bias
 xcore VDD VSS INP INN VB1 VB3 VCN VCP DN1 DN2 DP1 DP2 cgm_core
 xsum VDD VSS DN1 DN2 DP1 DP2 VPS VCPF VCNF VABP VABN GP GN fc_sum

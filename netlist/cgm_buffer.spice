@@ -4,8 +4,8 @@
 * differential level shifters need.  Estimated wire loads on the inter-block nets.
 * Ports (architecture, 'Ports of cgm_buffer'): VDD VSS VDDL IREF IN OUT FB TRIM<5:0> TMODE TDEC CMP.
 .subckt cgm_buffer VDD VSS VDDL IREF IN OUT FB TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TMODE TDEC CMP
-xamp VDD VSS IREF VX INP INN OUT GP GN CCP CCN B0 B1 B2 B3 B4 B5 BB0 BB1 BB2 BB3 BB4 BB5 TM TMB cgm_amp
-xsw VDD VSS IN FB INP INN CCP GP CCN GN TM TMB TD TDB trim_sw
+xamp VDD VSS IREF VX INP INN OUT DN2 DP2 CCP CCN B0 B1 B2 B3 B4 B5 BB0 BB1 BB2 BB3 BB4 BB5 TM TMB cgm_amp
+xsw VDD VSS IN FB INP INN CCP DN2 CCN DP2 TM TMB TD TDB trim_sw
 xrd VDD VDDL VSS OUT TM TMB CMP cmp_rd
 * complements of the 1.2 V code for the differential level shifters
 xn0 TRIMN0 TRIM0 VDDL VSS sg13g2_inv_1
@@ -28,6 +28,8 @@ xlsd VDD VDDL VSS TDEC TDECN TD TDB ls_up
 cw_inp INP VSS 20f
 cw_inn INN VSS 20f
 cw_ccp CCP VSS 10f
+cw_dn2s DN2 VSS 20f
+cw_dp2s DP2 VSS 20f
 cw_ccn CCN VSS 10f
 cw_tm TM VSS 40f
 cw_tmb TMB VSS 40f

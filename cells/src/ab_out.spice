@@ -1,6 +1,7 @@
-* ab_out: floating class-AB control (Monticelli), the output pair and the two Miller capacitors,
-* each with an rppd nulling resistor; CCP/CCN are the capacitors' gate-side ends, which reach
-* GP/GN through S_cc in trim_sw (open during the trim decisions).
+* ab_out: floating class-AB control (Monticelli), the output pair and the two Miller capacitors.
+* Cascoded Miller compensation: CCP/CCN reach the summing stage's folding nodes DN2/DP2 (the
+* cascodes' sources) through S_cc in trim_sw, not GP/GN, so the capacitors' feed-forward current
+* lands in a low-impedance node and no nulling resistor is needed; S_cc opens in the decisions.
 .subckt ab_out VDD VSS GP GN OUT VABP VABN CCP CCN
 *.iopin VDD
 *.iopin VSS
@@ -11,12 +12,10 @@
 *.ipin VABN
 *.iopin CCP
 *.iopin CCN
-XMAP GN VABP GP VDD sg13_hv_pmos w=20u l=0.5u ng=2 m=1 ; class-AB control, low Vov: Iq insensitive to the branch current
+XMAP GN VABP GP VDD sg13_hv_pmos w=20u l=0.5u ng=2 m=1 ; class-AB control, low Vov: GP-GN set by VABP/VABN; ~4 I0 each at balance
 XMAN GP VABN GN VSS sg13_hv_nmos w=6u l=0.5u ng=1 m=1 ; class-AB control
-XMOP OUT GP VDD VDD sg13_hv_pmos w=200u l=0.5u ng=10 m=1 ; Iq 130 uA; wide so that at VDD-0.15 V (triode, 150 uA into 10 kOhm) gm_out keeps the UGF >= 10 MHz
-XMON OUT GN VSS VSS sg13_hv_nmos w=60u l=0.5u ng=6 m=1 ; Iq 130 uA; wide for gm at 0.15 V (triode, sinking 150 uA)
-XCP CCP OUTc1 cap_cmim w=20u l=20u m=1 ; Cc/2 ~0.6 pF: UGF = gm1/(2 pi Cc) ~16 MHz
-XRP OUTc1 OUT VSS rppd w=1u l=17u m=1 b=0 ; Rz ~4.6 kOhm > 1/gm_out: the zero moves into the LHP, below 70 MHz (13 um, 3.5 kOhm, put it near 70 MHz); 17 um buys back the ~3 deg that the larger n pair's tail capacitance costs
-XCN CCN OUTc2 cap_cmim w=20u l=20u m=1 ; = XCP
-XRN OUTc2 OUT VSS rppd w=1u l=17u m=1 b=0 ; = XRP
+XMOP OUT GP VDD VDD sg13_hv_pmos w=200u l=0.5u ng=10 m=1 ; Iq 20 I0 (~150 uA); L 0.5 um: L 1 um doubled the GP capacitance and cost 12 deg PM (docs/failures.md 21); wide for gain at VDD-0.15 V (triode, sourcing 150 uA)
+XMON OUT GN VSS VSS sg13_hv_nmos w=60u l=0.5u ng=6 m=1 ; Iq 20 I0; wide for gain at 0.15 V (triode, sinking 150 uA)
+XCP CCP OUT cap_cmim w=19u l=19u m=1 ; Cc/2 ~0.55 pF: UGF >= 11 MHz at 3.0 V, 105 C (gm1 0.6x of typical); GM >= 10 dB at 3.6 V, -40 C
+XCN CCN OUT cap_cmim w=19u l=19u m=1 ; = XCP
 .ends

@@ -25,6 +25,6 @@ XMF1 L2 VABP L1 VDD sg13_hv_pmos w=20u l=0.5u ng=2 m=1 ; = MAP
 XMF2 L1 VABN L2 VSS sg13_hv_nmos w=6u l=0.5u ng=1 m=1 ; = MAN
 XMD1 L2 VCN DP1 VSS sg13_hv_nmos w=24u l=0.5u ng=2 m=1 ; bottom cascode, wide: small Vov under GN
 XMD2 GN VCN DP2 VSS sg13_hv_nmos w=24u l=0.5u ng=2 m=1 ; = MD1
-XMB1 DP1 L2 VSS VSS sg13_hv_nmos w=80u l=4u ng=8 m=1 ; mirror input, up to 80 uA (ff: 100 uA): Vov <= 0.35 V keeps it saturated under the cascode; 320 um2 for offset
-XMB2 DP2 L2 VSS VSS sg13_hv_nmos w=80u l=4u ng=8 m=1 ; = MB1
+XMB1 DP1 L2 VSS VSS sg13_hv_nmos w=80u l=2u ng=8 m=1 ; mirror input, up to 80 uA (ff: 100 uA): Vov <= 0.35 V keeps it saturated under the cascode; 320 um2 for offset
+XMB2 DP2 L2 VSS VSS sg13_hv_nmos w=80u l=2u ng=8 m=1 ; = MB1
 .ends

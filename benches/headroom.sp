@@ -1,0 +1,53 @@
+* headroom: least Vds - Vdsat of the devices that must stay saturated
+* cgm_buffer as a follower in normal mode (code 100000), load 5 pF || 10 kOhm to VDD/2, IN through
+* 50 Ohm at the input range's ends (0.1 V, VDD - 0.1 V), the output's (0.15 V, VDD - 0.15 V) and
+* VDD/2.  Each point's operating point prints one line a device: hd VCM DEVICE IDS VDS VDSS.
+* Left out by design: M1/M2 and M5/M6, M13/M14 (triode at the limit, equations 17 and 18), the
+* output pair (triode at the output's ends), diode-connected devices (saturated by connection).
+* tools/headroom_post.tcl prints the least margin of the devices that conduct.
+.include ../netlist/cgm_amp.spice
+.include ../netlist/cgm_buffer.spice
+.param vdd=3.3 vddl=1.2 vcm=1.65
+.csparam vddc={vdd}
+vdd vdd 0 {vdd}
+vddl vddl 0 {vddl}
+* IREF: 10 uA source with its 10 MOhm output resistance across it
+iiref 0 iref 10u
+riref iref 0 10meg
+vin ins 0 {vcm}
+rin ins in 50
+vlo lo 0 0
+xdut vdd 0 vddl iref in out out lo lo lo lo lo vddl lo lo cmp cgm_buffer
+rcmp cmp 0 1meg
+rl out mid 10k
+cl out mid 5p
+vmid mid 0 {vdd/2}
+.control
+let points = vector(5)
+let points[0] = 0.1
+let points[1] = 0.15
+let points[2] = vddc/2
+let points[3] = vddc-0.15
+let points[4] = vddc-0.1
+let k = 0
+while k < 5
+  let v = points[k]
+  alterparam vcm = $&v
+  reset
+  op
+  foreach dev xbias.xmi1 xbias.xmi3 xbias.xmq3 xbias.xms1 xbias.xms2 xbias.xma5 xbias.xma6 xcore.xm4 xcore.xm15 xcore.xm16 xcore.xm17a xcore.xm17b xcore.xm18a xcore.xm18b xcore.xm19 xcore.xm20 xsum.xmd1 xsum.xmd2 xsum.xmb1 xsum.xmb2
+    let ids = @n.xdut.xamp.{$dev}.nsg13_hv_nmos[ids]
+    let vds = @n.xdut.xamp.{$dev}.nsg13_hv_nmos[vds]
+    let vdss = @n.xdut.xamp.{$dev}.nsg13_hv_nmos[vdss]
+    echo "hd $&v $dev $&ids $&vds $&vdss"
+  end
+  foreach dev xbias.xmpc xbias.xmpd xbias.xmq1 xbias.xma1 xbias.xma2 xcore.xm12 xcore.xm7 xcore.xm8 xcore.xm9a xcore.xm9b xcore.xm10a xcore.xm10b xcore.xm21 xcore.xm22 xsum.xmt1 xsum.xmt2 xsum.xmc1 xsum.xmc2
+    let ids = @n.xdut.xamp.{$dev}.nsg13_hv_pmos[ids]
+    let vds = @n.xdut.xamp.{$dev}.nsg13_hv_pmos[vds]
+    let vdss = @n.xdut.xamp.{$dev}.nsg13_hv_pmos[vdss]
+    echo "hd $&v $dev $&ids $&vds $&vdss"
+  end
+  let k = k + 1
+end
+.endc
+.end
