@@ -32,6 +32,14 @@ class Case:
         if contact:
             self.box("Cont", x + 0.92, y + 0.92, x + 1.08, y + 1.08)
 
+    # guard ring: P+ active ring, 2 um wide, SIZE um outside, with one contact
+    def ring(self, x, y, size):
+        for layer, grow in [("Activ", 0.0), ("pSD", 0.2)]:
+            outer = db.DPolygon(db.DBox(x - grow, y - grow, x + size + grow, y + size + grow))
+            outer.insert_hole(db.DBox(x + 2 + grow, y + 2 + grow, x + size - 2 - grow, y + size - 2 - grow))
+            self.top.shapes(self.layout.layer(*LAYERS[layer])).insert(outer)
+        self.box("Cont", x + 0.92, y + 0.92, x + 1.08, y + 1.08)
+
     def nplus(self, x1, y1, x2, y2):
         self.box("Activ", x1, y1, x2, y2)
 
@@ -67,6 +75,16 @@ def latchup_cases():
     case.tie(0, 0)
     case.nplus(10, 0.5, 27, 1.5)
     cases["lub_strip"] = case
+
+    # N+ at the centre of a 60 um guard ring, 28 um from it; N+ 19 um inside the ring
+    case = Case()
+    case.ring(0, 0, 60)
+    case.nplus(29.5, 29.5, 30.5, 30.5)
+    cases["lub_ring_centre"] = case
+    case = Case()
+    case.ring(0, 0, 60)
+    case.nplus(20, 29.5, 21, 30.5)
+    cases["lub_ring_near"] = case
 
     # a P+ tap without contact 5 um away, the tied tap 25 um away
     case = Case()

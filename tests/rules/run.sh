@@ -70,6 +70,8 @@ expect lub_near_20p1 1 "LU.b:1:20.100:22.1,1.0"
 expect lub_diag_19p80 0
 expect lub_diag_21p21 1 "LU.b:1:21.213:17.0,17.0"
 expect lub_strip 1 "LU.b:1:25.000:27.0,1.0"
+expect lub_ring_centre 1 "LU.b:1:28.000:30.0,30.0"
+expect lub_ring_near 0
 expect lub_untied 1 "LU.b:1:26.000:28.0,1.0"
 expect lub_tie_in_nwell 1 "LU.b:1:26.000:28.0,1.0"
 expect lub_tie_in_pwell_block 1 "LU.b:1:26.000:28.0,1.0"

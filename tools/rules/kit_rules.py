@@ -8,7 +8,7 @@ import xml.etree.ElementTree as ElementTree
 
 import klayout.db as db
 
-# LU.b: most distance from N+ active outside n-well to a substrate tie (um)
+# LU.b: greatest distance from N+ active outside n-well to a substrate tie (um)
 LATCHUP_DISTANCE = 20.0
 
 # wide-metal spacing: kit rule, layer, least space, width above, parallel run above (um)
@@ -130,6 +130,7 @@ def latchup(layout, top, pairs):
     if ties.is_empty():
         count = nplus.count()
         return count, f"LU.b    {counted(count)}, no substrate tie in the cell, N+ at {where(nplus.bbox(), dbu)}"
+
     # Subtract the covered area instead of testing whole N+ shapes, so that a strip reaching
     # beyond 20 um counts even where its near end lies close to a tie.
     rest = uncovered(LATCHUP_DISTANCE)
