@@ -4,172 +4,303 @@ K {}
 V {}
 S {}
 E {}
-T {cgm_core: typed out by tools/spice2sch.py from cells/src/cgm_core.spice; edit that file} -400 -300 0 0 0.4 0.4 {}
-C {iopin.sym} -400 -200 0 0 {name=p1 lab=VDD}
-C {iopin.sym} -400 -160 0 0 {name=p2 lab=VSS}
-C {ipin.sym} -400 -120 0 0 {name=p3 lab=INP}
-C {ipin.sym} -400 -80 0 0 {name=p4 lab=INN}
-C {ipin.sym} -400 -40 0 0 {name=p5 lab=VB1}
-C {ipin.sym} -400 0 0 0 {name=p6 lab=VB3}
-C {ipin.sym} -400 40 0 0 {name=p7 lab=VCN}
-C {ipin.sym} -400 80 0 0 {name=p8 lab=VCP}
-C {opin.sym} -400 120 0 0 {name=p9 lab=DN1}
-C {opin.sym} -400 160 0 0 {name=p10 lab=DN2}
-C {opin.sym} -400 200 0 0 {name=p11 lab=DP1}
-C {opin.sym} -400 240 0 0 {name=p12 lab=DP2}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=M1 l=10u w=5.2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 30 0 1 {name=l1 lab=n1}
-C {lab_pin.sym} -20 0 0 0 {name=l2 lab=INP}
-C {lab_pin.sym} 20 -30 0 1 {name=l3 lab=VDD}
-C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VDD}
-T {the modified inverter: equal beta (W/L)p/(W/L)n = mun/mup = 3.47, long L so the square law holds beta 13.7 uA/V2: I0 = 7.5 uA at 3.3 V} 60 40 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 0 0 0 {name=M2 l=10u w=1.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 -30 0 1 {name=l5 lab=n2}
-C {lab_pin.sym} 380 0 0 0 {name=l6 lab=INP}
-C {lab_pin.sym} 420 30 0 1 {name=l7 lab=VSS}
-C {lab_pin.sym} 420 0 0 1 {name=l8 lab=VSS}
-T {beta 13.7 uA/V2} 460 40 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 0 0 0 {name=M3 l=2u w=16u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 -30 0 1 {name=l9 lab=n1}
-C {lab_pin.sym} 780 0 0 0 {name=l10 lab=n1}
-C {lab_pin.sym} 820 30 0 1 {name=l11 lab=n3}
-C {lab_pin.sym} 820 0 0 1 {name=l12 lab=VSS}
-T {degenerated mirror of I1 (M3-M6): M5/M6 at VB1 limit at 4 I0 and degenerate below it (eq. 17) Vov 0.2 V at 4 I0 keeps M1 saturated longer} 860 40 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 0 0 0 {name=M5 l=2u w=14u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 -30 0 1 {name=l13 lab=n3}
-C {lab_pin.sym} 1180 0 0 0 {name=l14 lab=VB1}
-C {lab_pin.sym} 1220 30 0 1 {name=l15 lab=VSS}
-C {lab_pin.sym} 1220 0 0 1 {name=l16 lab=VSS}
-T {= MV1 in bias: saturates at 4 I0} 1260 40 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 260 0 0 {name=M4 l=2u w=16u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 230 0 1 {name=l17 lab=r1}
-C {lab_pin.sym} -20 260 0 0 {name=l18 lab=n1}
-C {lab_pin.sym} 20 290 0 1 {name=l19 lab=n4}
-C {lab_pin.sym} 20 260 0 1 {name=l20 lab=VSS}
-T {= M3} 60 300 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 260 0 0 {name=M6 l=2u w=14u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 230 0 1 {name=l21 lab=n4}
-C {lab_pin.sym} 380 260 0 0 {name=l22 lab=VB1}
-C {lab_pin.sym} 420 290 0 1 {name=l23 lab=VSS}
-C {lab_pin.sym} 420 260 0 1 {name=l24 lab=VSS}
-T {= M5} 460 300 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 800 260 0 0 {name=M11 l=2u w=56u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 820 290 0 1 {name=l25 lab=n2}
-C {lab_pin.sym} 780 260 0 0 {name=l26 lab=n2}
-C {lab_pin.sym} 820 230 0 1 {name=l27 lab=n13}
-C {lab_pin.sym} 820 260 0 1 {name=l28 lab=VDD}
-T {degenerated mirror of I2 (M11-M14): M13/M14 at VB3 limit at 4 I0 (eq. 18) Vov 0.25 V at 4 I0} 860 300 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 260 0 0 {name=M13 l=2u w=48u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 290 0 1 {name=l29 lab=n13}
-C {lab_pin.sym} 1180 260 0 0 {name=l30 lab=VB3}
-C {lab_pin.sym} 1220 230 0 1 {name=l31 lab=VDD}
-C {lab_pin.sym} 1220 260 0 1 {name=l32 lab=VDD}
-T {= MV3 in bias} 1260 300 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 520 0 0 {name=M12 l=2u w=56u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 550 0 1 {name=l33 lab=r2}
-C {lab_pin.sym} -20 520 0 0 {name=l34 lab=n2}
-C {lab_pin.sym} 20 490 0 1 {name=l35 lab=n14}
-C {lab_pin.sym} 20 520 0 1 {name=l36 lab=VDD}
-T {= M11} 60 560 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 520 0 0 {name=M14 l=2u w=48u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 420 550 0 1 {name=l37 lab=n14}
-C {lab_pin.sym} 380 520 0 0 {name=l38 lab=VB3}
-C {lab_pin.sym} 420 490 0 1 {name=l39 lab=VDD}
-C {lab_pin.sym} 420 520 0 1 {name=l40 lab=VDD}
-T {= M13} 460 560 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 800 520 0 0 {name=M7 l=2u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 820 550 0 1 {name=l41 lab=r1b}
-C {lab_pin.sym} 780 520 0 0 {name=l42 lab=r1}
-C {lab_pin.sym} 820 490 0 1 {name=l43 lab=VDD}
-C {lab_pin.sym} 820 520 0 1 {name=l44 lab=VDD}
-T {wide-swing cascode mirror M7-M10 reverses I1 into the p tail, 1:2 by repeated output devices Vsd,sat ~0.25 V at 4 I0} 860 560 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 520 0 0 {name=M8 l=1u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 550 0 1 {name=l45 lab=r1}
-C {lab_pin.sym} 1180 520 0 0 {name=l46 lab=VCP}
-C {lab_pin.sym} 1220 490 0 1 {name=l47 lab=r1b}
-C {lab_pin.sym} 1220 520 0 1 {name=l48 lab=VDD}
-T {cascode} 1260 560 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 780 0 0 {name=M9a l=2u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 810 0 1 {name=l49 lab=t1a}
-C {lab_pin.sym} -20 780 0 0 {name=l50 lab=r1}
-C {lab_pin.sym} 20 750 0 1 {name=l51 lab=VDD}
-C {lab_pin.sym} 20 780 0 1 {name=l52 lab=VDD}
-T {output half 1 of k = 2} 60 820 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 780 0 0 {name=M10a l=1u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 420 810 0 1 {name=l53 lab=TP}
-C {lab_pin.sym} 380 780 0 0 {name=l54 lab=VCP}
-C {lab_pin.sym} 420 750 0 1 {name=l55 lab=t1a}
-C {lab_pin.sym} 420 780 0 1 {name=l56 lab=VDD}
-T {cascode} 460 820 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 800 780 0 0 {name=M9b l=2u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 820 810 0 1 {name=l57 lab=t1b}
-C {lab_pin.sym} 780 780 0 0 {name=l58 lab=r1}
-C {lab_pin.sym} 820 750 0 1 {name=l59 lab=VDD}
-C {lab_pin.sym} 820 780 0 1 {name=l60 lab=VDD}
-T {output half 2} 860 820 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 780 0 0 {name=M10b l=1u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 810 0 1 {name=l61 lab=TP}
-C {lab_pin.sym} 1180 780 0 0 {name=l62 lab=VCP}
-C {lab_pin.sym} 1220 750 0 1 {name=l63 lab=t1b}
-C {lab_pin.sym} 1220 780 0 1 {name=l64 lab=VDD}
-T {cascode} 1260 820 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 1040 0 0 {name=M15 l=2u w=12u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 1010 0 1 {name=l65 lab=r2b}
-C {lab_pin.sym} -20 1040 0 0 {name=l66 lab=r2}
-C {lab_pin.sym} 20 1070 0 1 {name=l67 lab=VSS}
-C {lab_pin.sym} 20 1040 0 1 {name=l68 lab=VSS}
-T {wide-swing cascode mirror M15-M18 reverses I2 into the n tail, 1:2 Vds,sat ~0.25 V at 4 I0} 60 1080 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 1040 0 0 {name=M16 l=1u w=12u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 1010 0 1 {name=l69 lab=r2}
-C {lab_pin.sym} 380 1040 0 0 {name=l70 lab=VCN}
-C {lab_pin.sym} 420 1070 0 1 {name=l71 lab=r2b}
-C {lab_pin.sym} 420 1040 0 1 {name=l72 lab=VSS}
-T {cascode} 460 1080 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 1040 0 0 {name=M17a l=2u w=12u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 1010 0 1 {name=l73 lab=t2a}
-C {lab_pin.sym} 780 1040 0 0 {name=l74 lab=r2}
-C {lab_pin.sym} 820 1070 0 1 {name=l75 lab=VSS}
-C {lab_pin.sym} 820 1040 0 1 {name=l76 lab=VSS}
-T {output half 1 of k = 2} 860 1080 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 1040 0 0 {name=M18a l=1u w=12u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 1010 0 1 {name=l77 lab=TN}
-C {lab_pin.sym} 1180 1040 0 0 {name=l78 lab=VCN}
-C {lab_pin.sym} 1220 1070 0 1 {name=l79 lab=t2a}
-C {lab_pin.sym} 1220 1040 0 1 {name=l80 lab=VSS}
-T {cascode} 1260 1080 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 1300 0 0 {name=M17b l=2u w=12u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 1270 0 1 {name=l81 lab=t2b}
-C {lab_pin.sym} -20 1300 0 0 {name=l82 lab=r2}
-C {lab_pin.sym} 20 1330 0 1 {name=l83 lab=VSS}
-C {lab_pin.sym} 20 1300 0 1 {name=l84 lab=VSS}
-T {output half 2} 60 1340 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 1300 0 0 {name=M18b l=1u w=12u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 1270 0 1 {name=l85 lab=TN}
-C {lab_pin.sym} 380 1300 0 0 {name=l86 lab=VCN}
-C {lab_pin.sym} 420 1330 0 1 {name=l87 lab=t2b}
-C {lab_pin.sym} 420 1300 0 1 {name=l88 lab=VSS}
-T {cascode} 460 1340 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 1300 0 0 {name=M19 l=4u w=16u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 1270 0 1 {name=l89 lab=DN1}
-C {lab_pin.sym} 780 1300 0 0 {name=l90 lab=INN}
-C {lab_pin.sym} 820 1330 0 1 {name=l91 lab=TN}
-C {lab_pin.sym} 820 1300 0 1 {name=l92 lab=VSS}
-T {input pairs with equal beta: n W/L 4, p W/L 14 (x 3.47); Vov 0.2 V at I0 per device. Area is set by the n-to-p offset difference, which the mid-supply trim leaves and the handover turns into harmonics: kit mismatch 7 mV um (n) and 4.5 mV um (p) for dVt of one device. n pair, inverting side: 64 um2, sigma dVt 1.24 mV a pair (8u/2u gave 2.5 mV and THD -64.8 dBc on a sample); 24u/6u cost 6 deg PM in tail capacitance} 860 1340 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 1300 0 0 {name=M20 l=4u w=16u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 1270 0 1 {name=l93 lab=DN2}
-C {lab_pin.sym} 1180 1300 0 0 {name=l94 lab=INP}
-C {lab_pin.sym} 1220 1330 0 1 {name=l95 lab=TN}
-C {lab_pin.sym} 1220 1300 0 1 {name=l96 lab=VSS}
-T {n pair, non-inverting side} 1260 1340 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 1560 0 0 {name=M21 l=2u w=28u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 1590 0 1 {name=l97 lab=DP1}
-C {lab_pin.sym} -20 1560 0 0 {name=l98 lab=INN}
-C {lab_pin.sym} 20 1530 0 1 {name=l99 lab=TP}
-C {lab_pin.sym} 20 1560 0 1 {name=l100 lab=TP}
-T {p pair in its own well (no body effect); 56 um2, sigma dVt 0.85 mV a pair} 60 1600 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 1560 0 0 {name=M22 l=2u w=28u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 420 1590 0 1 {name=l101 lab=DP2}
-C {lab_pin.sym} 380 1560 0 0 {name=l102 lab=INP}
-C {lab_pin.sym} 420 1530 0 1 {name=l103 lab=TP}
-C {lab_pin.sym} 420 1560 0 1 {name=l104 lab=TP}
-T {p pair} 460 1600 0 0 0.15 0.15 {}
+T {cgm_core} -200 -960 0 0 0.6 0.6 {}
+T {current processor} -40 -840 0 0 0.3 0.3 {}
+T {degenerated mirrors} 440 -840 0 0 0.3 0.3 {}
+T {reversal mirrors, 1:2} 1240 -840 0 0 0.3 0.3 {}
+T {input pairs} 2440 -840 0 0 0.3 0.3 {}
+T {Banjevic and Tadic, sections 2 and 3: sqrt(I1) + sqrt(I2) = 2 sqrt(I0) from rail to rail;
+the tails carry k = 2 times I1 (p pair) and I2 (n pair)} -200 -900 0 0 0.2 0.2 {}
+C {iopin.sym} -200 -720 0 0 {name=p1 lab=VDD}
+C {iopin.sym} -200 720 0 0 {name=p2 lab=VSS}
+C {ipin.sym} -200 0 0 0 {name=p3 lab=INP}
+C {ipin.sym} 2360 0 0 0 {name=p4 lab=INN}
+C {ipin.sym} -200 660 0 0 {name=p5 lab=VB1}
+C {ipin.sym} -200 -660 0 0 {name=p6 lab=VB3}
+C {ipin.sym} 1160 370 0 0 {name=p7 lab=VCN}
+C {ipin.sym} 1160 -370 0 0 {name=p8 lab=VCP}
+C {opin.sym} 3000 120 0 0 {name=p9 lab=DN1}
+C {opin.sym} 3000 80 0 0 {name=p10 lab=DN2}
+C {opin.sym} 3000 -120 0 0 {name=p11 lab=DP1}
+C {opin.sym} 3000 -80 0 0 {name=p12 lab=DP2}
+C {sg13g2_pr/sg13_hv_pmos.sym} 100 -600 0 0 {name=M1 l=10u w=5.2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {beta 13.7 uA/V2 = M2:
+I0 = 7.5 uA at 3.3 V;
+long L for the square law} 240 -640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 100 600 0 0 {name=M2 l=10u w=1.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {(W/L)p / (W/L)n
+= mun/mup = 3.47} 240 520 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 500 460 0 0 {name=M3 l=2u w=16u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {Vov 0.2 V at 4 I0
+keeps M1 saturated} 640 420 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 500 600 0 0 {name=M5 l=2u w=14u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {= MV1 in bias:
+limits I1 at 4 I0} 640 570 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 460 0 0 {name=M4 l=2u w=16u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {= M3} 1040 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 600 0 0 {name=M6 l=2u w=14u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {= M5} 1040 580 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 500 -460 0 0 {name=M11 l=2u w=56u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {Vov 0.25 V
+at 4 I0} 640 -480 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 500 -600 0 0 {name=M13 l=2u w=48u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {= MV3 in bias:
+limits I2 at 4 I0} 640 -630 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 -460 0 0 {name=M12 l=2u w=56u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {= M11} 1040 -480 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 -600 0 0 {name=M14 l=2u w=48u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {= M13} 1040 -620 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1300 -600 0 0 {name=M7 l=2u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {Vsd,sat 0.25 V
+at 4 I0} 1440 -630 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1300 -460 0 0 {name=M8 l=1u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {cascode} 1440 -480 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1700 -600 0 0 {name=M9a l=2u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {= M7, half 1
+of k = 2} 1840 -630 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1700 -460 0 0 {name=M10a l=1u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {= M8} 1840 -480 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2100 -600 0 0 {name=M9b l=2u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {half 2} 2240 -620 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2100 -460 0 0 {name=M10b l=1u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {= M8} 2240 -480 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1300 600 0 0 {name=M15 l=2u w=12u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {Vds,sat 0.25 V
+at 4 I0} 1440 570 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1300 460 0 0 {name=M16 l=1u w=12u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {cascode} 1440 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1700 600 0 0 {name=M17a l=2u w=12u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {= M15, half 1
+of k = 2} 1840 570 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1700 460 0 0 {name=M18a l=1u w=12u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {= M16} 1840 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2100 600 0 0 {name=M17b l=2u w=12u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {half 2} 2240 580 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2100 460 0 0 {name=M18b l=1u w=12u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {= M16} 2240 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2500 200 0 0 {name=M19 l=4u w=16u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2800 200 0 1 {name=M20 l=4u w=16u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {n pair 16/4 um, 64 um2: sigma dVt 1.24 mV a pair.
+8/2 um gave THD -64.8 dBc on a sample after trim;
+24/6 um cost 6 deg of phase margin in tail capacitance.} 2440 320 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2500 -200 0 0 {name=M21 l=2u w=28u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2800 -200 0 1 {name=M22 l=2u w=28u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {p pair 28/2 um, 56 um2: sigma dVt 0.85 mV a pair;
+own well, no body effect.
+Pair areas are set by the n-to-p offset difference,
+which the mid-supply trim leaves (kit mismatch
+7 mV um n, 4.5 mV um p)} 2440 -420 0 0 0.2 0.2 {}
+N -200 -720 120 -720 {lab=VDD}
+N 120 -720 520 -720 {lab=VDD}
+N 520 -720 920 -720 {lab=VDD}
+N 920 -720 1320 -720 {lab=VDD}
+N 1320 -720 1720 -720 {lab=VDD}
+N 1720 -720 2120 -720 {lab=VDD}
+N 120 -720 120 -630 {lab=VDD}
+N 520 -720 520 -630 {lab=VDD}
+N 920 -720 920 -630 {lab=VDD}
+N 1320 -720 1320 -630 {lab=VDD}
+N 1720 -720 1720 -630 {lab=VDD}
+N 2120 -720 2120 -630 {lab=VDD}
+N -200 720 120 720 {lab=VSS}
+N 120 720 520 720 {lab=VSS}
+N 520 720 920 720 {lab=VSS}
+N 920 720 1320 720 {lab=VSS}
+N 1320 720 1720 720 {lab=VSS}
+N 1720 720 2120 720 {lab=VSS}
+N 120 630 120 720 {lab=VSS}
+N 520 630 520 720 {lab=VSS}
+N 920 630 920 720 {lab=VSS}
+N 1320 630 1320 720 {lab=VSS}
+N 1720 630 1720 720 {lab=VSS}
+N 2120 630 2120 720 {lab=VSS}
+N -200 0 40 0 {lab=INP}
+N 80 -600 40 -600 {lab=INP}
+N 40 -600 40 0 {lab=INP}
+N 40 0 40 600 {lab=INP}
+N 40 600 80 600 {lab=INP}
+N -200 -660 440 -660 {lab=VB3}
+N 440 -660 840 -660 {lab=VB3}
+N 480 -600 440 -600 {lab=VB3}
+N 440 -600 440 -660 {lab=VB3}
+N 880 -600 840 -600 {lab=VB3}
+N 840 -600 840 -660 {lab=VB3}
+N -200 660 440 660 {lab=VB1}
+N 440 660 840 660 {lab=VB1}
+N 480 600 440 600 {lab=VB1}
+N 440 600 440 660 {lab=VB1}
+N 880 600 840 600 {lab=VB1}
+N 840 600 840 660 {lab=VB1}
+N 120 -570 120 -540 {lab=n1}
+N 120 -540 200 -540 {lab=n1}
+N 200 -540 200 360 {lab=n1}
+N 200 360 440 360 {lab=n1}
+N 440 360 520 360 {lab=n1}
+N 520 360 840 360 {lab=n1}
+N 480 460 440 460 {lab=n1}
+N 440 460 440 360 {lab=n1}
+N 520 430 520 360 {lab=n1}
+N 880 460 840 460 {lab=n1}
+N 840 460 840 360 {lab=n1}
+C {lab_wire.sym} 200 -540 0 0 {name=l1 lab=n1}
+N 120 570 120 540 {lab=n2}
+N 120 540 280 540 {lab=n2}
+N 280 540 280 -360 {lab=n2}
+N 280 -360 440 -360 {lab=n2}
+N 440 -360 520 -360 {lab=n2}
+N 520 -360 840 -360 {lab=n2}
+N 480 -460 440 -460 {lab=n2}
+N 440 -460 440 -360 {lab=n2}
+N 520 -430 520 -360 {lab=n2}
+N 880 -460 840 -460 {lab=n2}
+N 840 -460 840 -360 {lab=n2}
+C {lab_wire.sym} 280 540 0 0 {name=l2 lab=n2}
+N 520 490 520 570 {lab=n3}
+C {lab_wire.sym} 520 530 0 0 {name=l3 lab=n3}
+N 920 490 920 570 {lab=n4}
+C {lab_wire.sym} 920 530 0 0 {name=l4 lab=n4}
+N 520 -570 520 -490 {lab=n13}
+C {lab_wire.sym} 520 -530 0 0 {name=l5 lab=n13}
+N 920 -570 920 -490 {lab=n14}
+C {lab_wire.sym} 920 -530 0 0 {name=l6 lab=n14}
+N 920 430 920 330 {lab=r1}
+N 920 330 1000 330 {lab=r1}
+N 1000 330 1000 -400 {lab=r1}
+N 1000 -400 1200 -400 {lab=r1}
+N 1200 -400 1320 -400 {lab=r1}
+N 1320 -400 1320 -430 {lab=r1}
+N 1200 -400 1200 -530 {lab=r1}
+N 1200 -530 1240 -530 {lab=r1}
+N 1240 -530 1640 -530 {lab=r1}
+N 1640 -530 2040 -530 {lab=r1}
+N 1280 -600 1240 -600 {lab=r1}
+N 1240 -600 1240 -530 {lab=r1}
+N 1680 -600 1640 -600 {lab=r1}
+N 1640 -600 1640 -530 {lab=r1}
+N 2080 -600 2040 -600 {lab=r1}
+N 2040 -600 2040 -530 {lab=r1}
+C {lab_wire.sym} 1000 330 0 0 {name=l7 lab=r1}
+N 1320 -570 1320 -490 {lab=r1b}
+C {lab_wire.sym} 1320 -510 0 0 {name=l8 lab=r1b}
+N 920 -430 920 -330 {lab=r2}
+N 920 -330 1080 -330 {lab=r2}
+N 1080 -330 1080 400 {lab=r2}
+N 1080 400 1200 400 {lab=r2}
+N 1200 400 1320 400 {lab=r2}
+N 1320 400 1320 430 {lab=r2}
+N 1200 400 1200 530 {lab=r2}
+N 1200 530 1240 530 {lab=r2}
+N 1240 530 1640 530 {lab=r2}
+N 1640 530 2040 530 {lab=r2}
+N 1280 600 1240 600 {lab=r2}
+N 1240 600 1240 530 {lab=r2}
+N 1680 600 1640 600 {lab=r2}
+N 1640 600 1640 530 {lab=r2}
+N 2080 600 2040 600 {lab=r2}
+N 2040 600 2040 530 {lab=r2}
+C {lab_wire.sym} 1080 -330 0 0 {name=l9 lab=r2}
+N 1320 490 1320 570 {lab=r2b}
+C {lab_wire.sym} 1320 510 0 0 {name=l10 lab=r2b}
+N 1160 -370 1240 -370 {lab=VCP}
+N 1240 -370 1640 -370 {lab=VCP}
+N 1640 -370 2040 -370 {lab=VCP}
+N 1280 -460 1240 -460 {lab=VCP}
+N 1240 -460 1240 -370 {lab=VCP}
+N 1680 -460 1640 -460 {lab=VCP}
+N 1640 -460 1640 -370 {lab=VCP}
+N 2080 -460 2040 -460 {lab=VCP}
+N 2040 -460 2040 -370 {lab=VCP}
+N 1160 370 1240 370 {lab=VCN}
+N 1240 370 1640 370 {lab=VCN}
+N 1640 370 2040 370 {lab=VCN}
+N 1280 460 1240 460 {lab=VCN}
+N 1240 460 1240 370 {lab=VCN}
+N 1680 460 1640 460 {lab=VCN}
+N 1640 460 1640 370 {lab=VCN}
+N 2080 460 2040 460 {lab=VCN}
+N 2040 460 2040 370 {lab=VCN}
+N 1720 -570 1720 -490 {lab=t1a}
+C {lab_wire.sym} 1720 -510 0 0 {name=l11 lab=t1a}
+N 2120 -570 2120 -490 {lab=t1b}
+C {lab_wire.sym} 2120 -510 0 0 {name=l12 lab=t1b}
+N 1720 490 1720 570 {lab=t2a}
+C {lab_wire.sym} 1720 510 0 0 {name=l13 lab=t2a}
+N 2120 490 2120 570 {lab=t2b}
+C {lab_wire.sym} 2120 510 0 0 {name=l14 lab=t2b}
+N 1720 -430 1720 -300 {lab=TP}
+N 2120 -430 2120 -300 {lab=TP}
+N 1720 -300 2120 -300 {lab=TP}
+N 2120 -300 2650 -300 {lab=TP}
+N 2650 -300 2650 -260 {lab=TP}
+N 2520 -230 2520 -260 {lab=TP}
+N 2780 -230 2780 -260 {lab=TP}
+N 2520 -260 2650 -260 {lab=TP}
+N 2650 -260 2780 -260 {lab=TP}
+N 2520 -200 2520 -230 {lab=TP}
+N 2780 -200 2780 -230 {lab=TP}
+C {lab_wire.sym} 2400 -300 0 0 {name=l15 lab=TP}
+N 1720 430 1720 300 {lab=TN}
+N 2120 430 2120 300 {lab=TN}
+N 1720 300 2120 300 {lab=TN}
+N 2120 300 2650 300 {lab=TN}
+N 2650 300 2650 260 {lab=TN}
+N 2520 230 2520 260 {lab=TN}
+N 2780 230 2780 260 {lab=TN}
+N 2520 260 2650 260 {lab=TN}
+N 2650 260 2780 260 {lab=TN}
+C {lab_wire.sym} 2400 300 0 0 {name=l16 lab=TN}
+N 2360 0 2440 0 {lab=INN}
+N 2480 -200 2440 -200 {lab=INN}
+N 2440 -200 2440 0 {lab=INN}
+N 2440 0 2440 200 {lab=INN}
+N 2440 200 2480 200 {lab=INN}
+N 2820 -200 2860 -200 {lab=INP}
+N 2860 -200 2860 0 {lab=INP}
+N 2860 0 2860 200 {lab=INP}
+N 2860 200 2820 200 {lab=INP}
+N 2860 0 2900 0 {lab=INP}
+C {lab_pin.sym} 2900 0 0 1 {name=l17 lab=INP}
+N 2520 -170 2520 -120 {lab=DP1}
+N 2520 -120 3000 -120 {lab=DP1}
+N 2780 -170 2780 -80 {lab=DP2}
+N 2780 -80 3000 -80 {lab=DP2}
+N 2520 170 2520 120 {lab=DN1}
+N 2520 120 3000 120 {lab=DN1}
+N 2780 170 2780 80 {lab=DN2}
+N 2780 80 3000 80 {lab=DN2}
+N 120 -600 120 -630 {lab=VDD}
+N 520 -600 520 -630 {lab=VDD}
+N 520 -460 590 -460 {lab=VDD}
+C {lab_pin.sym} 590 -460 0 1 {name=l18 lab=VDD}
+N 920 -600 920 -630 {lab=VDD}
+N 920 -460 990 -460 {lab=VDD}
+C {lab_pin.sym} 990 -460 0 1 {name=l19 lab=VDD}
+N 1320 -600 1320 -630 {lab=VDD}
+N 1320 -460 1390 -460 {lab=VDD}
+C {lab_pin.sym} 1390 -460 0 1 {name=l20 lab=VDD}
+N 1720 -600 1720 -630 {lab=VDD}
+N 1720 -460 1790 -460 {lab=VDD}
+C {lab_pin.sym} 1790 -460 0 1 {name=l21 lab=VDD}
+N 2120 -600 2120 -630 {lab=VDD}
+N 2120 -460 2190 -460 {lab=VDD}
+C {lab_pin.sym} 2190 -460 0 1 {name=l22 lab=VDD}
+N 120 600 120 630 {lab=VSS}
+N 520 600 520 630 {lab=VSS}
+N 520 460 590 460 {lab=VSS}
+C {lab_pin.sym} 590 460 0 1 {name=l23 lab=VSS}
+N 920 600 920 630 {lab=VSS}
+N 920 460 990 460 {lab=VSS}
+C {lab_pin.sym} 990 460 0 1 {name=l24 lab=VSS}
+N 1320 600 1320 630 {lab=VSS}
+N 1320 460 1390 460 {lab=VSS}
+C {lab_pin.sym} 1390 460 0 1 {name=l25 lab=VSS}
+N 1720 600 1720 630 {lab=VSS}
+N 1720 460 1790 460 {lab=VSS}
+C {lab_pin.sym} 1790 460 0 1 {name=l26 lab=VSS}
+N 2120 600 2120 630 {lab=VSS}
+N 2120 460 2190 460 {lab=VSS}
+C {lab_pin.sym} 2190 460 0 1 {name=l27 lab=VSS}
+N 2520 200 2590 200 {lab=VSS}
+C {lab_pin.sym} 2590 200 0 1 {name=l28 lab=VSS}
+N 2780 200 2710 200 {lab=VSS}
+C {lab_pin.sym} 2710 200 0 0 {name=l29 lab=VSS}

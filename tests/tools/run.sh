@@ -1,7 +1,8 @@
 #!/usr/bin/env bash
 # Tests of the cell generators: the committed schematics and the DAC source are what
 # tools/spice2sch.py and tools/gen_trim_dac.py type out now, and spice2sch refuses sources it
-# must not turn into a schematic.  Prints 'N passed, N failed'.
+# must not turn into a schematic; the drawn cgm_core netlists to the devices it had when typed
+# out.  Prints 'N passed, N failed'.
 set -u
 cd "$(dirname "$0")/../.."
 work=$(mktemp -d); trap 'rm -rf "$work"' EXIT
@@ -24,6 +25,71 @@ for cell in ls_up trim_sw cmp_rd; do
   (cd "$work/io/tools/io_sch" && python3 $cell.py)
   check "cells/$cell.sch is what tools/io_sch/$cell.py types out" "cmp -s $work/io/cells/$cell.sch cells/$cell.sch"
 done
+# the drawn cgm_core netlists to the devices of the typed-out one it replaced (commit b3eeb74):
+# name, model, drain, gate, source, body, w, l, ng; ports in order
+cat > "$work/cgm_core.devices" <<'DEVICES'
+.subckt cgm_core VDD VSS INP INN VB1 VB3 VCN VCP DN1 DN2 DP1 DP2
+XM1 sg13_hv_pmos n1 INP VDD VDD 5.2u 10u 1
+XM2 sg13_hv_nmos n2 INP VSS VSS 1.5u 10u 1
+XM3 sg13_hv_nmos n1 n1 n3 VSS 16u 2u 2
+XM5 sg13_hv_nmos n3 VB1 VSS VSS 14u 2u 2
+XM4 sg13_hv_nmos r1 n1 n4 VSS 16u 2u 2
+XM6 sg13_hv_nmos n4 VB1 VSS VSS 14u 2u 2
+XM11 sg13_hv_pmos n2 n2 n13 VDD 56u 2u 4
+XM13 sg13_hv_pmos n13 VB3 VDD VDD 48u 2u 4
+XM12 sg13_hv_pmos r2 n2 n14 VDD 56u 2u 4
+XM14 sg13_hv_pmos n14 VB3 VDD VDD 48u 2u 4
+XM7 sg13_hv_pmos r1b r1 VDD VDD 40u 2u 4
+XM8 sg13_hv_pmos r1 VCP r1b VDD 40u 1u 4
+XM9a sg13_hv_pmos t1a r1 VDD VDD 40u 2u 4
+XM10a sg13_hv_pmos TP VCP t1a VDD 40u 1u 4
+XM9b sg13_hv_pmos t1b r1 VDD VDD 40u 2u 4
+XM10b sg13_hv_pmos TP VCP t1b VDD 40u 1u 4
+XM15 sg13_hv_nmos r2b r2 VSS VSS 12u 2u 2
+XM16 sg13_hv_nmos r2 VCN r2b VSS 12u 1u 2
+XM17a sg13_hv_nmos t2a r2 VSS VSS 12u 2u 2
+XM18a sg13_hv_nmos TN VCN t2a VSS 12u 1u 2
+XM17b sg13_hv_nmos t2b r2 VSS VSS 12u 2u 2
+XM18b sg13_hv_nmos TN VCN t2b VSS 12u 1u 2
+XM19 sg13_hv_nmos DN1 INN TN VSS 16u 4u 2
+XM20 sg13_hv_nmos DN2 INP TN VSS 16u 4u 2
+XM21 sg13_hv_pmos DP1 INN TP TP 28u 2u 2
+XM22 sg13_hv_pmos DP2 INP TP TP 28u 2u 2
+DEVICES
+# devices NETLIST: the ports line, then one line a MOS of cgm_core in the order above; fails on a
+# device line it cannot read
+devices() {
+  [ -s "$1" ] || return 1
+  awk '
+    /^\.subckt cgm_core / { inside = 1; print; next }
+    inside && /^\.ends/ { inside = 0; done = 1 }
+    inside && /^X/ {
+      w = l = ng = ""
+      for (i = 7; i <= NF; i++) { split($i, kv, "="); if (kv[1] == "w") w = kv[2]; if (kv[1] == "l") l = kv[2]; if (kv[1] == "ng") ng = kv[2] }
+      if ($6 !~ /^sg13_/ || w == "" || l == "" || ng == "") { bad = 1; exit }
+      print $1, $6, $2, $3, $4, $5, w, l, ng
+    }
+    inside && /^\+/ { bad = 1; exit }
+    END { exit bad || !done }' "$1"
+}
+same_devices() { devices "$1" > "$work/got.devices" && cmp -s "$work/got.devices" "$work/cgm_core.devices"; }
+netlist=build/netlists/cgm_core.spice
+check "cgm_core: netlist newer than cells/cgm_core.sch (make netlists)" "[ $netlist -nt cells/cgm_core.sch ]"
+check "cgm_core: drawn netlist has the typed-out devices, nets and sizes" "same_devices $netlist"
+if [ -s "$netlist" ]; then
+  sed 's/^\(XM19 .*\) w=16u/\1 w=8u/' $netlist > "$work/wide.spice"
+  sed 's/^XM21 DP1 INN TP TP/XM21 TP INN DP1 TP/' $netlist > "$work/swap.spice"
+  grep -v '^XM17b ' $netlist > "$work/short.spice"
+  sed 's/^\.subckt cgm_core VDD VSS INP INN/.subckt cgm_core VDD VSS INN INP/' $netlist > "$work/ports.spice"
+  sed 's/^\(XM9a .*\) ng=4/\1/' $netlist > "$work/nong.spice"
+  sed 's/^XM16 r2 VCN r2b VSS sg13_hv_nmos/XM16 r2 VCN r2b VSS sg13_lv_nmos/' $netlist > "$work/model.spice"
+  for planted in wide swap short ports nong model; do
+    check "cgm_core: comparison refuses the $planted netlist" "! same_devices $work/$planted.spice"
+  done
+fi
+check "cgm_core: comparison refuses a missing netlist" "! same_devices $work/none.spice"
+: > "$work/empty.spice"
+check "cgm_core: comparison refuses an empty netlist" "! same_devices $work/empty.spice"
 # a hand-made source: known device count and labels
 cat > "$work/ok.spice" <<'SRC'
 .subckt okcell A Y VSS
