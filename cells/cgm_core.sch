@@ -9,8 +9,8 @@ T {current processor} -40 -840 0 0 0.3 0.3 {}
 T {degenerated mirrors} 440 -840 0 0 0.3 0.3 {}
 T {reversal mirrors, 1:2} 1240 -840 0 0 0.3 0.3 {}
 T {input pairs} 2440 -840 0 0 0.3 0.3 {}
-T {Banjevic and Tadic, sections 2 and 3: sqrt(I1) + sqrt(I2) = 2 sqrt(I0) from rail to rail;
-the tails carry k = 2 times I1 (p pair) and I2 (n pair)} -200 -900 0 0 0.2 0.2 {}
+T {"1.5 V Rail-to-Rail Constant Gm CMOS Differential Amplifier" (Banjevic and Tadic), sections 2 and 3:
+sqrt(I1) + sqrt(I2) = 2 sqrt(I0) from rail to rail; the tails carry k = 2 times I1 (p pair) and I2 (n pair)} -200 -900 0 0 0.2 0.2 {}
 C {iopin.sym} -200 -720 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -200 720 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -200 0 0 0 {name=p3 lab=INP}
@@ -24,12 +24,9 @@ C {opin.sym} 3000 80 0 0 {name=p10 lab=DN2}
 C {opin.sym} 3000 -120 0 0 {name=p11 lab=DP1}
 C {opin.sym} 3000 -80 0 0 {name=p12 lab=DP2}
 C {sg13g2_pr/sg13_hv_pmos.sym} 100 -600 0 0 {name=M1 l=10u w=5.2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {beta 13.7 uA/V2 = M2:
-I0 = 7.5 uA at 3.3 V;
-long L for the square law} 240 -640 0 0 0.2 0.2 {}
+T {M1, M2: beta 13.7 uA/V2 each, (W/L)p / (W/L)n = mun/mup = 3.47;
+I0 = 7.5 uA at 3.3 V; long L for the square law} -40 -805 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 100 600 0 0 {name=M2 l=10u w=1.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {(W/L)p / (W/L)n
-= mun/mup = 3.47} 240 520 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 500 460 0 0 {name=M3 l=2u w=16u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {Vov 0.2 V at 4 I0
 keeps M1 saturated} 640 420 0 0 0.2 0.2 {}
