@@ -77,18 +77,18 @@ proc core_rows {} {
     lassign [quad_order M21 M22] p_top p_bottom
     lassign [quad_order M19 M20] n_top n_bottom
     return [list \
-        [list p13 vdd 0 VDD [concat [with_dummies [centroid_order {M13 M14} 4]] M1]] \
+        [list p13 vdd 0 VDD [with_dummies [centroid_order {M13 M14} 4]]] \
         [list p11 vdd 0 VDD [with_dummies [centroid_order {M11 M12} 4]]] \
         [list p7  vdd 0 VDD [with_dummies [centroid_order {M7 M9a M9b} 4]]] \
-        [list p8  vdd 0 VDD [with_dummies [centroid_order {M8 M10a M10b} 4]]] \
+        [list p8  vdd 0 VDD [concat [with_dummies [centroid_order {M8 M10a M10b} 4]] M1]] \
         [list pp1 tp  0 TP  [with_dummies $p_top]] \
         [list pp2 tp  1 TP  [with_dummies $p_bottom]] \
         [list np1 tn  0 VSS [with_dummies $n_top]] \
         [list np2 tn  1 VSS [with_dummies $n_bottom]] \
-        [list n16 vss 0 VSS [with_dummies [centroid_order {M16 M18a M18b} 2]]] \
+        [list n16 vss 0 VSS [concat [with_dummies [centroid_order {M16 M18a M18b} 2]] M2]] \
         [list n15 vss 0 VSS [with_dummies [centroid_order {M15 M17a M17b} 2]]] \
         [list n3  vss 0 VSS [with_dummies [centroid_order {M3 M4} 2]]] \
-        [list n5  vss 0 VSS [concat [with_dummies [centroid_order {M5 M6} 2]] M2]]]
+        [list n5  vss 0 VSS [with_dummies [centroid_order {M5 M6} 2]]]]
 }
 
 # Count the units and the drawn width of each device over all rows
@@ -319,10 +319,12 @@ proc draw_row {row ytop} {
         $track_y $vias]
 }
 
-# Run M3 tracks of a row to its nets' trunks
+# Run M3 tracks of a row to its nets' trunks; return the heights where each net meets its trunk
 proc draw_tracks {placed columns} {
     lassign $placed name group flip ybottom ytop xl xr track_y vias
+    set reached [dict create]
     dict for {net y} $track_y {
+        dict lappend reached $net $y
         set xs [dict get $vias $net]
         foreach column [dict get $columns $net] {lappend xs $column}
         if {$net in {INN INP DN1 DN2 DP1 DP2}} {lappend xs $xl $xr}
@@ -331,6 +333,7 @@ proc draw_tracks {placed columns} {
         rect m3 $x0 [expr {$y - 0.15}] $x1 [expr {$y + 0.15}]
         foreach column [dict get $columns $net] {via via3 $column $y}
     }
+    return $reached
 }
 
 proc cgm_core_draw {gds} {
@@ -386,9 +389,10 @@ proc cgm_core_draw {gds} {
     set stacks {}
     set extent [dict create]
     set ties {}
+    set reached [dict create]
     foreach part $placed {
         lassign $part name group flip ybottom ytop
-        draw_tracks $part $columns
+        dict for {net ys} [draw_tracks $part $columns] {dict lappend reached $net {*}$ys}
         if {[dict exists $extent $group]} {
             dict set extent $group [list [lindex [dict get $extent $group] 0] $ybottom]
             set lines [list [expr {$ybottom - $tap_gap - 0.15}]]
@@ -403,6 +407,7 @@ proc cgm_core_draw {gds} {
             tap $kind [expr {$xmin + 0.2}] [expr {$xmax - 0.2}] $ty
             foreach column [dict get $columns $net] {lappend stacks [list $column $ty]}
             dict lappend ties $group $ty
+            dict lappend reached $net $ty
         }
     }
 
@@ -416,6 +421,7 @@ proc cgm_core_draw {gds} {
             lappend stacks [list $column $r0] [list $column $r1]
         }
         dict set ties $group [list $r1 $r0]
+        dict lappend reached $net $r0 $r1
     }
     foreach item $stacks {stack {*}$item}
 
@@ -425,18 +431,30 @@ proc cgm_core_draw {gds} {
     rect nwell [expr {$xmin - 0.5}] [expr {[lindex $vdd_ties end] - 1.0}] [expr {$xmax + 0.5}] $top
     lassign [dict get $ties tp] r1 r0
     rect nwell [expr {$xmin + 0.2}] [expr {$r0 - 0.8}] [expr {$xmax - 0.2}] [expr {$r1 + 0.8}]
-    set bottom [expr {[lindex [dict get $ties vss] end] - 1.0}]
 
-    # M4 trunks over the whole height, with the ports labelled at the top
+    # M4 trunks from the first to the last track of a net; the pairs' nets over equal spans
+    set spans [dict create]
+    dict for {net ys} $reached {
+        dict set spans $net [list [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]]
+    }
+    foreach pair {{INN INP} {DN1 DN2} {DP1 DP2}} {
+        lassign $pair a b
+        lassign [dict get $spans $a] a0 a1
+        lassign [dict get $spans $b] b0 b1
+        set span [list [expr {min($a0, $b0)}] [expr {max($a1, $b1)}]]
+        dict set spans $a $span
+        dict set spans $b $span
+    }
     set ports {VDD VSS INP INN VB1 VB3 VCN VCP DN1 DN2 DP1 DP2}
     dict for {net xs} $columns {
+        lassign [dict get $spans $net] y0 y1
         foreach x $xs {
-            rect m4 [expr {$x - 0.15}] $bottom [expr {$x + 0.15}] $top
+            rect m4 [expr {$x - 0.15}] [expr {$y0 - 0.3}] [expr {$x + 0.15}] [expr {$y1 + 0.3}]
         }
         if {$net in $ports} {
             set x [lindex $xs 0]
-            box values [snap [expr {$x - 0.15}]] [snap [expr {$top - 0.5}]] \
-                [snap [expr {$x + 0.15}]] [snap [expr {$top - 0.2}]]
+            box values [snap [expr {$x - 0.15}]] [snap [expr {$y1 - 0.1}]] \
+                [snap [expr {$x + 0.15}]] [snap [expr {$y1 + 0.2}]]
             label $net c m4
         }
     }
