@@ -18,5 +18,6 @@ $(LAYOUT_GDS): layout/cgm_core.tcl
 	@grep -q '^cgm_core.tcl: wrote' $(@D)/magic.log || { tail -20 $(@D)/magic.log; echo 'make layout: Magic did not write the GDS'; exit 1; }
 	test -s $@
 
-test-layout:
-	tclsh tests/layout/all.tcl
+# tests/tcl/all.tcl runs every *.test of the folder given and fails on any failed test.
+test-layout: build/netlists/cgm_core.spice
+	tclsh tests/tcl/all.tcl -testdir tests/layout
