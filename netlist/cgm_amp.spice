@@ -11,20 +11,13 @@ xsum VDD VSS DN1 DN2 DP1 DP2 VPS VCPF VCNF VABP VABN GP GN fc_sum
 xout VDD VSS GP GN OUT VABP VABN CCP CCN ab_out
 xdac VDD VSS IREF VX DN1 DN2 B0 B1 B2 B3 B4 B5 BB0 BB1 BB2 BB3 BB4 BB5 TM TMB trim_dac
 * estimated wire loads (Metal2, 0.2 fF/um)
-cw_vb1 VB1 VSS 20f
-cw_vb3 VB3 VSS 20f
-cw_vcn VCN VSS 30f
-cw_vcp VCP VSS 30f
+* none on VB1, VB3, VCN, VCP, DN1, DN2, DP1, DP2: the drawn core carries its own
 cw_vcnf VCNF VSS 20f
 cw_vcpf VCPF VSS 20f
 cw_vps VPS VSS 20f
 cw_vabn VABN VSS 20f
 cw_vabp VABP VSS 20f
 cw_vx VX VSS 20f
-cw_dn1 DN1 VSS 20f
-cw_dn2 DN2 VSS 20f
-cw_dp1 DP1 VSS 10f
-cw_dp2 DP2 VSS 10f
 cw_gp GP VSS 15f
 cw_gn GN VSS 15f
 cw_out OUT VSS 30f
