@@ -385,13 +385,42 @@ proc cgm_core_draw {gds} {
     dict set columns VDD [list [expr {$xmin + 0.5}] [expr {$xmax - 0.5}]]
     dict set columns VSS [list [expr {$xmin + 1.3}] [expr {$xmax - 1.3}]]
 
-    # Tracks, and a tie strip above the first and below every row of a supply group
+    # Rings round the pairs, 0.8 um clear of their rows
+    set rings [dict create]
+    foreach part $placed {
+        lassign $part name group flip ybottom ytop xl xr
+        if {$group ni {tp tn}} {continue}
+        set box [list [expr {$xl - $tap_gap - 0.17}] [expr {$ybottom - $tap_gap - 0.17}] \
+            [expr {$xr + $tap_gap + 0.17}] [expr {$ytop + $tap_gap + 0.17}]]
+        if {[dict exists $rings $group]} {
+            lassign [dict get $rings $group] x0 y0 x1 y1
+            lassign $box bx0 by0 bx1 by1
+            set box [list [expr {min($x0, $bx0)}] [expr {min($y0, $by0)}] \
+                [expr {max($x1, $bx1)}] [expr {max($y1, $by1)}]]
+        }
+        dict set rings $group $box
+    }
+
+    # Tracks, and a tie strip above the first and below every row of a supply group.
+    # A ring is tied where its net's tracks cross its sides.
     set stacks {}
     set extent [dict create]
     set ties {}
     set reached [dict create]
     foreach part $placed {
-        lassign $part name group flip ybottom ytop
+        lassign $part name group flip ybottom ytop xl xr track_y vias
+        if {[dict exists $rings $group]} {
+            set net [expr {$group eq "tp" ? "TP" : "VSS"}]
+            lassign [dict get $rings $group] x0 y0 x1 y1
+            dict lappend vias $net $x0 $x1
+            lset part 8 $vias
+            set y [dict get $track_y $net]
+            foreach x [list $x0 $x1] {
+                via via1 $x $y
+                rect m2 [expr {$x - 0.15}] [expr {$y - 0.25}] [expr {$x + 0.15}] [expr {$y + 0.25}]
+                via via2 $x $y
+            }
+        }
         dict for {net ys} [draw_tracks $part $columns] {dict lappend reached $net {*}$ys}
         if {[dict exists $extent $group]} {
             dict set extent $group [list [lindex [dict get $extent $group] 0] $ybottom]
@@ -410,27 +439,19 @@ proc cgm_core_draw {gds} {
             dict lappend reached $net $ty
         }
     }
+    foreach item $stacks {stack {*}$item}
 
     # Pair rings: n taps in the p pair's well (TP), p taps round the n pair (VSS)
-    foreach group {tp tn} net {TP VSS} kind {n p} {
-        lassign [dict get $extent $group] gtop gbottom
-        set r0 [expr {$gbottom - $tap_gap - 0.15}]
-        set r1 [expr {$gtop + $tap_gap + 0.15}]
-        ring $kind [expr {$xmin + 1.0}] $r0 [expr {$xmax - 1.0}] $r1
-        foreach column [dict get $columns $net] {
-            lappend stacks [list $column $r0] [list $column $r1]
-        }
-        dict set ties $group [list $r1 $r0]
-        dict lappend reached $net $r0 $r1
+    foreach group {tp tn} kind {n p} {
+        ring $kind {*}[dict get $rings $group]
     }
-    foreach item $stacks {stack {*}$item}
 
     # Wells: VDD over the p rows, TP over the p pair
     set vdd_ties [dict get $ties vdd]
     set top [expr {[lindex $vdd_ties 0] + 1.0}]
     rect nwell [expr {$xmin - 0.5}] [expr {[lindex $vdd_ties end] - 1.0}] [expr {$xmax + 0.5}] $top
-    lassign [dict get $ties tp] r1 r0
-    rect nwell [expr {$xmin + 0.2}] [expr {$r0 - 0.8}] [expr {$xmax - 0.2}] [expr {$r1 + 0.8}]
+    lassign [dict get $rings tp] x0 y0 x1 y1
+    rect nwell [expr {$x0 - 0.8}] [expr {$y0 - 0.8}] [expr {$x1 + 0.8}] [expr {$y1 + 0.8}]
 
     # M4 trunks from the first to the last track of a net; the pairs' nets over equal spans
     set spans [dict create]
