@@ -21,3 +21,10 @@ $(LAYOUT_GDS): layout/cgm_core.tcl
 # tests/tcl/all.tcl runs every *.test of the folder given and fails on any failed test.
 test-layout: build/netlists/cgm_core.spice
 	tclsh tests/tcl/all.tcl -testdir tests/layout
+
+# The layout plot of the datasheet (committed): KLayout's Python module draws the built GDS.
+#   make layout-png    doc/cgm_core_layout.png
+PYTHON_EXE  ?= python3
+.PHONY: layout-png
+layout-png: $(LAYOUT_GDS) tools/layout_png.py
+	$(PYTHON_EXE) tools/layout_png.py $(LAYOUT_GDS) doc/cgm_core_layout.png 420
