@@ -193,7 +193,7 @@ proc ring {kind x0 y0 x1 y1} {
     }
 }
 
-# Measure a unit variant once: diffusion box relative to the instance's lower left
+# Measure a unit variant once: its diffusion box from the instance's lower left
 proc unit_shape {type w l flip} {
     global shapes
     set key [list $type $w $l $flip]
@@ -229,7 +229,7 @@ proc draw_row {row ytop} {
     set tracks [row_tracks $units $dummy_net]
     set type [expr {$group in {vss tn} ? "n" : "p"}]
 
-    # Sizes of the units (a dummy copies its neighbour)
+    # Size the units; a dummy copies its neighbour
     set sizes {}
     foreach unit $units {
         if {$unit ne "dummy"} {
@@ -246,7 +246,7 @@ proc draw_row {row ytop} {
         }
     }
 
-    # Vertical frame: tracks run from the diffusion edge on the gate-contact side
+    # Frame the row: tracks run from the diffusion edge on the gate-contact side
     set wmax 0
     foreach size $sizes {set wmax [expr {max($wmax, [lindex $size 0])}]}
     set span [expr {0.45 + $pitch * ([llength $tracks] - 1) + 0.3}]
@@ -267,28 +267,28 @@ proc draw_row {row ytop} {
         incr k
     }
 
-    # Horizontal placement, centred on x = 0
+    # Centre the row on x = 0; M1 and M2 stand 1.5 um off their row's dummy
     set widths {}
-    foreach size $sizes {
+    set gaps {}
+    set total 0
+    foreach unit $units size $sizes {
         lassign $size w l
         lassign [unit_shape $type $w $l $flip] x0 y0 x1 y1
         lappend widths [expr {$x1 - $x0}]
-    }
-    set total [expr {$unit_gap * ([llength $units] - 1)}]
-    foreach width $widths {set total [expr {$total + $width}]}
-    set gaps {}
-    for {set i 0} {$i < [llength $units]} {incr i} {
-        set gap $unit_gap
-        if {$i > 0 && [lindex $units $i] in {M1 M2}} {set gap 1.5; set total [expr {$total + 0.9}]}
-        lappend gaps $gap
+        if {[llength $gaps] == 0} {
+            lappend gaps 0
+        } else {
+            lappend gaps [expr {$unit in {M1 M2} ? 1.5 : $unit_gap}]
+        }
+        set total [expr {$total + [lindex $widths end] + [lindex $gaps end]}]
     }
     set x [snap [expr {-$total / 2.0}]]
 
-    # Units and their M2 stubs to the tracks
+    # Place the units and run their M2 stubs to the tracks
     set vias [dict create]
     set index 0
     foreach unit $units size $sizes width $widths gap $gaps {
-        if {$index > 0} {set x [expr {$x + $gap}]}
+        set x [expr {$x + $gap}]
         lassign $size w l
         lassign [unit_shape $type $w $l $flip] dx0 dy0 dx1 dy1
         if {!$flip} {
@@ -342,7 +342,7 @@ proc cgm_core_draw {gds} {
     load cgm_core
     box values 0 0 0 0
 
-    # Columns of the M4 trunks
+    # Give each net its M4 trunk column
     set rows [core_rows]
     set nets {}
     foreach row $rows {
@@ -353,7 +353,7 @@ proc cgm_core_draw {gds} {
     lassign [trunk_columns $nets $trunk_pitch] columns k
     set half [expr {($k + 0.5) * $trunk_pitch}]
 
-    # Rows from the top, with room for the ties between them
+    # Draw the rows from the top, with room for the ties between them
     set y 0
     set placed {}
     set previous ""
@@ -372,7 +372,7 @@ proc cgm_core_draw {gds} {
         set previous $group
     }
 
-    # Extent of the rows and trunks; VDD and VSS get a trunk at each side
+    # Find the extent; VDD and VSS get a trunk at each side
     set xmin [expr {-$half}]
     set xmax $half
     foreach part $placed {
@@ -385,7 +385,7 @@ proc cgm_core_draw {gds} {
     dict set columns VDD [list [expr {$xmin + 0.5}] [expr {$xmax - 0.5}]]
     dict set columns VSS [list [expr {$xmin + 1.3}] [expr {$xmax - 1.3}]]
 
-    # Rings round the pairs, 0.8 um clear of their rows
+    # Size the pair rings, 0.8 um clear of their rows
     set rings [dict create]
     foreach part $placed {
         lassign $part name group flip ybottom ytop xl xr
@@ -401,7 +401,7 @@ proc cgm_core_draw {gds} {
         dict set rings $group $box
     }
 
-    # Tracks, and a tie strip above the first and below every row of a supply group.
+    # Draw the tracks, and a tie strip above the first and below every row of a supply group.
     # A ring is tied where its net's tracks cross its sides.
     set stacks {}
     set extent [dict create]
@@ -441,19 +441,20 @@ proc cgm_core_draw {gds} {
     }
     foreach item $stacks {stack {*}$item}
 
-    # Pair rings: n taps in the p pair's well (TP), p taps round the n pair (VSS)
+    # Draw the pair rings: n taps in the p pair's well (TP), p taps round the n pair (VSS)
     foreach group {tp tn} kind {n p} {
         ring $kind {*}[dict get $rings $group]
     }
 
-    # Wells: VDD over the p rows, TP over the p pair
+    # Draw the wells: VDD over the p rows, TP over the p pair
     set vdd_ties [dict get $ties vdd]
     set top [expr {[lindex $vdd_ties 0] + 1.0}]
     rect nwell [expr {$xmin - 0.5}] [expr {[lindex $vdd_ties end] - 1.0}] [expr {$xmax + 0.5}] $top
     lassign [dict get $rings tp] x0 y0 x1 y1
     rect nwell [expr {$x0 - 0.8}] [expr {$y0 - 0.8}] [expr {$x1 + 0.8}] [expr {$y1 + 0.8}]
 
-    # M4 trunks from the first to the last track of a net; the pairs' nets over equal spans
+    # Run the M4 trunks from the first to the last track of a net, the pairs' nets over equal
+    # spans, and label the ports at their tops
     set spans [dict create]
     dict for {net ys} $reached {
         dict set spans $net [list [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]]
