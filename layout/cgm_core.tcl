@@ -162,7 +162,7 @@ proc via {layer x y} {
     rect $layer [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
 }
 
-# Stack a tap or ring up to an M4 trunk
+# Stack a tie strip up to an M4 trunk
 proc stack {x y} {
     via via1 $x $y
     rect m2 [expr {$x - 0.15}] [expr {$y - 0.25}] [expr {$x + 0.15}] [expr {$y + 0.25}]
