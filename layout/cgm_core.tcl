@@ -338,10 +338,7 @@ proc draw_tracks {placed columns} {
 
 proc cgm_core_draw {gds} {
     global trunk_pitch tap_gap group_gap
-    # Fix the generated cell names and the GDS dates, so that a build repeats
     drc off
-    random seed 1
-    gds datestamp 0
     load cgm_core
     box values 0 0 0 0
 
