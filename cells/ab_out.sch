@@ -19,7 +19,7 @@ C {lab_pin.sym} 20 30 0 1 {name=l1 lab=GN}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=VABP}
 C {lab_pin.sym} 20 -30 0 1 {name=l3 lab=GP}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VDD}
-T {class-AB control, low Vov: GP-GN set by VABP/VABN; ~4 I0 each at balance} 60 40 0 0 0.15 0.15 {}
+T {class-AB control, low Vov: ~4 I0 each at balance} 60 40 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 400 0 0 0 {name=MAN l=0.5u w=6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 -30 0 1 {name=l5 lab=GP}
 C {lab_pin.sym} 380 0 0 0 {name=l6 lab=VABN}
@@ -31,18 +31,18 @@ C {lab_pin.sym} 820 30 0 1 {name=l9 lab=OUT}
 C {lab_pin.sym} 780 0 0 0 {name=l10 lab=GP}
 C {lab_pin.sym} 820 -30 0 1 {name=l11 lab=VDD}
 C {lab_pin.sym} 820 0 0 1 {name=l12 lab=VDD}
-T {Iq 20 I0 (~150 uA); L 0.5 um: L 1 um doubled the GP capacitance and cost 12 deg PM (docs/failures.md 21); wide for gain at VDD-0.15 V (triode, sourcing 150 uA)} 860 40 0 0 0.15 0.15 {}
+T {Iq ~27 I0 (200 uA tt); L 0.5 um: at 1 um the GP capacitance cost 12 deg PM (docs/failures.md 21); wide for gain at VDD-0.15 V (triode, sourcing 150 uA)} 860 40 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1200 0 0 0 {name=MON l=0.5u w=60u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 -30 0 1 {name=l13 lab=OUT}
 C {lab_pin.sym} 1180 0 0 0 {name=l14 lab=GN}
 C {lab_pin.sym} 1220 30 0 1 {name=l15 lab=VSS}
 C {lab_pin.sym} 1220 0 0 1 {name=l16 lab=VSS}
-T {Iq 20 I0; wide for gain at 0.15 V (triode, sinking 150 uA)} 1260 40 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 0 260 0 0 {name=CP model=cap_cmim w=19u l=19u m=1 spiceprefix=X}
+T {wide for gain at 0.15 V (triode, sinking 150 uA)} 1260 40 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 0 260 0 0 {name=CP model=cap_cmim w=17.6u l=17.6u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 230 0 1 {name=l17 lab=CCP}
 C {lab_pin.sym} 0 290 0 1 {name=l18 lab=OUT}
-T {Cc/2 ~0.55 pF: UGF >= 11 MHz at 3.0 V, 105 C (gm1 0.6x of typical); GM >= 10 dB at 3.6 V, -40 C} 60 300 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 400 260 0 0 {name=CN model=cap_cmim w=19u l=19u m=1 spiceprefix=X}
+T {Cc/2 ~0.47 pF: UGF >= 10 MHz at 3.0 V, 105 C (gm1 0.58x of typical), PM >= 55 deg at 3.6 V, -40 C} 60 300 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 400 260 0 0 {name=CN model=cap_cmim w=17.6u l=17.6u m=1 spiceprefix=X}
 C {lab_pin.sym} 400 230 0 1 {name=l19 lab=CCN}
 C {lab_pin.sym} 400 290 0 1 {name=l20 lab=OUT}
 T {= XCP} 460 300 0 0 0.15 0.15 {}

@@ -41,7 +41,7 @@ C {lab_pin.sym} 1220 30 0 1 {name=l13 lab=VB1}
 C {lab_pin.sym} 1180 0 0 0 {name=l14 lab=VX}
 C {lab_pin.sym} 1220 -30 0 1 {name=l15 lab=VDD}
 C {lab_pin.sym} 1220 0 0 1 {name=l16 lab=VDD}
-T {VB1: diode replica of M5 carrying 4 I0, so M5 limits at Imax = 4 I0 = VDD/(2R) (equation 17) copy of MR1: I0} 1260 40 0 0 0.15 0.15 {}
+T {VB1: diode replica of M5 at the density of 4 I0, so M5 limits at Imax = 4 I0 = VDD/(2R) (equation 17); a quarter-width replica at I0 saves 3 I0 against a full one at 4 I0 copy of MR1: I0} 1260 40 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 260 0 0 {name=MV1 l=2u w=3.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 230 0 1 {name=l17 lab=VB1}
 C {lab_pin.sym} -20 260 0 0 {name=l18 lab=VB1}
@@ -53,25 +53,25 @@ C {lab_pin.sym} 420 230 0 1 {name=l21 lab=VB3}
 C {lab_pin.sym} 380 260 0 0 {name=l22 lab=VX}
 C {lab_pin.sym} 420 290 0 1 {name=l23 lab=VSS}
 C {lab_pin.sym} 420 260 0 1 {name=l24 lab=VSS}
-T {VB3: diode replica of M13 carrying 4 I0 (equation 18) copy of MR2: I0} 460 300 0 0 0.15 0.15 {}
+T {VB3: diode replica of M13 at the density of 4 I0 (equation 18) copy of MR2: I0} 460 300 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 800 260 0 0 {name=MV3 l=2u w=12u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 290 0 1 {name=l25 lab=VB3}
 C {lab_pin.sym} 780 260 0 0 {name=l26 lab=VB3}
 C {lab_pin.sym} 820 230 0 1 {name=l27 lab=VDD}
 C {lab_pin.sym} 820 260 0 1 {name=l28 lab=VDD}
 T {M13 at a quarter of its width} 860 300 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 260 0 0 {name=MI1 l=4u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 260 0 0 {name=MI1 l=4u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 230 0 1 {name=l29 lab=VCP}
 C {lab_pin.sym} 1180 260 0 0 {name=l30 lab=IREF}
 C {lab_pin.sym} 1220 290 0 1 {name=l31 lab=VSS}
 C {lab_pin.sym} 1220 260 0 1 {name=l32 lab=VSS}
-T {cascode biases from IREF: weak diodes (small W/L) put VCN ~1.5 V and VCP ~VDD-1.9 V so the bottom devices of every wide-swing mirror keep >= 0.3 V across them at their largest current IREF copy} 1260 300 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 520 0 0 {name=MCP l=4u w=7u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {wide-swing cascode biases of the reversal mirrors (M8/M10, M16/M18) from IREF/2.  Over 0 to 4 I0 the window that keeps both devices saturated closes at ff, 105 C; VCP and VCN keep the bottom devices saturated at 4 I0 at every corner and leave the cascodes in triode at I0 where it closes (headroom bench: ss -18 mV, M18 at mid-supply) IREF/2} 1260 300 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 520 0 0 {name=MCP l=4u w=3.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 550 0 1 {name=l33 lab=VCP}
 C {lab_pin.sym} -20 520 0 0 {name=l34 lab=VCP}
 C {lab_pin.sym} 20 490 0 1 {name=l35 lab=VDD}
 C {lab_pin.sym} 20 520 0 1 {name=l36 lab=VDD}
-T {W/L 2.2: Vsg ~1.22 V at 10 uA, the wide-swing window of M8/M10 at 0 to 4 I0} 60 560 0 0 0.15 0.15 {}
+T {Vsg ~1.3 V at 5 uA: M7/M9 keep their Vdsat at 4 I0, ff} 60 560 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 400 520 0 0 {name=MI2 l=4u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 490 0 1 {name=l37 lab=vpb}
 C {lab_pin.sym} 380 520 0 0 {name=l38 lab=IREF}
@@ -84,105 +84,87 @@ C {lab_pin.sym} 780 520 0 0 {name=l42 lab=vpb}
 C {lab_pin.sym} 820 490 0 1 {name=l43 lab=VDD}
 C {lab_pin.sym} 820 520 0 1 {name=l44 lab=VDD}
 T {pMOS mirror of IREF} 860 560 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 520 0 0 {name=MPC l=4u w=16u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 520 0 0 {name=MPC l=4u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 550 0 1 {name=l45 lab=VCN}
 C {lab_pin.sym} 1180 520 0 0 {name=l46 lab=vpb}
 C {lab_pin.sym} 1220 490 0 1 {name=l47 lab=VDD}
 C {lab_pin.sym} 1220 520 0 1 {name=l48 lab=VDD}
-T {sources 10 uA into the VCN diode} 1260 560 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 780 0 0 {name=MCN l=4u w=1.8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {sources 5 uA into the VCN diode} 1260 560 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 780 0 0 {name=MCN l=4u w=0.9u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 750 0 1 {name=l49 lab=VCN}
 C {lab_pin.sym} -20 780 0 0 {name=l50 lab=VCN}
 C {lab_pin.sym} 20 810 0 1 {name=l51 lab=VSS}
 C {lab_pin.sym} 20 780 0 1 {name=l52 lab=VSS}
-T {W/L 0.39: Vgs ~1.33 V at 10 uA, the wide-swing window of M16/M18 at 0 to 4 I0} 60 820 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 780 0 0 {name=MI3 l=4u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {Vgs ~1.25 V at 5 uA: M15/M17 keep their Vdsat at 4 I0, ff} 60 820 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 780 0 0 {name=MI3 l=4u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 750 0 1 {name=l53 lab=VCPF}
 C {lab_pin.sym} 380 780 0 0 {name=l54 lab=IREF}
 C {lab_pin.sym} 420 810 0 1 {name=l55 lab=VSS}
 C {lab_pin.sym} 420 780 0 1 {name=l56 lab=VSS}
-T {fc_sum cascode biases: the folding nodes sit ~0.3 V from the rails, so the cascodes keep Vds >= 0.2 V down to GP = VDD - Vsg(MOP) and GN = Vgs(MON) (0.6-0.7 V at ff, 105 C) IREF copy} 460 820 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 800 780 0 0 {name=MCPF l=4u w=8.4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {fc_sum cascode biases: the folding nodes sit ~0.3 V from the rails, so the cascodes keep Vds >= 0.2 V down to GP = VDD - Vsg(MOP) and GN = Vgs(MON) (0.6-0.7 V at ff, 105 C) IREF/2} 460 820 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 780 0 0 {name=MCPF l=4u w=4.2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 810 0 1 {name=l57 lab=VCPF}
 C {lab_pin.sym} 780 780 0 0 {name=l58 lab=VCPF}
 C {lab_pin.sym} 820 750 0 1 {name=l59 lab=VDD}
 C {lab_pin.sym} 820 780 0 1 {name=l60 lab=VDD}
-T {W/L 2.1: Vsg ~1.25 V at 10 uA} 860 820 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 780 0 0 {name=MPD l=4u w=16u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {W/L 1.05: Vsg ~1.25 V at 5 uA} 860 820 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 780 0 0 {name=MPD l=4u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 810 0 1 {name=l61 lab=VCNF}
 C {lab_pin.sym} 1180 780 0 0 {name=l62 lab=vpb}
 C {lab_pin.sym} 1220 750 0 1 {name=l63 lab=VDD}
 C {lab_pin.sym} 1220 780 0 1 {name=l64 lab=VDD}
-T {sources 10 uA into the VCNF diode} 1260 820 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 1040 0 0 {name=MCNF l=4u w=2.4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {sources 5 uA into the VCNF diode} 1260 820 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1040 0 0 {name=MCNF l=4u w=1.2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1010 0 1 {name=l65 lab=VCNF}
 C {lab_pin.sym} -20 1040 0 0 {name=l66 lab=VCNF}
 C {lab_pin.sym} 20 1070 0 1 {name=l67 lab=VSS}
 C {lab_pin.sym} 20 1040 0 1 {name=l68 lab=VSS}
-T {W/L 0.9: Vgs ~1.1 V at 10 uA} 60 1080 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 1040 0 0 {name=MS l=4u w=42.68u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {W/L 0.3: Vgs ~1.18 V at 5 uA} 60 1080 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 1040 0 0 {name=MS l=2u w=10.67u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 1070 0 1 {name=l69 lab=VPS}
 C {lab_pin.sym} 380 1040 0 0 {name=l70 lab=VPS}
 C {lab_pin.sym} 420 1010 0 1 {name=l71 lab=VDD}
 C {lab_pin.sym} 420 1040 0 1 {name=l72 lab=VDD}
-T {fc_sum top sources: diode = 1/4 of a top source at I0 + IREF/2, so each source carries 4 I0 (the largest n half-tail) + 20 uA (the branch floor) 2/9 of MT1/MT2: each top source 9 I0} 460 1080 0 0 0.15 0.15 {}
+T {fc_sum top sources at 9 I0: the largest n half-tail (4 I0) and a branch floor of 5 I0 (>= 20 uA at 3.0 V, 105 C), all from I0 so that the class-AB branch current tracks its references 1/9 of MT1/MT2: each top source 9 I0} 460 1080 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 800 1040 0 0 {name=MS1 l=10u w=1.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 1010 0 1 {name=l73 lab=VPS}
 C {lab_pin.sym} 780 1040 0 0 {name=l74 lab=VX}
 C {lab_pin.sym} 820 1070 0 1 {name=l75 lab=VSS}
 C {lab_pin.sym} 820 1040 0 1 {name=l76 lab=VSS}
 T {copy of MR2: I0} 860 1080 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 1040 0 0 {name=MS2 l=10u w=1.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 1010 0 1 {name=l77 lab=VPS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 1040 0 0 {name=MA1 l=10u w=5.2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 1070 0 1 {name=l77 lab=VABN}
 C {lab_pin.sym} 1180 1040 0 0 {name=l78 lab=VX}
-C {lab_pin.sym} 1220 1070 0 1 {name=l79 lab=VSS}
-C {lab_pin.sym} 1220 1040 0 1 {name=l80 lab=VSS}
-T {copy of MR2: I0} 1260 1080 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 1300 0 0 {name=MA1 l=10u w=5.2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 1330 0 1 {name=l81 lab=VABN}
-C {lab_pin.sym} -20 1300 0 0 {name=l82 lab=VX}
-C {lab_pin.sym} 20 1270 0 1 {name=l83 lab=VDD}
-C {lab_pin.sym} 20 1300 0 1 {name=l84 lab=VDD}
-T {class-AB references at 2 I0: VABN = Vgs(MON / 8.7) + Vgs(MAN), VABP likewise, so the output quiescent current is 8.7 x 2 I0 = 130 uA and follows I0 (gm_out tracks gm1) copy of MR1: I0} 60 1340 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 1300 0 0 {name=MA2 l=10u w=5.2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 420 1330 0 1 {name=l85 lab=VABN}
-C {lab_pin.sym} 380 1300 0 0 {name=l86 lab=VX}
-C {lab_pin.sym} 420 1270 0 1 {name=l87 lab=VDD}
-C {lab_pin.sym} 420 1300 0 1 {name=l88 lab=VDD}
-T {copy of MR1: I0} 460 1340 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 1300 0 0 {name=MA3 l=0.5u w=3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 1270 0 1 {name=l89 lab=VABN}
-C {lab_pin.sym} 780 1300 0 0 {name=l90 lab=VABN}
-C {lab_pin.sym} 820 1330 0 1 {name=l91 lab=an}
+C {lab_pin.sym} 1220 1010 0 1 {name=l79 lab=VDD}
+C {lab_pin.sym} 1220 1040 0 1 {name=l80 lab=VDD}
+T {class-AB references at I0: VABN = Vgs(MON / 30) + Vgs(MAN / 4), VABP likewise.  MAN and MAP carry ~4 I0 each at balance, so the references match their density and the output quiescent current is ~27 I0 (200 uA at tt), following I0 so that gm_out tracks gm1 copy of MR1: I0} 1260 1080 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1300 0 0 {name=MA3 l=0.5u w=1.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1270 0 1 {name=l81 lab=VABN}
+C {lab_pin.sym} -20 1300 0 0 {name=l82 lab=VABN}
+C {lab_pin.sym} 20 1330 0 1 {name=l83 lab=an}
+C {lab_pin.sym} 20 1300 0 1 {name=l84 lab=VSS}
+T {MAN / 4} 60 1340 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 1300 0 0 {name=MA4 l=0.5u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 1270 0 1 {name=l85 lab=an}
+C {lab_pin.sym} 380 1300 0 0 {name=l86 lab=an}
+C {lab_pin.sym} 420 1330 0 1 {name=l87 lab=VSS}
+C {lab_pin.sym} 420 1300 0 1 {name=l88 lab=VSS}
+T {MON / 30} 460 1340 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 1300 0 0 {name=MA5 l=10u w=1.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 1270 0 1 {name=l89 lab=VABP}
+C {lab_pin.sym} 780 1300 0 0 {name=l90 lab=VX}
+C {lab_pin.sym} 820 1330 0 1 {name=l91 lab=VSS}
 C {lab_pin.sym} 820 1300 0 1 {name=l92 lab=VSS}
-T {= MAN} 860 1340 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 1300 0 0 {name=MA4 l=0.5u w=6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 1270 0 1 {name=l93 lab=an}
-C {lab_pin.sym} 1180 1300 0 0 {name=l94 lab=an}
-C {lab_pin.sym} 1220 1330 0 1 {name=l95 lab=VSS}
-C {lab_pin.sym} 1220 1300 0 1 {name=l96 lab=VSS}
-T {= MON / 8.7} 1260 1340 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 1560 0 0 {name=MA5 l=10u w=1.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 1530 0 1 {name=l97 lab=VABP}
-C {lab_pin.sym} -20 1560 0 0 {name=l98 lab=VX}
-C {lab_pin.sym} 20 1590 0 1 {name=l99 lab=VSS}
-C {lab_pin.sym} 20 1560 0 1 {name=l100 lab=VSS}
-T {copy of MR2: I0} 60 1600 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 1560 0 0 {name=MA6 l=10u w=1.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 1530 0 1 {name=l101 lab=VABP}
-C {lab_pin.sym} 380 1560 0 0 {name=l102 lab=VX}
-C {lab_pin.sym} 420 1590 0 1 {name=l103 lab=VSS}
-C {lab_pin.sym} 420 1560 0 1 {name=l104 lab=VSS}
-T {copy of MR2: I0} 460 1600 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 800 1560 0 0 {name=MA7 l=0.5u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 820 1590 0 1 {name=l105 lab=VABP}
-C {lab_pin.sym} 780 1560 0 0 {name=l106 lab=VABP}
-C {lab_pin.sym} 820 1530 0 1 {name=l107 lab=ap}
-C {lab_pin.sym} 820 1560 0 1 {name=l108 lab=VDD}
-T {= MAP} 860 1600 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 1560 0 0 {name=MA8 l=0.5u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 1590 0 1 {name=l109 lab=ap}
-C {lab_pin.sym} 1180 1560 0 0 {name=l110 lab=ap}
-C {lab_pin.sym} 1220 1530 0 1 {name=l111 lab=VDD}
-C {lab_pin.sym} 1220 1560 0 1 {name=l112 lab=VDD}
-T {= MOP / 8.7} 1260 1600 0 0 0.15 0.15 {}
+T {copy of MR2: I0} 860 1340 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 1300 0 0 {name=MA7 l=0.5u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 1330 0 1 {name=l93 lab=VABP}
+C {lab_pin.sym} 1180 1300 0 0 {name=l94 lab=VABP}
+C {lab_pin.sym} 1220 1270 0 1 {name=l95 lab=ap}
+C {lab_pin.sym} 1220 1300 0 1 {name=l96 lab=VDD}
+T {MAP / 4} 1260 1340 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1560 0 0 {name=MA8 l=0.5u w=6.67u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1590 0 1 {name=l97 lab=ap}
+C {lab_pin.sym} -20 1560 0 0 {name=l98 lab=ap}
+C {lab_pin.sym} 20 1530 0 1 {name=l99 lab=VDD}
+C {lab_pin.sym} 20 1560 0 1 {name=l100 lab=VDD}
+T {MOP / 30} 60 1600 0 0 0.15 0.15 {}

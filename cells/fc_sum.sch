@@ -18,63 +18,57 @@ C {ipin.sym} -400 160 0 0 {name=p10 lab=VABP}
 C {ipin.sym} -400 200 0 0 {name=p11 lab=VABN}
 C {opin.sym} -400 240 0 0 {name=p12 lab=GP}
 C {opin.sym} -400 280 0 0 {name=p13 lab=GN}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=MT1 l=4u w=192u ng=16 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=MT1 l=2u w=96u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 30 0 1 {name=l1 lab=DN1}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=VPS}
 C {lab_pin.sym} 20 -30 0 1 {name=l3 lab=VDD}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VDD}
-T {top source 4 I0 + 20 uA = 50 uA; Vov 0.2 V (0.35 V at ff 3.6 V, where I0 grows) keeps it saturated; 768 um2 for offset} 60 40 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 0 0 0 {name=MT2 l=4u w=192u ng=16 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {top source 9 I0 (66 uA); L 2 um: L 4 um cost 0.7 dB gain margin in drain capacitance} 60 40 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 0 0 0 {name=MT2 l=2u w=96u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 30 0 1 {name=l5 lab=DN2}
 C {lab_pin.sym} 380 0 0 0 {name=l6 lab=VPS}
 C {lab_pin.sym} 420 -30 0 1 {name=l7 lab=VDD}
 C {lab_pin.sym} 420 0 0 1 {name=l8 lab=VDD}
 T {= MT1} 460 40 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 800 0 0 0 {name=MC1 l=0.5u w=48u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 0 0 0 {name=MC1 l=0.4u w=96u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 30 0 1 {name=l9 lab=L1}
 C {lab_pin.sym} 780 0 0 0 {name=l10 lab=VCP}
 C {lab_pin.sym} 820 -30 0 1 {name=l11 lab=DN1}
 C {lab_pin.sym} 820 0 0 1 {name=l12 lab=VDD}
-T {cascode, short L: folding pole far above the UGF; wide: small Vov above GP} 860 40 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 0 0 0 {name=MC2 l=0.5u w=48u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {cascode, wide and short: the folding node carries Cc, its pole sets the gain margin at ff, -40 C} 860 40 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 0 0 0 {name=MC2 l=0.4u w=96u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 30 0 1 {name=l13 lab=GP}
 C {lab_pin.sym} 1180 0 0 0 {name=l14 lab=VCP}
 C {lab_pin.sym} 1220 -30 0 1 {name=l15 lab=DN2}
 C {lab_pin.sym} 1220 0 0 1 {name=l16 lab=VDD}
 T {= MC1} 1260 40 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 260 0 0 {name=MF1 l=0.5u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 260 0 0 {name=MF1 l=0.5u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 290 0 1 {name=l17 lab=L2}
 C {lab_pin.sym} -20 260 0 0 {name=l18 lab=VABP}
 C {lab_pin.sym} 20 230 0 1 {name=l19 lab=L1}
 C {lab_pin.sym} 20 260 0 1 {name=l20 lab=VDD}
-T {floating current source of the left branch, a copy of the class-AB control pair = MAP} 60 300 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 260 0 0 {name=MF2 l=0.5u w=6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 230 0 1 {name=l21 lab=L1}
-C {lab_pin.sym} 380 260 0 0 {name=l22 lab=VABN}
-C {lab_pin.sym} 420 290 0 1 {name=l23 lab=L2}
+T {left branch's floating source: one pMOS.  A copy of MAP/MAN here hogged the branch in its nMOS (triode, L1 high-impedance) near VDD-1 V at 3.0 V and notched the UGF (docs/failures.md 22) MAP at twice the width, as it carries the whole left branch (MAP carries half the right's): L1 sits near GP} 60 300 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 260 0 0 {name=MD1 l=0.5u w=24u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 230 0 1 {name=l21 lab=L2}
+C {lab_pin.sym} 380 260 0 0 {name=l22 lab=VCN}
+C {lab_pin.sym} 420 290 0 1 {name=l23 lab=DP1}
 C {lab_pin.sym} 420 260 0 1 {name=l24 lab=VSS}
-T {= MAN} 460 300 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 260 0 0 {name=MD1 l=0.5u w=24u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 230 0 1 {name=l25 lab=L2}
+T {bottom cascode, wide: small Vov under GN} 460 300 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 260 0 0 {name=MD2 l=0.5u w=24u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 230 0 1 {name=l25 lab=GN}
 C {lab_pin.sym} 780 260 0 0 {name=l26 lab=VCN}
-C {lab_pin.sym} 820 290 0 1 {name=l27 lab=DP1}
+C {lab_pin.sym} 820 290 0 1 {name=l27 lab=DP2}
 C {lab_pin.sym} 820 260 0 1 {name=l28 lab=VSS}
-T {bottom cascode, wide: small Vov under GN} 860 300 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 260 0 0 {name=MD2 l=0.5u w=24u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 230 0 1 {name=l29 lab=GN}
-C {lab_pin.sym} 1180 260 0 0 {name=l30 lab=VCN}
-C {lab_pin.sym} 1220 290 0 1 {name=l31 lab=DP2}
+T {= MD1} 860 300 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 260 0 0 {name=MB1 l=2u w=80u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 230 0 1 {name=l29 lab=DP1}
+C {lab_pin.sym} 1180 260 0 0 {name=l30 lab=L2}
+C {lab_pin.sym} 1220 290 0 1 {name=l31 lab=VSS}
 C {lab_pin.sym} 1220 260 0 1 {name=l32 lab=VSS}
-T {= MD1} 1260 300 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 520 0 0 {name=MB1 l=2u w=80u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 490 0 1 {name=l33 lab=DP1}
+T {mirror input, up to 13 I0 (95 uA tt); L 2 um: at 4 um its gate capacitance put a doublet near the UGF (-12 deg)} 1260 300 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 520 0 0 {name=MB2 l=2u w=80u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 490 0 1 {name=l33 lab=DP2}
 C {lab_pin.sym} -20 520 0 0 {name=l34 lab=L2}
 C {lab_pin.sym} 20 550 0 1 {name=l35 lab=VSS}
 C {lab_pin.sym} 20 520 0 1 {name=l36 lab=VSS}
-T {mirror input, up to 80 uA (ff: 100 uA): Vov <= 0.35 V keeps it saturated under the cascode; 320 um2 for offset} 60 560 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 520 0 0 {name=MB2 l=2u w=80u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 490 0 1 {name=l37 lab=DP2}
-C {lab_pin.sym} 380 520 0 0 {name=l38 lab=L2}
-C {lab_pin.sym} 420 550 0 1 {name=l39 lab=VSS}
-C {lab_pin.sym} 420 520 0 1 {name=l40 lab=VSS}
-T {= MB1} 460 560 0 0 0.15 0.15 {}
+T {= MB1} 60 560 0 0 0.15 0.15 {}

@@ -16,15 +16,15 @@
 *.ipin VABN
 *.opin GP
 *.opin GN
-XMT1 DN1 VPS VDD VDD sg13_hv_pmos w=192u l=4u ng=16 m=1 ; top source 4 I0 + 20 uA = 50 uA; Vov 0.2 V (0.35 V at ff 3.6 V, where I0 grows) keeps it saturated; 768 um2 for offset
-XMT2 DN2 VPS VDD VDD sg13_hv_pmos w=192u l=4u ng=16 m=1 ; = MT1
-XMC1 L1 VCP DN1 VDD sg13_hv_pmos w=48u l=0.5u ng=4 m=1 ; cascode, short L: folding pole far above the UGF; wide: small Vov above GP
-XMC2 GP VCP DN2 VDD sg13_hv_pmos w=48u l=0.5u ng=4 m=1 ; = MC1
-* floating current source of the left branch, a copy of the class-AB control pair
-XMF1 L2 VABP L1 VDD sg13_hv_pmos w=20u l=0.5u ng=2 m=1 ; = MAP
-XMF2 L1 VABN L2 VSS sg13_hv_nmos w=6u l=0.5u ng=1 m=1 ; = MAN
+XMT1 DN1 VPS VDD VDD sg13_hv_pmos w=96u l=2u ng=8 m=1 ; top source 9 I0 (66 uA); L 2 um: L 4 um cost 0.7 dB gain margin in drain capacitance
+XMT2 DN2 VPS VDD VDD sg13_hv_pmos w=96u l=2u ng=8 m=1 ; = MT1
+XMC1 L1 VCP DN1 VDD sg13_hv_pmos w=96u l=0.4u ng=8 m=1 ; cascode, wide and short: the folding node carries Cc, its pole sets the gain margin at ff, -40 C
+XMC2 GP VCP DN2 VDD sg13_hv_pmos w=96u l=0.4u ng=8 m=1 ; = MC1
+* left branch's floating source: one pMOS.  A copy of MAP/MAN here hogged the branch in its
+* nMOS (triode, L1 high-impedance) near VDD-1 V at 3.0 V and notched the UGF (docs/failures.md 22)
+XMF1 L2 VABP L1 VDD sg13_hv_pmos w=40u l=0.5u ng=4 m=1 ; MAP at twice the width, as it carries the whole left branch (MAP carries half the right's): L1 sits near GP
 XMD1 L2 VCN DP1 VSS sg13_hv_nmos w=24u l=0.5u ng=2 m=1 ; bottom cascode, wide: small Vov under GN
 XMD2 GN VCN DP2 VSS sg13_hv_nmos w=24u l=0.5u ng=2 m=1 ; = MD1
-XMB1 DP1 L2 VSS VSS sg13_hv_nmos w=80u l=2u ng=8 m=1 ; mirror input, up to 80 uA (ff: 100 uA): Vov <= 0.35 V keeps it saturated under the cascode; 320 um2 for offset
+XMB1 DP1 L2 VSS VSS sg13_hv_nmos w=80u l=2u ng=8 m=1 ; mirror input, up to 13 I0 (95 uA tt); L 2 um: at 4 um its gate capacitance put a doublet near the UGF (-12 deg)
 XMB2 DP2 L2 VSS VSS sg13_hv_nmos w=80u l=2u ng=8 m=1 ; = MB1
 .ends

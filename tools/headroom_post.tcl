@@ -1,0 +1,90 @@
+# headroom_post.tcl: least Vds - Vdsat of the devices that must stay saturated
+#
+# Reads the lines "hd VCM DEVICE IDS VDS VDSS" that benches/headroom.sp prints into its log
+# ($SIGNOFF_DIR/run.log, or FILE).  Devices carrying less than 0.5 uA are off and left out.
+# Prints headroom_mv (the least |VDS| - |VDSS| in mV), headroom_vcm_v and devices_on, and
+# a line naming the device.  Fails on a missing or empty log, a garbled hd line, or no device on.
+
+namespace eval ::headroom_post {
+    variable ion 0.5e-6
+}
+
+# lines of text -> list of {vcm device ids vds vdss}, or an error
+proc ::headroom_post::parse {text} {
+    set rows {}
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        if {![string match "hd *" $line]} {continue}
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != 6} {
+            error "line $number: '$line' is not 'hd VCM DEVICE IDS VDS VDSS'"
+        }
+        lassign $fields tag vcm device ids vds vdss
+        foreach value [list $vcm $ids $vds $vdss] {
+            if {![string is double -strict $value]} {
+                error "line $number: '$value' is not a number in '$line'"
+            }
+        }
+        lappend rows [list $vcm $device $ids $vds $vdss]
+    }
+    if {[llength $rows] == 0} {
+        error "no 'hd' line: the bench printed no device"
+    }
+    return $rows
+}
+
+# rows -> dict margin_mv vcm device on
+proc ::headroom_post::least {rows} {
+    variable ion
+    set best ""
+    set on 0
+    foreach r $rows {
+        lassign $r vcm device ids vds vdss
+        if {abs($ids) < $ion} {continue}
+        incr on
+        set margin [expr {1e3 * (abs($vds) - abs($vdss))}]
+        if {$best eq "" || $margin < [lindex $best 0]} {
+            set best [list $margin $vcm $device]
+        }
+    }
+    if {$on == 0} {
+        error "no device carries $ion A or more"
+    }
+    lassign $best margin vcm device
+    return [dict create margin_mv $margin vcm $vcm device $device on $on]
+}
+
+proc ::headroom_post::main {argv} {
+    if {[llength $argv] > 1} {
+        error "usage: tclsh tools/headroom_post.tcl \[LOG\]"
+    }
+    if {[llength $argv] == 1} {
+        set path [lindex $argv 0]
+    } elseif {[info exists ::env(SIGNOFF_DIR)] && $::env(SIGNOFF_DIR) ne ""} {
+        set path [file join $::env(SIGNOFF_DIR) run.log]
+    } else {
+        error "no log: SIGNOFF_DIR is not set and no LOG given"
+    }
+    if {![file readable $path]} {
+        error "cannot read $path"
+    }
+    set f [open $path]
+    set text [read $f]
+    close $f
+    set worst [least [parse $text]]
+    puts [format "headroom: least margin %.1f mV, %s at Vcm %s V" \
+        [dict get $worst margin_mv] [dict get $worst device] [dict get $worst vcm]]
+    puts [format "headroom_mv = %.3f" [dict get $worst margin_mv]]
+    puts [format "headroom_vcm_v = %s" [dict get $worst vcm]]
+    puts [format "devices_on = %d" [dict get $worst on]]
+}
+
+# Run only as a script, not when a test sources the file for its procs.
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    if {[catch {::headroom_post::main $::argv} msg]} {
+        puts stderr "headroom_post: $msg"
+        exit 1
+    }
+    exit 0
+}
