@@ -88,7 +88,8 @@ Pair areas are set by the n-to-p offset difference,
 which the mid-supply trim leaves (kit mismatch
 7 mV um n, 4.5 mV um p)} 2440 -420 0 0 0.2 0.2 {}
 N -200 -720 120 -720 {lab=VDD}
-N 120 -720 520 -720 {lab=VDD}
+N 120 -720 360 -720 {lab=VDD}
+N 360 -720 520 -720 {lab=VDD}
 N 520 -720 920 -720 {lab=VDD}
 N 920 -720 1320 -720 {lab=VDD}
 N 1320 -720 1720 -720 {lab=VDD}
@@ -100,7 +101,8 @@ N 1320 -720 1320 -630 {lab=VDD}
 N 1720 -720 1720 -630 {lab=VDD}
 N 2120 -720 2120 -630 {lab=VDD}
 N -200 720 120 720 {lab=VSS}
-N 120 720 520 720 {lab=VSS}
+N 120 720 360 720 {lab=VSS}
+N 360 720 520 720 {lab=VSS}
 N 520 720 920 720 {lab=VSS}
 N 920 720 1320 720 {lab=VSS}
 N 1320 720 1720 720 {lab=VSS}
@@ -116,13 +118,15 @@ N 80 -600 40 -600 {lab=INP}
 N 40 -600 40 0 {lab=INP}
 N 40 0 40 600 {lab=INP}
 N 40 600 80 600 {lab=INP}
-N -200 -660 440 -660 {lab=VB3}
+N -200 -660 320 -660 {lab=VB3}
+N 320 -660 440 -660 {lab=VB3}
 N 440 -660 840 -660 {lab=VB3}
 N 480 -600 440 -600 {lab=VB3}
 N 440 -600 440 -660 {lab=VB3}
 N 880 -600 840 -600 {lab=VB3}
 N 840 -600 840 -660 {lab=VB3}
-N -200 660 440 660 {lab=VB1}
+N -200 660 320 660 {lab=VB1}
+N 320 660 440 660 {lab=VB1}
 N 440 660 840 660 {lab=VB1}
 N 480 600 440 600 {lab=VB1}
 N 440 600 440 660 {lab=VB1}
@@ -301,3 +305,21 @@ N 2520 200 2590 200 {lab=VSS}
 C {lab_pin.sym} 2590 200 0 1 {name=l28 lab=VSS}
 N 2780 200 2710 200 {lab=VSS}
 C {lab_pin.sym} 2710 200 0 0 {name=l29 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 340 -600 0 0 {name=MK1 l=8u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {keep-alive, 45-65 nA:
+the p chain conducts
+with M1 off} 290 -525 0 0 0.2 0.2 {}
+N 360 -720 360 -630 {lab=VDD}
+N 360 -600 360 -630 {lab=VDD}
+N 320 -600 320 -660 {lab=VB3}
+N 360 -570 360 -540 {lab=n1}
+N 200 -540 360 -540 {lab=n1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 340 600 0 0 {name=MK2 l=16u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {keep-alive, 40-100 nA:
+the n chain conducts
+with M2 off} 290 465 0 0 0.2 0.2 {}
+N 360 630 360 720 {lab=VSS}
+N 360 600 360 630 {lab=VSS}
+N 320 600 320 660 {lab=VB1}
+N 360 570 360 540 {lab=n2}
+N 280 540 360 540 {lab=n2}
