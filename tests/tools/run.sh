@@ -25,7 +25,8 @@ for cell in ls_up trim_sw cmp_rd; do
   (cd "$work/io/tools/io_sch" && python3 $cell.py)
   check "cells/$cell.sch is what tools/io_sch/$cell.py types out" "cmp -s $work/io/cells/$cell.sch cells/$cell.sch"
 done
-# the drawn cgm_core netlists to the devices of the typed-out one it replaced (commit b3eeb74):
+# the drawn cgm_core netlists to the devices of the typed-out one it replaced (commit b3eeb74),
+# and to the keep-alive devices XMK1 and XMK2 added after it:
 # name, model, drain, gate, source, body, w, l, ng; ports in order
 cat > "$work/cgm_core.devices" <<'DEVICES'
 .subckt cgm_core VDD VSS INP INN VB1 VB3 VCN VCP DN1 DN2 DP1 DP2
@@ -55,6 +56,8 @@ XM19 sg13_hv_nmos DN1 INN TN VSS 16u 4u 2
 XM20 sg13_hv_nmos DN2 INP TN VSS 16u 4u 2
 XM21 sg13_hv_pmos DP1 INN TP TP 28u 2u 2
 XM22 sg13_hv_pmos DP2 INP TP TP 28u 2u 2
+XMK1 sg13_hv_pmos n1 VB3 VDD VDD 0.3u 8u 1
+XMK2 sg13_hv_nmos n2 VB1 VSS VSS 0.3u 16u 1
 DEVICES
 # devices NETLIST: the ports line, then one line a MOS of cgm_core in the order above; fails on a
 # device line it cannot read
@@ -83,7 +86,8 @@ if [ -s "$netlist" ]; then
   sed 's/^\.subckt cgm_core VDD VSS INP INN/.subckt cgm_core VDD VSS INN INP/' $netlist > "$work/ports.spice"
   sed 's/^\(XM9a .*\) ng=4/\1/' $netlist > "$work/nong.spice"
   sed 's/^XM16 r2 VCN r2b VSS sg13_hv_nmos/XM16 r2 VCN r2b VSS sg13_lv_nmos/' $netlist > "$work/model.spice"
-  for planted in wide swap short ports nong model; do
+  sed 's/^XMK1 n1 VB3 VDD VDD/XMK1 n2 VB3 VDD VDD/' $netlist > "$work/keep.spice"
+  for planted in wide swap short ports nong model keep; do
     check "cgm_core: comparison refuses the $planted netlist" "! same_devices $work/$planted.spice"
   done
 fi
