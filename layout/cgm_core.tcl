@@ -5,6 +5,8 @@
 set devices {
     M1   {p n1   INP VDD  VDD 5.2 10 1}
     M2   {n n2   INP VSS  VSS 1.5 10 1}
+    MK1  {p n1   VB3 VDD  VDD 0.3 8  1}
+    MK2  {n n2   VB1 VSS  VSS 0.3 16 1}
     M3   {n n1   n1  n3   VSS 8   2  2}
     M4   {n r1   n1  n4   VSS 8   2  2}
     M5   {n n3   VB1 VSS  VSS 7   2  2}
@@ -77,7 +79,7 @@ proc core_rows {} {
     lassign [quad_order M21 M22] p_top p_bottom
     lassign [quad_order M19 M20] n_top n_bottom
     return [list \
-        [list p13 vdd 0 VDD [with_dummies [centroid_order {M13 M14} 4]]] \
+        [list p13 vdd 0 VDD [concat [with_dummies [centroid_order {M13 M14} 4]] MK1]] \
         [list p11 vdd 0 VDD [with_dummies [centroid_order {M11 M12} 4]]] \
         [list p7  vdd 0 VDD [with_dummies [centroid_order {M7 M9a M9b} 4]]] \
         [list p8  vdd 0 VDD [concat [with_dummies [centroid_order {M8 M10a M10b} 4]] M1]] \
@@ -88,7 +90,7 @@ proc core_rows {} {
         [list n16 vss 0 VSS [concat [with_dummies [centroid_order {M16 M18a M18b} 2]] M2]] \
         [list n15 vss 0 VSS [with_dummies [centroid_order {M15 M17a M17b} 2]]] \
         [list n3  vss 0 VSS [with_dummies [centroid_order {M3 M4} 2]]] \
-        [list n5  vss 0 VSS [with_dummies [centroid_order {M5 M6} 2]]]]
+        [list n5  vss 0 VSS [concat [with_dummies [centroid_order {M5 M6} 2]] MK2]]]
 }
 
 # Count the units and the drawn width of each device over all rows
@@ -267,7 +269,7 @@ proc draw_row {row ytop} {
         incr k
     }
 
-    # Centre the row on x = 0; M1 and M2 stand 1.5 um off their row's dummy
+    # Centre the row on x = 0; M1, M2 and the keep-alive devices stand 1.5 um off their row's dummy
     set widths {}
     set gaps {}
     set total 0
@@ -278,7 +280,7 @@ proc draw_row {row ytop} {
         if {[llength $gaps] == 0} {
             lappend gaps 0
         } else {
-            lappend gaps [expr {$unit in {M1 M2} ? 1.5 : $unit_gap}]
+            lappend gaps [expr {$unit in {M1 M2 MK1 MK2} ? 1.5 : $unit_gap}]
         }
         set total [expr {$total + [lindex $widths end] + [lindex $gaps end]}]
     }
@@ -304,13 +306,24 @@ proc draw_row {row ytop} {
         set pad_y [expr {$edge - $dir * 0.22}]
         lassign [unit_nets $unit $dummy_net] drain gate source
         set reach [expr {$l / 2.0 + 0.19}]
+        set narrow [expr {$w < 0.4}]
+        set past [expr {$narrow ? 0.4 : 0.15}]
         foreach net [list $drain $source $gate] \
                 sx [list [expr {$cx - $reach}] [expr {$cx + $reach}] $cx] \
-                sy [list $diff_mid $diff_mid $pad_y] {
+                sy [list $diff_mid $diff_mid $pad_y] \
+                over [list $past $past 0.15] {
             set ty [dict get $track_y $net]
-            rect m2 [expr {$sx - 0.1}] $sy [expr {$sx + 0.1}] [expr {$ty + $dir * 0.15}]
+            rect m2 [expr {$sx - 0.1}] $sy [expr {$sx + 0.1}] [expr {$ty + $dir * $over}]
             via via2 $sx $ty
             dict lappend vias $net $sx
+        }
+
+        # Pad out a narrow unit's source and drain: the generator's pads on a 0.3 um diffusion
+        # are under the minimum Metal1 and Metal2 areas (M1.d, M2.d).
+        if {$narrow} {
+            foreach sx [list [expr {$cx - $reach}] [expr {$cx + $reach}]] {
+                rect m1 [expr {$sx - 0.15}] $diff_mid [expr {$sx + 0.15}] [expr {$diff_mid + $dir * 0.45}]
+            }
         }
         set x [expr {$x + $width}]
         incr index

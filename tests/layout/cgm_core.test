@@ -48,7 +48,8 @@ proc centroids {units} {
     return $means
 }
 
-# The rows of the script without their end dummies (and without M1 or M2 beyond them)
+# The rows of the script without their end dummies (and without M1, M2 or a keep-alive device
+# beyond them)
 proc matched_units {row} {
     set units [lindex $row 4]
     set last [lsearch -exact -all $units dummy]
@@ -117,6 +118,14 @@ test dummies-2 {every row's matched units lie between two dummies} {
 test dummies-3 {a dummy takes its row's dummy net on every terminal} {
     list [unit_nets dummy TP] [unit_nets M19 VSS]
 } {{TP TP TP} {DN1 INN TN}}
+
+test dummies-4 {M1, M2 and the keep-alive devices stand beyond the end dummies of their rows} {
+    set ends {}
+    foreach name {p13 p8 n16 n5} {
+        lappend ends [lrange [lindex [row_named $name] 4] end-1 end]
+    }
+    set ends
+} {{dummy MK1} {dummy M1} {dummy M2} {dummy MK2}}
 
 test bad-1 {a quad of one device fails} -body {
     quad_order M19 M19
