@@ -322,7 +322,8 @@ proc draw_row {row ytop} {
         # are under the minimum Metal1 and Metal2 areas (M1.d, M2.d).
         if {$narrow} {
             foreach sx [list [expr {$cx - $reach}] [expr {$cx + $reach}]] {
-                rect m1 [expr {$sx - 0.15}] $diff_mid [expr {$sx + 0.15}] [expr {$diff_mid + $dir * 0.45}]
+                rect m1 [expr {$sx - 0.15}] $diff_mid [expr {$sx + 0.15}] \
+                    [expr {$diff_mid + $dir * 0.45}]
             }
         }
         set x [expr {$x + $width}]
