@@ -2,7 +2,7 @@
 # Tests of the cell generators: the committed schematics and the DAC source are what
 # tools/spice2sch.py and tools/gen_trim_dac.py type out now, and spice2sch refuses sources it
 # must not turn into a schematic; the drawn cgm_core netlists to the devices it had when typed
-# out.  Prints 'N passed, N failed'.
+# out and the two keep-alive devices.  Prints 'N passed, N failed'.
 set -u
 cd "$(dirname "$0")/../.."
 work=$(mktemp -d); trap 'rm -rf "$work"' EXIT
