@@ -6,6 +6,12 @@
 * positive input pulls GP/GN down, so the sign comes out positive for a working stage).  The tails are read through 0 V sources in the four pair
 * drains (n tail = I(DN1) + I(DN2), p tail = I(DP1) + I(DP2)).  ab_out and trim_dac (code
 * 100000, TMODE 0) load the nodes as in the buffer.  tools/gm_post.tcl makes the figures.
+* The leaf cells around the core, for signoff/core.toml, which lists the core alone (signoff drops
+* these copies where it lists the cells itself)
+.include ../build/netlists/bias.spice
+.include ../build/netlists/fc_sum.spice
+.include ../build/netlists/ab_out.spice
+.include ../build/netlists/trim_dac.spice
 .param vdd=3.3
 .csparam vlo=0.1
 .csparam vhi={vdd-0.1}

@@ -4,10 +4,9 @@
 * while OUT is above IN), by operating points in the control block; this bisection stands in
 * for the SAR (whose run is the trim bench) so that each mismatch sample is judged trimmed
 * (second review, case 2; a constant offset adds no harmonic, the trim current does bias the
-* summing stage).  Then 2.1 periods of the sine: 10 us to let the start pass, and
-* tools/thd_post.tcl takes the last two (coherent, whole periods) from thd.dat and prints
-* thd_dbc (harmonics 2 to 9).  Max step 100 ns = T/1000, the step thd_post.tcl asks for; at tt it
-* gives the same THD to 0.001 dB as 40 ns in half the time.
+* summing stage).  Then 1.1 periods of the sine: 10 us to let the start pass, and
+* tools/thd_post.tcl -periods 1 takes the last whole period (coherent) from thd.dat and prints
+* thd_dbc (harmonics 2 to 9).  Max step 100 ns = T/1000, the step thd_post.tcl asks for.
 .include ../netlist/cgm_amp.spice
 .include ../netlist/cgm_buffer.spice
 .param vdd=3.3 vddl=1.2
@@ -39,6 +38,7 @@ rl out mid 10k
 cl out mid 5p
 vmid mid 0 {vdd/2}
 .control
+save v(out) v(in)
 * trim by bisection at IN = VDD/2 (the sine source's DC value), bits 5..0
 foreach bit 5 4 3 2 1 0
   alterparam c$bit=1
@@ -53,7 +53,7 @@ reset
 op
 let vos_mv = (v(out) - v(in))*1e3
 echo "thd_trim_vos_mv = $&vos_mv"
-tran 10n 210u 0 100n
+tran 10n 110u 0 100n
 set wr_singlescale
 set wr_vecnames
 wrdata thd.dat v(out)

@@ -213,6 +213,16 @@ test thd-4.4 {1.5 periods with the default 2: too short} -body {
         {spans 1.5 periods}
 } -result 1
 
+test thd-4.6 {-periods 1, as the thd bench runs it: the last period alone, -60 dBc 2nd} -body {
+    set r [run -periods 1 [write_rec settle.dat $t5 $settling]]
+    list [near [fig $r thd_dbc] -60 0.1] [near [fig $r h2_dbc] -60 0.1] [expr {[fig $r h3_dbc] < -120}]
+} -result {1 1 1}
+
+test thd-4.7 {-periods 1 on 0.9 periods: too short} -body {
+    fails [run -periods 1 [write_rec short1.dat [uniform 0.9e-4 [expr {$T / 2000}]] [signal 10e3 {2 -60 0}]]] \
+        {spans 0.9 periods}
+} -result 1
+
 test thd-4.5 {exactly 2 periods: accepted} -body {
     set r [run [write_rec exact.dat [uniform 2e-4 [expr {$T / 2000}]] [signal 10e3 {2 -60 0}]]]
     near [fig $r thd_dbc] -60 0.1

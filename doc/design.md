@@ -1,0 +1,62 @@
+# Design notes
+
+## Kit figures designed with
+Measured on the kit with diode-connected sg13_hv devices, W/L = 10/2 um, square-law fit of
+sqrt(I) against Vgs over 5-80 uA (hand run, ngspice 45, `.lib cornerMOShv.lib mos_C`):
+
+| corner, temp | Vtn (V) | \|Vtp\| (V) | beta'n (uA/V2) | beta'p (uA/V2) |
+|---|---|---|---|---|
+| tt, 27 C | 0.581 | 0.632 | 91.5 | 26.4 |
+| ss, -40 C | 0.684 | 0.756 | 110 | 32.8 |
+| ff, 105 C | 0.455 | 0.482 | 70.9 | 20.7 |
+
+mun/mup = 91.5/26.4 = 3.47 at tt (3.4-3.5 at every corner).
+
+## Current processor (cgm_core, bias)
+- M1 (p) and M2 (n) with equal beta: (W/L)p/(W/L)n = 3.47; beta = 13.7 uA/V2 (M2 1.5/10 um,
+  M1 5.2/10 um), so I0 = beta/8 (VDD - Vtn - |Vtp|)^2 = 13.7/8 x 2.09^2 = 7.5 uA at 3.3 V.
+- Imax = 4 I0 = VDD/(2R): beta R = VDD/(VDD - Vtn - |Vtp|)^2 = 3.3/2.09^2 = 0.76 /V at 3.3 V,
+  i.e. R = 55 kOhm. R is not a resistor: M5/M6 (M13/M14) limit at 4 I0 because VB1 (VB3) is the
+  gate voltage of a diode replica of M5 (M13) carrying 4 I0 from the replica stack, and below it
+  they act as the degeneration of the mirror M3/M4 (M11/M12) (equations 17 and 18).
+- The replica stack (a copy of M1 over a copy of M2 across VDD) carries I0 and obeys the same
+  equation, so Imax = 4 I0 follows supply and process: the sum of square roots of the tails is
+  flat within 2.4-3.6 % over common mode at all three corners (gm bench, sqrt_sum_spread_pct).
+- Tails: k = 2, by repeated output devices of the wide-swing mirrors M9/M10 and M17/M18. Their
+  cascode biases VCP and VCN keep the bottom devices saturated at 4 I0 at every corner. With the
+  core's sizes the window that keeps both devices of the nMOS mirror saturated over 0 to 4 I0
+  closes at the slow and hot ends, so there M16/M18 sit in triode at mid-supply (doc/failures.md
+  29).
+- Keep-alive devices MK1 and MK2 (tens of nA, gates VB3 and VB1) keep each side of the processor
+  conducting when M1 or M2 is off near a rail, so the operating point is well defined there.
+- Pairs: n 16/4 um, p 28/2 um (W/L x 3.47 for equal beta at the n pair's density), Vov ~0.2 V at
+  I0 per device. The n pair's area sets the n-to-p offset difference (THD over mismatch).
+- VB1 and VB3 come from quarter-width replicas of M5 and M13 carrying I0, which is the density
+  of M5 and M13 at 4 I0.
+
+## Summing, output, compensation
+- fc_sum's top sources carry 9 I0: the largest n half-tail (4 I0) and a floor of 5 I0 (20 uA at
+  3.0 V, 105 C). Everything that sets the class-AB branch current comes from I0, so the output
+  quiescent current follows I0: Iq/I0 is 22 to 32 over tt, ss, ff and the slow, hot, 3.0 V end.
+- Own cascode biases VCPF/VCNF keep the folding nodes ~0.3 V from the rails so the right branch's
+  cascodes stay saturated down to GP = VDD - Vsg(MOP) and GN = Vgs(MON) (doc/failures.md 1-2).
+  The cascodes are 96/0.4 um, short and wide, because the folding node carries the compensation
+  current and its pole sets the gain margin at the fast, cold end.
+- The left branch's floating source is one pMOS at twice MAP's width. A copy of the class-AB pair
+  there notched the UGF at the slow, hot end (doc/failures.md 25).
+- Output pair 200/0.5 um (p) and 60/0.5 um (n), Iq ~27 I0 (200 uA at tt) from references at I0
+  (Monticelli class-AB control MAP/MAN; the references MA3/MA7 at a quarter of MAN/MAP and
+  MA4/MA8 at 1/30 of MON/MOP).
+- Cascoded Miller compensation: two cap_cmim of 17.6 x 17.6 um (~0.47 pF each) from OUT to the
+  folding nodes DN2 and DP2 through S_cc, with no nulling resistor. gm1 moves 0.59x to 1.66x of
+  typical over the range (gm bench minima at 3.0 V, 105 C, ss and 3.6 V, -40 C, ff: mobility and
+  supply), and Cc balances the UGF at 3.0 V, 105 C against the phase
+  and gain margins at 3.6 V, -40 C (doc/failures.md 24-26).
+
+## Trim
+- DAC: Iu = gm1 V_u / 256 with V_u = IREF x 18 squares of rppd (~47 mV): a replica n pair at 1/8
+  of the mid-supply density-matched n pair drives 16 reference units; bit k is 2^k units steered
+  to DN1 (1) or DN2 (0); in TMODE three extra units pull from DN2 (+1.5 LSB on OUT): 1/2 LSB
+  centres the search, 1 LSB cancels the open-loop comparison's own offset (doc/failures.md 17).
+- Trim sequence: architecture, 'Trim sequence'; logic in rtl/trim_sar.sv (DONE on the 115th clock
+  edge after EN).
