@@ -25,7 +25,7 @@ vhi   hi   0 {vdd}
 
 * x1: normal, Ron sweep
 vam1  sig a1 0
-x1    vdd vss a1 a1 b1in b1fb a1 b1c1 a1 b1c2 lo hi lo hi trim_sw
+x1    vdd vss a1 a1 b1in b1fb a1 b1c1 a1 b1c2 lo hi hi trim_sw
 i1in  b1in 0 {itest}
 i1fb  b1fb 0 {itest}
 i1c1  b1c1 0 {itest}
@@ -35,12 +35,12 @@ vamin sig a2in 0
 vamfb sig a2fb 0
 vamc1 sig a2c1 0
 vamc2 sig a2c2 0
-x2    vdd vss a2in a2fb b2p b2n a2c1 rev a2c2 rev hi lo hi lo trim_sw
+x2    vdd vss a2in a2fb b2p b2n a2c1 rev a2c2 rev hi lo lo trim_sw
 i2p   b2p 0 {imid}
 i2n   b2n 0 {imid}
 * x3: trim, unloaded; x4: normal
-x3    vdd3 vss half half b3p b3n half half half half hi lo lo hi trim_sw
-x4    vdd4 vss half half half half half half half half lo hi lo hi trim_sw
+x3    vdd3 vss half half b3p b3n half half half half hi lo hi trim_sw
+x4    vdd4 vss half half half half half half half half lo hi hi trim_sw
 * self-check of the method: 1 kOhm with the same test current
 rref  sig bref 1k
 iref  bref 0 {itest}

@@ -5,7 +5,7 @@
 * Ports (architecture, 'Ports of cgm_buffer'): VDD VSS VDDL IREF IN OUT FB TRIM<5:0> TMODE TDEC CMP.
 .subckt cgm_buffer VDD VSS VDDL IREF IN OUT FB TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TMODE TDEC CMP
 xamp VDD VSS IREF VX INP INN OUT GP GN CCP CCN B0 B1 B2 B3 B4 B5 BB0 BB1 BB2 BB3 BB4 BB5 TM TMB cgm_amp
-xsw VDD VSS IN FB INP INN CCP GP CCN GN TM TMB TD TDB trim_sw
+xsw VDD VSS IN FB INP INN CCP GP CCN GN TM TMB TDB trim_sw
 xrd VDD VDDL VSS OUT TM TMB CMP cmp_rd
 * complements of the 1.2 V code for the differential level shifters
 xn0 TRIMN0 TRIM0 VDDL VSS sg13g2_inv_1
