@@ -664,28 +664,16 @@ C {lab_pin.sym} 820 6730 0 1 {name=l423 lab=se}
 C {lab_pin.sym} 780 6760 0 0 {name=l424 lab=X}
 C {lab_pin.sym} 820 6790 0 1 {name=l425 lab=VSS}
 C {lab_pin.sym} 820 6760 0 1 {name=l426 lab=VSS}
-T {the extra units of TMODE (1.5 LSB) unit} 860 6800 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 6760 0 0 {name=MXU1 l=10u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 6730 0 1 {name=l427 lab=se}
-C {lab_pin.sym} 1180 6760 0 0 {name=l428 lab=X}
-C {lab_pin.sym} 1220 6790 0 1 {name=l429 lab=VSS}
+T {the extra unit of TMODE (1/2 LSB) unit} 860 6800 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 6760 0 0 {name=MXa l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 6730 0 1 {name=l427 lab=DN2}
+C {lab_pin.sym} 1180 6760 0 0 {name=l428 lab=TM}
+C {lab_pin.sym} 1220 6790 0 1 {name=l429 lab=se}
 C {lab_pin.sym} 1220 6760 0 1 {name=l430 lab=VSS}
-T {unit} 1260 6800 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 7020 0 0 {name=MXU2 l=10u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 6990 0 1 {name=l431 lab=se}
-C {lab_pin.sym} -20 7020 0 0 {name=l432 lab=X}
-C {lab_pin.sym} 20 7050 0 1 {name=l433 lab=VSS}
+T {to DN2 in TMODE} 1260 6800 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 7020 0 0 {name=MXb l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 6990 0 1 {name=l431 lab=VDD}
+C {lab_pin.sym} -20 7020 0 0 {name=l432 lab=TMB}
+C {lab_pin.sym} 20 7050 0 1 {name=l433 lab=se}
 C {lab_pin.sym} 20 7020 0 1 {name=l434 lab=VSS}
-T {unit} 60 7060 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 7020 0 0 {name=MXa l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 6990 0 1 {name=l435 lab=DN2}
-C {lab_pin.sym} 380 7020 0 0 {name=l436 lab=TM}
-C {lab_pin.sym} 420 7050 0 1 {name=l437 lab=se}
-C {lab_pin.sym} 420 7020 0 1 {name=l438 lab=VSS}
-T {to DN2 in TMODE} 460 7060 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 7020 0 0 {name=MXb l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 6990 0 1 {name=l439 lab=VDD}
-C {lab_pin.sym} 780 7020 0 0 {name=l440 lab=TMB}
-C {lab_pin.sym} 820 7050 0 1 {name=l441 lab=se}
-C {lab_pin.sym} 820 7020 0 1 {name=l442 lab=VSS}
-T {dumped to VDD otherwise} 860 7060 0 0 0.15 0.15 {}
+T {dumped to VDD otherwise} 60 7060 0 0 0.15 0.15 {}

@@ -3,7 +3,7 @@
 
     tools/gen_trim_dac.py > cells/src/trim_dac.spice
 
-The DAC's unit banks are regular (16 reference units, 2^k units for bit k, three extra units), so
+The DAC's unit banks are regular (16 reference units, 2^k units for bit k, one extra unit), so
 this script writes them; the rest of the cell is written out below as it stands in the output.
 """
 
@@ -15,10 +15,8 @@ HEAD = """\
 * 1/8 of the mid-supply n tail, I0/4) is driven by V_u = IREF x rppd (~47 mV, far above the
 * replica's own offset), its difference current gm1/16 x V_u is divided by 16:
 * Iu = gm1 V_u / 256 ~ 25 nA, LSB = 2 Iu / gm1 = V_u / 128 ~ 0.36 mV, range +-63 Iu/gm1 ~ +-11 mV.
-* In TMODE three extra units pull from DN2 (OUT up by 1.5 LSB): 1/2 LSB centres the keep/clear
-* search (design review R3) and 1 LSB cancels the open-loop comparison's own offset (the kick of
-* the input switches at each TDEC edge and the reader's trip above VMID: +0.25 to +0.4 mV,
-* docs/failures.md 17); out of TMODE they are dumped to VDD.
+* In TMODE one extra unit pulls from DN2 (OUT up by 1/2 LSB), which centres the keep/clear
+* search (design review R3); out of TMODE it is dumped to VDD.
 .subckt trim_dac VDD VSS IREF VX DN1 DN2 B0 B1 B2 B3 B4 B5 BB0 BB1 BB2 BB3 BB4 BB5 TM TMB
 *.iopin VDD
 *.iopin VSS
@@ -70,8 +68,8 @@ def main():
         lines += [f"XMB{k}_{u} s{k} X VSS VSS sg13_hv_nmos w=4u l=10u ng=1 m=1 ; unit" for u in range(2 ** k)]
         lines.append(f"XMS{k}a DN1 B{k} s{k} VSS sg13_hv_nmos w=1u l=0.5u ng=1 m=1 ; steer to DN1 (bit 1)")
         lines.append(f"XMS{k}b DN2 BB{k} s{k} VSS sg13_hv_nmos w=1u l=0.5u ng=1 m=1 ; steer to DN2 (bit 0)")
-    lines.append("* the extra units of TMODE (1.5 LSB)")
-    lines += [f"XMXU{u} se X VSS VSS sg13_hv_nmos w=4u l=10u ng=1 m=1 ; unit" for u in range(3)]
+    lines.append("* the extra unit of TMODE (1/2 LSB)")
+    lines.append("XMXU0 se X VSS VSS sg13_hv_nmos w=4u l=10u ng=1 m=1 ; unit")
     lines.append("XMXa DN2 TM se VSS sg13_hv_nmos w=1u l=0.5u ng=1 m=1 ; to DN2 in TMODE")
     lines.append("XMXb VDD TMB se VSS sg13_hv_nmos w=1u l=0.5u ng=1 m=1 ; dumped to VDD otherwise")
     lines.append(".ends")

@@ -5,10 +5,8 @@
 * 1/8 of the mid-supply n tail, I0/4) is driven by V_u = IREF x rppd (~47 mV, far above the
 * replica's own offset), its difference current gm1/16 x V_u is divided by 16:
 * Iu = gm1 V_u / 256 ~ 25 nA, LSB = 2 Iu / gm1 = V_u / 128 ~ 0.36 mV, range +-63 Iu/gm1 ~ +-11 mV.
-* In TMODE three extra units pull from DN2 (OUT up by 1.5 LSB): 1/2 LSB centres the keep/clear
-* search (design review R3) and 1 LSB cancels the open-loop comparison's own offset (the kick of
-* the input switches at each TDEC edge and the reader's trip above VMID: +0.25 to +0.4 mV,
-* docs/failures.md 17); out of TMODE they are dumped to VDD.
+* In TMODE one extra unit pulls from DN2 (OUT up by 1/2 LSB), which centres the keep/clear
+* search (design review R3); out of TMODE it is dumped to VDD.
 .subckt trim_dac VDD VSS IREF VX DN1 DN2 B0 B1 B2 B3 B4 B5 BB0 BB1 BB2 BB3 BB4 BB5 TM TMB
 *.iopin VDD
 *.iopin VSS
@@ -146,10 +144,8 @@ XMB5_30 s5 X VSS VSS sg13_hv_nmos w=4u l=10u ng=1 m=1 ; unit
 XMB5_31 s5 X VSS VSS sg13_hv_nmos w=4u l=10u ng=1 m=1 ; unit
 XMS5a DN1 B5 s5 VSS sg13_hv_nmos w=1u l=0.5u ng=1 m=1 ; steer to DN1 (bit 1)
 XMS5b DN2 BB5 s5 VSS sg13_hv_nmos w=1u l=0.5u ng=1 m=1 ; steer to DN2 (bit 0)
-* the extra units of TMODE (1.5 LSB)
+* the extra unit of TMODE (1/2 LSB)
 XMXU0 se X VSS VSS sg13_hv_nmos w=4u l=10u ng=1 m=1 ; unit
-XMXU1 se X VSS VSS sg13_hv_nmos w=4u l=10u ng=1 m=1 ; unit
-XMXU2 se X VSS VSS sg13_hv_nmos w=4u l=10u ng=1 m=1 ; unit
 XMXa DN2 TM se VSS sg13_hv_nmos w=1u l=0.5u ng=1 m=1 ; to DN2 in TMODE
 XMXb VDD TMB se VSS sg13_hv_nmos w=1u l=0.5u ng=1 m=1 ; dumped to VDD otherwise
 .ends
