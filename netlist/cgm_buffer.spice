@@ -21,7 +21,9 @@ xls1 VDD VDDL VSS TRIM1 TRIMN1 B1 BB1 ls_up
 xls2 VDD VDDL VSS TRIM2 TRIMN2 B2 BB2 ls_up
 xls3 VDD VDDL VSS TRIM3 TRIMN3 B3 BB3 ls_up
 xls4 VDD VDDL VSS TRIM4 TRIMN4 B4 BB4 ls_up
-xls5 VDD VDDL VSS TRIM5 TRIMN5 B5 BB5 ls_up
+* bit 5's shifter is wired inverted (its resting output is BB5), so that without VDDL the code
+* rests at 100000 like the SAR's reset code; resting at 000000 put the DAC's full scale on OUT
+xls5 VDD VDDL VSS TRIMN5 TRIM5 BB5 B5 ls_up
 xlsm VDD VDDL VSS TMODE TMODEN TM TMB ls_up
 xlsd VDD VDDL VSS TDEC TDECN TD TDB ls_up
 * estimated wire loads (Metal2, 0.2 fF/um): switches ~100 um from the core, shifters ~200 um
