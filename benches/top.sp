@@ -40,12 +40,15 @@ xdut vdd 0 vddl iref in out out t0 t1 t2 t3 t4 t5 tm td cmp cgm_buffer
 rl out mid 10k
 cl out mid 5p
 emid mid 0 vdd 0 0.5
+.csparam vddc={vdd}
 .control
-tran 5n 34.5u 0 10n
+save v(vdd) v(out) v(in) v(en) v(done)
+tran 5n 34.5u 0 50n
 let err = abs(v(out) - v(in))
-meas tran t90a when v(vdd)=2.97 rise=1
+let v90 = 0.9*vddc
+meas tran t90a when v(vdd)=$&v90 rise=1
 meas tran t_oka when err=20m fall=last from=0.5u to=8u
-meas tran t90b when v(vdd)=2.97 rise=2
+meas tran t90b when v(vdd)=$&v90 rise=2
 meas tran t_okb when err=20m fall=last from=9.5u to=17u
 meas tran e1 avg v(out) from=30.0u to=30.5u
 meas tran i1 avg v(in) from=30.0u to=30.5u
