@@ -28,7 +28,8 @@ rl out mid 10k
 cl out mid 5p
 vmid mid 0 {vdd/2}
 .control
-tran 5n 20.5u 0 10n
+save v(out) v(in) v(en) v(done) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5)
+tran 5n 20.5u 0 50n
 let d = v(out) - v(in)
 meas tran vos_pre avg d from=2.0u to=2.5u
 meas tran vos_mid avg d from=16.0u to=16.5u
