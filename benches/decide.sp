@@ -7,15 +7,16 @@
 * of slots 2 and 4, the settled OUT - INP in unity gain.  Run 1 holds TDEC at 0 throughout and
 * calibrates at the end of each slot: the LSB from codes 0 and 63, and the residual per nA from
 * slot 2 (no current) and slot 4 (20 nA).  Run 2 decides, with the current set so that slot 2
-* has a residual of +1/2 LSB (CMP must end 1) and slot 4 one of -1/2 LSB (CMP must end 0).
+* has a residual of +1/2 LSB (CMP must end 1) and slot 4 one of -1/2 LSB (CMP must end 0); the
+* parameter frac sets another fraction of an LSB (signoff sim ... --at frac=0.25).
 * Prints lsb_mv, res2_mv and res4_mv (the residuals set), ug2_mv and ug4_mv (OUT - INP at the
 * end of the 0.3 us unity-gain phase, after the rail), cmp2, cmp4, and flips = 1 when both ended
 * right.
 .include ../netlist/cgm_amp.spice
 .include ../netlist/cgm_buffer.spice
 .param vdd=3.3 vddl=1.2
-.param inj2=0 inj4=20n tdh=0
-.csparam vddlc={vddl}
+.param inj2=0 inj4=20n tdh=0 frac=0.5
+.csparam vddlc={vddl} fracc={frac}
 vdd vdd 0 {vdd}
 vddl vddl 0 {vddl}
 * IREF: 10 uA source with its 10 MOhm output resistance across it
@@ -68,8 +69,8 @@ if abs(slope*20n) lt 0.2*lsb
 end
 
 * decide with slot 2 at +1/2 LSB and slot 4 at -1/2 LSB
-let i2 = (0.5*lsb - r31)/slope
-let i4 = (-0.5*lsb - r31)/slope
+let i2 = (fracc*lsb - r31)/slope
+let i4 = (-fracc*lsb - r31)/slope
 let res2_mv = (r31 + slope*i2)*1e3
 let res4_mv = (r31 + slope*i4)*1e3
 echo "res2_mv = $&res2_mv"
