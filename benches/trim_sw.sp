@@ -6,10 +6,15 @@ trim_sw bench: Ron of each switch over its signal range, off leakage, VMID and d
 *    S_in, S_fb, S_cc open with their A sides swept 0..VDD against INP/INN at VMID and CCB at VDD-A:
 *    off leakage is the largest current of the A-side ammeters.
 * x3 trim (TM=1), pins at VDD/2: VMID and divider current.  x4 normal (TM=0): divider current off.
-* Self-check: a 1 kOhm bench resistor measured the same way must read 1000 Ohm within 1 %, else no
+* x5 decision drive: TDB falls at 1 us and rises at 2 us (2 ns edges through 1 kOhm); the skew
+*    between the n and p gate drives of S_fb (NF, PF) and of S_cc (NC, PC) at mid-rail, worst of
+*    both edges, and the delay of S_cc after S_fb on opening and on closing.
+* Self-check: a 1 kOhm bench resistor measured the same way must read 1000 Ohm within 1 %, and
+* two bench ramps 1 ns apart must read a skew of 1 ns within 2 % in either order, else no
 * figure is printed (the run then fails for its missing figures).
 .param vdd=3.3 vddl=1.2
 .param itest=1u imid=100n
+.csparam vddc={vdd}
 .include build/netlists/trim_sw.spice
 
 vvdd  vdd  0 {vdd}
@@ -41,12 +46,56 @@ i2n   b2n 0 {imid}
 * x3: trim, unloaded; x4: normal
 x3    vdd3 vss half half b3p b3n half half half half hi lo hi trim_sw
 x4    vdd4 vss half half half half half half half half lo hi hi trim_sw
+* x5: decision drive, pins at VDD/2
+vtdb  tdbs 0 pwl(0 {vdd} 1u {vdd} 1.002u 0 2u 0 2.002u {vdd})
+rtdb  tdbs tdb5 1k
+x5    vdd vss half half half half half half half half hi lo tdb5 trim_sw
+* skew self-check: ramps crossing mid-rail at 1.5 us and 1.501 us
+vska  ska 0 pwl(0 0 1.499u 0 1.501u {vdd})
+vskb  skb 0 pwl(0 0 1.5u 0 1.502u {vdd})
 * self-check of the method: 1 kOhm with the same test current
 rref  sig bref 1k
 iref  bref 0 {itest}
 
 .control
-save v(vdd) v(sig) v(a1) v(b1in) v(b1fb) v(b1c1) v(b1c2) v(b2p) v(b2n) v(x2.vmid) v(x3.vmid) v(bref) i(vamin) i(vamfb) i(vamc1) i(vamc2) i(vvdd3) i(vvdd4)
+save v(x5.nf) v(x5.pf) v(x5.nc) v(x5.pc) v(ska) v(skb) v(vdd) v(sig) v(a1) v(b1in) v(b1fb) v(b1c1) v(b1c2) v(b2p) v(b2n) v(x2.vmid) v(x3.vmid) v(bref) i(vamin) i(vamfb) i(vamc1) i(vamc2) i(vvdd3) i(vvdd4)
+
+* decision drive timing
+let half_v = vddc/2
+set f_half = "$&half_v"
+tran 20p 2.5u 0.9u
+meas tran nf_open when v(x5.nf)=$f_half fall=1
+meas tran pf_open when v(x5.pf)=$f_half rise=1
+meas tran nc_open when v(x5.nc)=$f_half fall=1
+meas tran pc_open when v(x5.pc)=$f_half rise=1
+meas tran nf_close when v(x5.nf)=$f_half rise=1
+meas tran pf_close when v(x5.pf)=$f_half fall=1
+meas tran nc_close when v(x5.nc)=$f_half rise=1
+meas tran pc_close when v(x5.pc)=$f_half fall=1
+meas tran ska_t when v(ska)=$f_half rise=1
+meas tran skb_t when v(skb)=$f_half rise=1
+let skew_ab = (skb_t - ska_t)*1e9
+let skew_ba = (ska_t - skb_t)*1e9
+let skew_fb = abs(pf_open - nf_open)
+if abs(pf_close - nf_close) gt skew_fb
+  let skew_fb = abs(pf_close - nf_close)
+end
+let skew_cc = abs(pc_open - nc_open)
+if abs(pc_close - nc_close) gt skew_cc
+  let skew_cc = abs(pc_close - nc_close)
+end
+let skew_fb_ns = skew_fb*1e9
+let skew_cc_ns = skew_cc*1e9
+let cc_open_ns = (nc_open - nf_open)*1e9
+let cc_close_ns = (nc_close - nf_close)*1e9
+set f_skab = "$&skew_ab"
+set f_skba = "$&skew_ba"
+set f_skfb = "$&skew_fb_ns"
+set f_skcc = "$&skew_cc_ns"
+set f_ccop = "$&cc_open_ns"
+set f_cccl = "$&cc_close_ns"
+
+* switch resistance, leakage and divider
 op
 let vddv = v(vdd)
 let ron_midp = (v(x2.vmid) - v(b2p))/100e-9
@@ -103,14 +152,22 @@ let ioff_na = ioff*1e9
 if (rref_max > 1010) | (rref_min < 990)
   echo "error: the 1 kOhm self-check reads $&rref_min .. $&rref_max Ohm: figures withheld"
 else
-  echo "ron_fb_max_ohm = $&rfb_max"
-  echo "ron_in_max_ohm = $&rin_max"
-  echo "ron_cc_max_ohm = $&rcc"
-  echo "ron_mid_max_ohm = $f_mid"
-  echo "ioff_max_na = $&ioff_na"
-  echo "vmid_v = $f_vmid"
-  echo "idiv_trim_ua = $f_idt"
-  echo "idiv_off_na = $f_ido"
+  if (abs($f_skab - 1) gt 0.02) | (abs($f_skba + 1) gt 0.02)
+    echo "error: the 1 ns skew self-check reads $f_skab and $f_skba ns: figures withheld"
+  else
+    echo "ron_fb_max_ohm = $&rfb_max"
+    echo "ron_in_max_ohm = $&rin_max"
+    echo "ron_cc_max_ohm = $&rcc"
+    echo "ron_mid_max_ohm = $f_mid"
+    echo "ioff_max_na = $&ioff_na"
+    echo "vmid_v = $f_vmid"
+    echo "idiv_trim_ua = $f_idt"
+    echo "idiv_off_na = $f_ido"
+    echo "skew_fb_max_ns = $f_skfb"
+    echo "skew_cc_max_ns = $f_skcc"
+    echo "cc_open_delay_ns = $f_ccop"
+    echo "cc_close_delay_ns = $f_cccl"
+  end
 end
 .endc
 .end
