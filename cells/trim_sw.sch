@@ -150,153 +150,107 @@ C {lab_pin.sym} 4480 200 0 0 {name=l86 lab=E}
 C {lab_pin.sym} 4520 170 0 1 {name=l87 lab=VDD}
 C {lab_pin.sym} 4520 200 0 1 {name=l88 lab=VDD}
 T {MP_pf: PF rises through this p, to match NF falling through nf n} 4560 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 4950 0 0 0 {name=MN_sl l=10u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 4970 -30 0 1 {name=l89 lab=DLB}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4950 0 0 0 {name=MN_y l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 4970 -30 0 1 {name=l89 lab=Y}
 C {lab_pin.sym} 4930 0 0 0 {name=l90 lab=D}
-C {lab_pin.sym} 4970 30 0 1 {name=l91 lab=SL}
+C {lab_pin.sym} 4970 30 0 1 {name=l91 lab=VSS}
 C {lab_pin.sym} 4970 0 0 1 {name=l92 lab=VSS}
-T {MN_sl: delay: two 10 um devices in series starve the fall of DLB (~6 uA into ~0.2 pF), so S_cc opens after S_fb and S_mid_n have settled INN; GP/GN stay on the Miller capacitors while the input kick decays, and it integrates there 25x less than on GP/GN alone. One 20 um device stopped a decide run with a time step too small as DLB fell} 5010 -50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 4950 200 0 0 {name=MN_sl2 l=10u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 4970 170 0 1 {name=l93 lab=SL}
+T {MN_y: Y follows TDB one gate late, so S_cc opens and closes ~1 ns after S_fb. A 40 ns delay here (a starved inverter on a capacitor, with a NAND) stopped most decide runs with a time step too small as S_cc opened, and the matched edges alone keep the decision within +-1/2 LSB} 5010 -50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4950 200 0 0 {name=MP_y l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 4970 230 0 1 {name=l93 lab=Y}
 C {lab_pin.sym} 4930 200 0 0 {name=l94 lab=D}
-C {lab_pin.sym} 4970 230 0 1 {name=l95 lab=VSS}
-C {lab_pin.sym} 4970 200 0 1 {name=l96 lab=VSS}
-T {MN_sl2: lower half of the starved pull-down} 5010 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 5400 0 0 0 {name=MP_sl l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 5420 30 0 1 {name=l97 lab=DLB}
-C {lab_pin.sym} 5380 0 0 0 {name=l98 lab=D}
-C {lab_pin.sym} 5420 -30 0 1 {name=l99 lab=VDD}
-C {lab_pin.sym} 5420 0 0 1 {name=l100 lab=VDD}
-T {MP_sl: DLB rises at once when TDEC falls} 5460 -50 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 5400 200 0 0 {name=CD model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
-C {lab_pin.sym} 5400 170 0 1 {name=l101 lab=DLB}
-C {lab_pin.sym} 5400 230 0 1 {name=l102 lab=VSS}
-T {CD: delay capacitor ~0.15 pF, MIM: linear, so the delay does not depend on the level of DLB} 5440 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 5850 0 0 0 {name=MN_dl l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 5870 -30 0 1 {name=l103 lab=DL}
-C {lab_pin.sym} 5830 0 0 0 {name=l104 lab=DLB}
-C {lab_pin.sym} 5870 30 0 1 {name=l105 lab=VSS}
-C {lab_pin.sym} 5870 0 0 1 {name=l106 lab=VSS}
-T {MN_dl: squares up the slow DLB} 5910 -50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 5850 200 0 0 {name=MP_dl l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 5870 230 0 1 {name=l107 lab=DL}
-C {lab_pin.sym} 5830 200 0 0 {name=l108 lab=DLB}
-C {lab_pin.sym} 5870 170 0 1 {name=l109 lab=VDD}
-C {lab_pin.sym} 5870 200 0 1 {name=l110 lab=VDD}
-T {MP_dl: as its n} 5910 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 6300 0 0 0 {name=MN_y1 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 6320 -30 0 1 {name=l111 lab=Y}
-C {lab_pin.sym} 6280 0 0 0 {name=l112 lab=D}
-C {lab_pin.sym} 6320 30 0 1 {name=l113 lab=YS}
-C {lab_pin.sym} 6320 0 0 1 {name=l114 lab=VSS}
-T {MN_y1: NAND of D and DL: Y low (S_cc open) only once both are high; it rises with D, so S_cc closes with S_fb} 6360 -50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 6300 200 0 0 {name=MN_y2 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 6320 170 0 1 {name=l115 lab=YS}
-C {lab_pin.sym} 6280 200 0 0 {name=l116 lab=DL}
-C {lab_pin.sym} 6320 230 0 1 {name=l117 lab=VSS}
-C {lab_pin.sym} 6320 200 0 1 {name=l118 lab=VSS}
-T {MN_y2: NAND lower n} 6360 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 6750 0 0 0 {name=MP_y1 l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 6770 30 0 1 {name=l119 lab=Y}
-C {lab_pin.sym} 6730 0 0 0 {name=l120 lab=D}
-C {lab_pin.sym} 6770 -30 0 1 {name=l121 lab=VDD}
-C {lab_pin.sym} 6770 0 0 1 {name=l122 lab=VDD}
-T {MP_y1: NAND p on D} 6810 -50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 6750 200 0 0 {name=MP_y2 l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 6770 230 0 1 {name=l123 lab=Y}
-C {lab_pin.sym} 6730 200 0 0 {name=l124 lab=DL}
-C {lab_pin.sym} 6770 170 0 1 {name=l125 lab=VDD}
-C {lab_pin.sym} 6770 200 0 1 {name=l126 lab=VDD}
-T {MP_y2: NAND p on DL} 6810 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 7200 0 0 0 {name=MN_c1 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 7220 -30 0 1 {name=l127 lab=YB}
-C {lab_pin.sym} 7180 0 0 0 {name=l128 lab=Y}
-C {lab_pin.sym} 7220 30 0 1 {name=l129 lab=VSS}
-C {lab_pin.sym} 7220 0 0 1 {name=l130 lab=VSS}
-T {MN_c1: first of two inverters to NC} 7260 -50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 7200 200 0 0 {name=MP_c1 l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 7220 230 0 1 {name=l131 lab=YB}
-C {lab_pin.sym} 7180 200 0 0 {name=l132 lab=Y}
-C {lab_pin.sym} 7220 170 0 1 {name=l133 lab=VDD}
-C {lab_pin.sym} 7220 200 0 1 {name=l134 lab=VDD}
-T {MP_c1: as its n} 7260 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 7650 0 0 0 {name=MN_nc l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 7670 -30 0 1 {name=l135 lab=NC}
-C {lab_pin.sym} 7630 0 0 0 {name=l136 lab=YB}
-C {lab_pin.sym} 7670 30 0 1 {name=l137 lab=VSS}
-C {lab_pin.sym} 7670 0 0 1 {name=l138 lab=VSS}
-T {MN_nc: NC (n gates of S_cc): falls with PC rising, so the charges of S_cc1 p and S_cc2 n reach GP and GN together} 7710 -50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 7650 200 0 0 {name=MP_nc l=0.4u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 7670 230 0 1 {name=l139 lab=NC}
-C {lab_pin.sym} 7630 200 0 0 {name=l140 lab=YB}
-C {lab_pin.sym} 7670 170 0 1 {name=l141 lab=VDD}
-C {lab_pin.sym} 7670 200 0 1 {name=l142 lab=VDD}
-T {MP_nc: NC rises through this p} 7710 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 8100 0 0 0 {name=MN_tc l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 8120 -30 0 1 {name=l143 lab=Y}
-C {lab_pin.sym} 8080 0 0 0 {name=l144 lab=VDD}
-C {lab_pin.sym} 8120 30 0 1 {name=l145 lab=F}
-C {lab_pin.sym} 8120 0 0 1 {name=l146 lab=VSS}
-T {MN_tc: always-on pass gate: matches the delay of c1} 8160 -50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 8100 200 0 0 {name=MP_tc l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 8120 230 0 1 {name=l147 lab=Y}
-C {lab_pin.sym} 8080 200 0 0 {name=l148 lab=VSS}
-C {lab_pin.sym} 8120 170 0 1 {name=l149 lab=F}
-C {lab_pin.sym} 8120 200 0 1 {name=l150 lab=VDD}
-T {MP_tc: as its n} 8160 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 8550 0 0 0 {name=MN_pc l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 8570 -30 0 1 {name=l151 lab=PC}
-C {lab_pin.sym} 8530 0 0 0 {name=l152 lab=F}
-C {lab_pin.sym} 8570 30 0 1 {name=l153 lab=VSS}
-C {lab_pin.sym} 8570 0 0 1 {name=l154 lab=VSS}
-T {MN_pc: PC (p gates of S_cc)} 8610 -50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 8550 200 0 0 {name=MP_pc l=0.4u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 8570 230 0 1 {name=l155 lab=PC}
-C {lab_pin.sym} 8530 200 0 0 {name=l156 lab=F}
-C {lab_pin.sym} 8570 170 0 1 {name=l157 lab=VDD}
-C {lab_pin.sym} 8570 200 0 1 {name=l158 lab=VDD}
-T {MP_pc: PC rises through this p, to match NC falling} 8610 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 9000 0 0 0 {name=MPH l=0.5u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 9020 30 0 1 {name=l159 lab=RT}
-C {lab_pin.sym} 8980 0 0 0 {name=l160 lab=TMB}
-C {lab_pin.sym} 9020 -30 0 1 {name=l161 lab=VDD}
-C {lab_pin.sym} 9020 0 0 1 {name=l162 lab=VDD}
-T {MPH: divider header, on at TM=1: ~0.5 kOhm at ss, VMID 0.15 % under VDD/2; off at TM=0: no current} 9060 -50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 9000 200 0 0 {name=MNH l=0.5u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 9020 170 0 1 {name=l163 lab=RT}
-C {lab_pin.sym} 8980 200 0 0 {name=l164 lab=TMB}
-C {lab_pin.sym} 9020 230 0 1 {name=l165 lab=VSS}
-C {lab_pin.sym} 9020 200 0 1 {name=l166 lab=VSS}
-T {MNH: divider clamp, on at TM=0: with MPH an inverter, so RT is driven to VSS in normal mode; with RT left on the off header alone the operating point hit a singular matrix inside an rppd at 3.6 V, -40 C} 9060 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 9300 0 0 0 {name=R1 w=0.5e-6 l=50e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 9300 -30 0 1 {name=l167 lab=RT}
-C {lab_pin.sym} 9300 30 0 1 {name=l168 lab=R1}
-T {R1: rppd 100 sq ~26 kOhm: 8 in series >= 180 kOhm at ff 105 C keep the divider <= 20 uA at 3.6 V; rppd, not rhigh: tc +170 ppm/K, so ~54 kOhm out at ss} 9340 -50 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 9300 100 0 0 {name=R2 w=0.5e-6 l=50e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 9300 70 0 1 {name=l169 lab=R1}
-C {lab_pin.sym} 9300 130 0 1 {name=l170 lab=R2}
-T {R2: as R1} 9340 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 9300 200 0 0 {name=R3 w=0.5e-6 l=50e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 9300 170 0 1 {name=l171 lab=R2}
-C {lab_pin.sym} 9300 230 0 1 {name=l172 lab=R3}
-T {R3: as R1} 9340 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 9300 300 0 0 {name=R4 w=0.5e-6 l=50e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 9300 270 0 1 {name=l173 lab=R3}
-C {lab_pin.sym} 9300 330 0 1 {name=l174 lab=VMID}
-T {R4: as R1} 9340 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 9300 400 0 0 {name=R5 w=0.5e-6 l=50e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 9300 370 0 1 {name=l175 lab=VMID}
-C {lab_pin.sym} 9300 430 0 1 {name=l176 lab=R5}
-T {R5: as R1} 9340 350 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 9300 500 0 0 {name=R6 w=0.5e-6 l=50e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 9300 470 0 1 {name=l177 lab=R5}
-C {lab_pin.sym} 9300 530 0 1 {name=l178 lab=R6}
-T {R6: as R1} 9340 450 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 9300 600 0 0 {name=R7 w=0.5e-6 l=50e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 9300 570 0 1 {name=l179 lab=R6}
-C {lab_pin.sym} 9300 630 0 1 {name=l180 lab=R7}
-T {R7: as R1} 9340 550 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 9300 700 0 0 {name=R8 w=0.5e-6 l=50e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 9300 670 0 1 {name=l181 lab=R7}
-C {lab_pin.sym} 9300 730 0 1 {name=l182 lab=VSS}
-T {R8: as R1} 9340 650 0 0 0.2 0.2 {}
+C {lab_pin.sym} 4970 170 0 1 {name=l95 lab=VDD}
+C {lab_pin.sym} 4970 200 0 1 {name=l96 lab=VDD}
+T {MP_y: as its n} 5010 150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 5400 0 0 0 {name=MN_c1 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 5420 -30 0 1 {name=l97 lab=YB}
+C {lab_pin.sym} 5380 0 0 0 {name=l98 lab=Y}
+C {lab_pin.sym} 5420 30 0 1 {name=l99 lab=VSS}
+C {lab_pin.sym} 5420 0 0 1 {name=l100 lab=VSS}
+T {MN_c1: first of two inverters to NC} 5460 -50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 5400 200 0 0 {name=MP_c1 l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 5420 230 0 1 {name=l101 lab=YB}
+C {lab_pin.sym} 5380 200 0 0 {name=l102 lab=Y}
+C {lab_pin.sym} 5420 170 0 1 {name=l103 lab=VDD}
+C {lab_pin.sym} 5420 200 0 1 {name=l104 lab=VDD}
+T {MP_c1: as its n} 5460 150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 5850 0 0 0 {name=MN_nc l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 5870 -30 0 1 {name=l105 lab=NC}
+C {lab_pin.sym} 5830 0 0 0 {name=l106 lab=YB}
+C {lab_pin.sym} 5870 30 0 1 {name=l107 lab=VSS}
+C {lab_pin.sym} 5870 0 0 1 {name=l108 lab=VSS}
+T {MN_nc: NC (n gates of S_cc): falls with PC rising, so the charges of S_cc1 p and S_cc2 n reach GP and GN together} 5910 -50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 5850 200 0 0 {name=MP_nc l=0.4u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 5870 230 0 1 {name=l109 lab=NC}
+C {lab_pin.sym} 5830 200 0 0 {name=l110 lab=YB}
+C {lab_pin.sym} 5870 170 0 1 {name=l111 lab=VDD}
+C {lab_pin.sym} 5870 200 0 1 {name=l112 lab=VDD}
+T {MP_nc: NC rises through this p} 5910 150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 6300 0 0 0 {name=MN_tc l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 6320 -30 0 1 {name=l113 lab=Y}
+C {lab_pin.sym} 6280 0 0 0 {name=l114 lab=VDD}
+C {lab_pin.sym} 6320 30 0 1 {name=l115 lab=F}
+C {lab_pin.sym} 6320 0 0 1 {name=l116 lab=VSS}
+T {MN_tc: always-on pass gate: matches the delay of c1} 6360 -50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 6300 200 0 0 {name=MP_tc l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 6320 230 0 1 {name=l117 lab=Y}
+C {lab_pin.sym} 6280 200 0 0 {name=l118 lab=VSS}
+C {lab_pin.sym} 6320 170 0 1 {name=l119 lab=F}
+C {lab_pin.sym} 6320 200 0 1 {name=l120 lab=VDD}
+T {MP_tc: as its n} 6360 150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 6750 0 0 0 {name=MN_pc l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 6770 -30 0 1 {name=l121 lab=PC}
+C {lab_pin.sym} 6730 0 0 0 {name=l122 lab=F}
+C {lab_pin.sym} 6770 30 0 1 {name=l123 lab=VSS}
+C {lab_pin.sym} 6770 0 0 1 {name=l124 lab=VSS}
+T {MN_pc: PC (p gates of S_cc)} 6810 -50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 6750 200 0 0 {name=MP_pc l=0.4u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 6770 230 0 1 {name=l125 lab=PC}
+C {lab_pin.sym} 6730 200 0 0 {name=l126 lab=F}
+C {lab_pin.sym} 6770 170 0 1 {name=l127 lab=VDD}
+C {lab_pin.sym} 6770 200 0 1 {name=l128 lab=VDD}
+T {MP_pc: PC rises through this p, to match NC falling} 6810 150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 7200 0 0 0 {name=MPH l=0.5u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 7220 30 0 1 {name=l129 lab=RT}
+C {lab_pin.sym} 7180 0 0 0 {name=l130 lab=TMB}
+C {lab_pin.sym} 7220 -30 0 1 {name=l131 lab=VDD}
+C {lab_pin.sym} 7220 0 0 1 {name=l132 lab=VDD}
+T {MPH: divider header, on at TM=1: ~0.5 kOhm at ss, VMID 0.15 % under VDD/2; off at TM=0: no current} 7260 -50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 7200 200 0 0 {name=MNH l=0.5u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 7220 170 0 1 {name=l133 lab=RT}
+C {lab_pin.sym} 7180 200 0 0 {name=l134 lab=TMB}
+C {lab_pin.sym} 7220 230 0 1 {name=l135 lab=VSS}
+C {lab_pin.sym} 7220 200 0 1 {name=l136 lab=VSS}
+T {MNH: divider clamp, on at TM=0: with MPH an inverter, so RT is driven to VSS in normal mode; with RT left on the off header alone the operating point hit a singular matrix inside an rppd at 3.6 V, -40 C} 7260 150 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 7500 0 0 0 {name=R1 w=0.5e-6 l=50e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 7500 -30 0 1 {name=l137 lab=RT}
+C {lab_pin.sym} 7500 30 0 1 {name=l138 lab=R1}
+T {R1: rppd 100 sq ~26 kOhm: 8 in series >= 180 kOhm at ff 105 C keep the divider <= 20 uA at 3.6 V; rppd, not rhigh: tc +170 ppm/K, so ~54 kOhm out at ss} 7540 -50 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 7500 100 0 0 {name=R2 w=0.5e-6 l=50e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 7500 70 0 1 {name=l139 lab=R1}
+C {lab_pin.sym} 7500 130 0 1 {name=l140 lab=R2}
+T {R2: as R1} 7540 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 7500 200 0 0 {name=R3 w=0.5e-6 l=50e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 7500 170 0 1 {name=l141 lab=R2}
+C {lab_pin.sym} 7500 230 0 1 {name=l142 lab=R3}
+T {R3: as R1} 7540 150 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 7500 300 0 0 {name=R4 w=0.5e-6 l=50e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 7500 270 0 1 {name=l143 lab=R3}
+C {lab_pin.sym} 7500 330 0 1 {name=l144 lab=VMID}
+T {R4: as R1} 7540 250 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 7500 400 0 0 {name=R5 w=0.5e-6 l=50e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 7500 370 0 1 {name=l145 lab=VMID}
+C {lab_pin.sym} 7500 430 0 1 {name=l146 lab=R5}
+T {R5: as R1} 7540 350 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 7500 500 0 0 {name=R6 w=0.5e-6 l=50e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 7500 470 0 1 {name=l147 lab=R5}
+C {lab_pin.sym} 7500 530 0 1 {name=l148 lab=R6}
+T {R6: as R1} 7540 450 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 7500 600 0 0 {name=R7 w=0.5e-6 l=50e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 7500 570 0 1 {name=l149 lab=R6}
+C {lab_pin.sym} 7500 630 0 1 {name=l150 lab=R7}
+T {R7: as R1} 7540 550 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 7500 700 0 0 {name=R8 w=0.5e-6 l=50e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 7500 670 0 1 {name=l151 lab=R7}
+C {lab_pin.sym} 7500 730 0 1 {name=l152 lab=VSS}
+T {R8: as R1} 7540 650 0 0 0.2 0.2 {}

@@ -5,14 +5,12 @@ OFF = {
  'nmos': {'D': (20, -30), 'G': (-20, 0), 'S': (20, 30), 'B': (20, 0)},
  'pmos': {'D': (20, 30), 'G': (-20, 0), 'S': (20, -30), 'B': (20, 0)},
  'res':  {'P': (0, -30), 'M': (0, 30)},
- 'cap':  {'P': (0, -30), 'M': (0, 30)},
 }
 SYM = {'hvn': ('sg13g2_pr/sg13_hv_nmos.sym', 'nmos', 'sg13_hv_nmos'),
        'lvn': ('sg13g2_pr/sg13_lv_nmos.sym', 'nmos', 'sg13_lv_nmos'),
        'hvp': ('sg13g2_pr/sg13_hv_pmos.sym', 'pmos', 'sg13_hv_pmos'),
        'rhigh': ('sg13g2_pr/rhigh.sym', 'res', 'rhigh'),
-       'rppd': ('sg13g2_pr/rppd.sym', 'res', 'rppd'),
-       'cmim': ('sg13g2_pr/cap_cmim.sym', 'cap', 'cap_cmim')}
+       'rppd': ('sg13g2_pr/rppd.sym', 'res', 'rppd')}
 
 class Sch:
     def __init__(self, title):
@@ -41,12 +39,6 @@ class Sch:
         sym, kind, model = SYM[typ]
         self.lines.append('C {%s} %d %d 0 0 {name=%s w=%s l=%s model=%s body=VSS spiceprefix=X b=%d m=1}'
                           % (sym, x, y, name, w, l, model, b))
-        self.lab(x, y - 30, p, 1); self.lab(x, y + 30, m, 1)
-        self.lines.append('T {%s: %s} %d %d 0 0 0.2 0.2 {}' % (name, why, x + 40, y - 50))
-    def cap(self, name, typ, x, y, w, l, p, m, why):
-        sym, kind, model = SYM[typ]
-        self.lines.append('C {%s} %d %d 0 0 {name=%s model=%s w=%s l=%s m=1 spiceprefix=X}'
-                          % (sym, x, y, name, model, w, l))
         self.lab(x, y - 30, p, 1); self.lab(x, y + 30, m, 1)
         self.lines.append('T {%s: %s} %d %d 0 0 0.2 0.2 {}' % (name, why, x + 40, y - 50))
     def text(self, s, x, y):

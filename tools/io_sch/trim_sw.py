@@ -4,8 +4,7 @@ W = dict(inn=('4u','0.45u',1), inp=('10u','0.4u',1), fbn=('20u','0.45u',2), fbp=
          hdr=('8u','0.5u',1), ftr=('2u','0.5u',1), rseg=('0.5e-6','50e-6'),
          d1n=('1u','0.45u',1), d1p=('2u','0.4u',1), tfn=('0.6u','0.6u',1), tfp=('1.2u','0.6u',1),
          nfn=('6u','0.45u',1), nfp=('12u','0.4u',2), pfn=('6u','0.45u',1), pfp=('20u','0.4u',2),
-         sln=('0.5u','10u',1), slp=('1u','0.4u',1), cap=('10u','10u'), dln=('1u','0.45u',1), dlp=('2u','0.4u',1),
-         yn=('2u','0.45u',1), yp=('2u','0.4u',1), c1n=('1u','0.45u',1), c1p=('2u','0.4u',1), tcn=('1u','0.45u',1), tcp=('2u','0.4u',1),
+         yn=('1u','0.45u',1), yp=('2u','0.4u',1), c1n=('1u','0.45u',1), c1p=('2u','0.4u',1), tcn=('1u','0.45u',1), tcp=('2u','0.4u',1),
          ncn=('2u','0.45u',1), ncp=('6u','0.4u',1), pcn=('2u','0.45u',1), pcp=('8u','0.4u',1))
 s = Sch('trim_sw: hv transmission gates of the trim configuration, their gate drivers and the VMID divider (powered only in trim) (typed out by tools/io_sch/trim_sw.py)')
 s.pins('io', [('io','VDD'),('io','VSS')])
@@ -64,20 +63,10 @@ inv('pf','E','PF','pfn','pfp',
     'PF (p gates of S_fb, n gate of S_mid_n): ~1.7x the gate load of NF',
     'PF rises through this p, to match NF falling through nf n')
 
-# Miller switch drivers: open ~40 ns after the input switches, close with them
-s.mos('MN_sl','hvn',X[0],0,*W['sln'][:2],{'D':'DLB','G':'D','S':'SL','B':'VSS'},'delay: two 10 um devices in series starve the fall of DLB (~6 uA into ~0.2 pF), so S_cc opens after S_fb and S_mid_n have settled INN; GP/GN stay on the Miller capacitors while the input kick decays, and it integrates there 25x less than on GP/GN alone. One 20 um device stopped a decide run with a time step too small as DLB fell')
-s.mos('MN_sl2','hvn',X[0],200,*W['sln'][:2],{'D':'SL','G':'D','S':'VSS','B':'VSS'},'lower half of the starved pull-down')
-X[0] += 450
-s.mos('MP_sl','hvp',X[0],0,*W['slp'][:2],{'D':'DLB','G':'D','S':'VDD','B':'VDD'},'DLB rises at once when TDEC falls')
-s.cap('CD','cmim',X[0],200,*W['cap'],'DLB','VSS','delay capacitor ~0.15 pF, MIM: linear, so the delay does not depend on the level of DLB')
-X[0] += 450
-inv('dl','DLB','DL','dln','dlp','squares up the slow DLB','as its n')
-s.mos('MN_y1','hvn',X[0],0,*W['yn'][:2],{'D':'Y','G':'D','S':'YS','B':'VSS'},'NAND of D and DL: Y low (S_cc open) only once both are high; it rises with D, so S_cc closes with S_fb')
-s.mos('MN_y2','hvn',X[0],200,*W['yn'][:2],{'D':'YS','G':'DL','S':'VSS','B':'VSS'},'NAND lower n')
-X[0] += 450
-s.mos('MP_y1','hvp',X[0],0,*W['yp'][:2],{'D':'Y','G':'D','S':'VDD','B':'VDD'},'NAND p on D')
-s.mos('MP_y2','hvp',X[0],200,*W['yp'][:2],{'D':'Y','G':'DL','S':'VDD','B':'VDD'},'NAND p on DL')
-X[0] += 450
+# Miller switch drivers: one gate behind the input switches on both edges
+inv('y','D','Y','yn','yp',
+    'Y follows TDB one gate late, so S_cc opens and closes ~1 ns after S_fb. A 40 ns delay here (a starved inverter on a capacitor, with a NAND) stopped most decide runs with a time step too small as S_cc opened, and the matched edges alone keep the decision within +-1/2 LSB',
+    'as its n')
 inv('c1','Y','YB','c1n','c1p','first of two inverters to NC','as its n')
 inv('nc','YB','NC','ncn','ncp','NC (n gates of S_cc): falls with PC rising, so the charges of S_cc1 p and S_cc2 n reach GP and GN together','NC rises through this p')
 tg('tc','Y','F','VDD','VSS','tcn','tcp','always-on pass gate: matches the delay of c1','as its n')
