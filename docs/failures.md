@@ -105,3 +105,47 @@ signoff/buffer.toml BENCH --corner C` on the schematic unless a line says otherw
     mismatch parameters, as in item 19), so 2 mV is not met at 16 samples. No attempt aimed at this row yet (the row gates nothing); it stays in
     signoff/pending. The next step would be larger pairs and mirrors with the phase bought back,
     or a second trim at one rail.
+
+## Trim interface, second cut (first-cut review R11, R23, R8)
+
+21. **The ac bench hit a singular matrix at an inner node of a divider rppd** (ss process at
+    3.6 V, -40 C, Vcm 1.0 V: `check node n.xdut.xsw.xr7.nr1#i2`, with r3_cmc vmax warnings on
+    the chain; `signoff sim signoff/buffer.toml ac --corner ss --at vdd=3.6 --at temp=-40`).
+    Cause: in normal mode the VMID divider's top node RT hung on the off header alone. Fix: an
+    nMOS clamp from RT to VSS on TMB, so the header and the clamp form an inverter that drives RT
+    to VSS in normal mode. Those warnings are gone at that crossing, but the chain nodes still
+    draw singular-matrix and vmax warnings at other points (ff nominal, ff 3.0 V 105 C, tt 3.6 V
+    -40 C), each time followed by a successful gmin stepping. The transient fallback that the
+    bench needs at cold for Vcm VDD - 0.5 V and VDD - 0.15 V (ss, ss and tt at 3.6 V -40 C) is not
+    in the trim interface: with trim_sw, cmp_rd and the shifters replaced by ideal parts and
+    trim_dac removed (hand runs of the bench's own deck at ss, Vcm 2.5 V, and at ss 3.6 V -40 C,
+    Vcm 3.1 V), the operating point still came only from the fallback. Its cause lies in the
+    amplifier (bias, cgm_core, fc_sum, ab_out) and is open.
+22. **Each trim decision had a threshold of its own of about +0.25 mV** (items 17, 18; design
+    review R23). Cause: the shifter of TDEC pulls TDB down at once and lets TD rise through its
+    current-limited pull-up, 5.0 ns later at tt and 6.8 ns at ss (hand run of the shifter with
+    its wire load), and the switches' gates hung on those two nodes, so S_fb, S_mid_n and S_cc
+    switched their n and p halves apart and kicked INN while S_cc left GP and GN
+    high-impedance. The decide bench with a residual of +1/2 LSB after the low rail read CMP = 0
+    (tt, old design, +0.19 mV in unity gain). Fix: trim_sw drives every decision switch from TDB
+    alone, through local inverters sized so that the n and p gates cross mid-rail within 0.2 ns
+    of each other on both edges at tt (trim_sw bench), with S_cc one gate behind S_fb. The decide
+    bench now reads CMP right at +1/2 and -1/2 LSB at tt, ss and ff, and the TMODE pre-bias of
+    trim_dac is back to one unit (1/2 LSB).
+23. **A 40 ns delay of S_cc stopped decide runs with a time step too small.** The first fix of
+    item 22 opened S_cc ~40 ns after S_fb (a starved inverter on a capacitor and a NAND), so that
+    the input kick would decay while GP and GN were still on the Miller capacitors; it cut the
+    jump of OUT at the decision start from +170 mV to +43 mV (hand runs of the decide deck at tt).
+    But 6 of 8 decide runs at tt and ss (`signoff sim tests/review/review.toml decide`) stopped
+    as S_cc opened (`Timestep too small ... trouble with node "iref"`), with a MOS or a MIM delay
+    capacitor and with one 20 um or two 10 um starved devices alike (ff passed 3 of 3); with S_cc
+    one gate behind S_fb, 3 of 3 hand runs of the same deck and the decide runs at tt, ss and ff
+    passed. The cause was not found. S_cc now switches one gate (~1 ns) behind S_fb.
+24. **Start-up 2 of the top bench waited for VDDL** (2.9 us at tt and ff; power-up 2 with VDDL
+    2 us after VDD). Cause: without VDDL all six code shifters rest at 0, so the code sits at
+    000000, not at the SAR's reset code 100000. The DAC's reference node keeps its charge through
+    the 0.5 us power cycle (0.41 V against 0.53 V settled), so the DAC acts at once and OUT sat
+    +9.6 mV from IN at VDD - 0.5 V; when VDDL came up the code jumped to 100000 and kicked OUT
+    out of the 20 mV band (hand run of the top bench's power cycle at tt, old design). Fix:
+    bit 5's shifter is wired inverted in cgm_buffer, so that the code rests at 100000 without
+    VDDL.
