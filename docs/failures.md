@@ -128,8 +128,10 @@ signoff/buffer.toml BENCH --corner C` on the schematic unless a line says otherw
     switched their n and p halves apart and kicked INN while S_cc left GP and GN
     high-impedance. The decide bench with a residual of +1/2 LSB after the low rail read CMP = 0
     (tt, old design, +0.19 mV in unity gain). Fix: trim_sw drives every decision switch from TDB
-    alone, through local inverters sized so that the n and p gates cross mid-rail within 0.2 ns
-    of each other on both edges at tt (trim_sw bench), with S_cc one gate behind S_fb. The decide
+    alone, through local inverters sized so that the n and p gates cross mid-rail within 0.24 ns
+    of each other on both edges at tt, ss and ff (`make io-corners IO_CORNERS="tt ss ff"`, TDB
+    from a 2 ns edge; a hand run with the shifter driving TDB gave up to 0.86 ns at ss), with
+    S_cc 0.28 to 0.34 ns behind S_fb. The decide
     bench now reads CMP right at +1/2 and -1/2 LSB at tt, ss and ff, and the TMODE pre-bias of
     trim_dac is back to one unit (1/2 LSB).
 23. **A 40 ns delay of S_cc stopped decide runs with a time step too small.** The first fix of
