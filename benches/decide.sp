@@ -40,8 +40,8 @@ vtd tds 0 pwl(0 0 1.3u 0 1.302u {tdh} 2.6u {tdh} 2.602u 0 2.9u 0 2.902u {tdh} 4.
 rtd tds td 1k
 
 * residual setting: inj2 through slot 2, inj4 from slot 3 on
-iinj xdut.xamp.dn2 0 pwl(0 {inj2} 4.6u {inj2} 4.8u {inj4})
-rinj xdut.xamp.dn2 0 1g
+iinj xdut.dn2 0 pwl(0 {inj2} 4.6u {inj2} 4.8u {inj4})
+rinj xdut.dn2 0 1g
 
 xdut vdd 0 vddl iref in out out t0 t1 t2 t3 t4 t5 tm td cmp cgm_buffer
 xcb cmpb cmp vddl 0 sg13g2_buf_1

@@ -31,7 +31,7 @@ C {lab_pin.sym} 820 30 0 1 {name=l9 lab=OUT}
 C {lab_pin.sym} 780 0 0 0 {name=l10 lab=GP}
 C {lab_pin.sym} 820 -30 0 1 {name=l11 lab=VDD}
 C {lab_pin.sym} 820 0 0 1 {name=l12 lab=VDD}
-T {Iq ~27 I0 (200 uA tt); L 0.5 um: at 1 um the GP capacitance cost 12 deg PM (docs/failures.md 21); wide for gain at VDD-0.15 V (triode, sourcing 150 uA)} 860 40 0 0 0.15 0.15 {}
+T {Iq ~27 I0 (200 uA tt); L 0.5 um: at 1 um the GP capacitance cost 12 deg PM (doc/failures.md 25); wide for gain at VDD-0.15 V (triode, sourcing 150 uA)} 860 40 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1200 0 0 0 {name=MON l=0.5u w=60u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 -30 0 1 {name=l13 lab=OUT}
 C {lab_pin.sym} 1180 0 0 0 {name=l14 lab=GN}

@@ -114,12 +114,12 @@ C {lab_pin.sym} 1180 780 0 0 {name=l62 lab=vpb}
 C {lab_pin.sym} 1220 750 0 1 {name=l63 lab=VDD}
 C {lab_pin.sym} 1220 780 0 1 {name=l64 lab=VDD}
 T {sources 5 uA into the VCNF diode} 1260 820 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 1040 0 0 {name=MCNF l=4u w=1.2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1040 0 0 {name=MCNF l=4u w=1.05u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1010 0 1 {name=l65 lab=VCNF}
 C {lab_pin.sym} -20 1040 0 0 {name=l66 lab=VCNF}
 C {lab_pin.sym} 20 1070 0 1 {name=l67 lab=VSS}
 C {lab_pin.sym} 20 1040 0 1 {name=l68 lab=VSS}
-T {W/L 0.3: Vgs ~1.18 V at 5 uA} 60 1080 0 0 0.15 0.15 {}
+T {W/L 0.26: Vgs ~1.25 V at 5 uA, 0.11 V above the first cut's for the bottom mirror's degeneration} 60 1080 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 400 1040 0 0 {name=MS l=2u w=10.67u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 1070 0 1 {name=l69 lab=VPS}
 C {lab_pin.sym} 380 1040 0 0 {name=l70 lab=VPS}

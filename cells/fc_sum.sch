@@ -47,7 +47,7 @@ C {lab_pin.sym} 20 290 0 1 {name=l17 lab=L2}
 C {lab_pin.sym} -20 260 0 0 {name=l18 lab=VABP}
 C {lab_pin.sym} 20 230 0 1 {name=l19 lab=L1}
 C {lab_pin.sym} 20 260 0 1 {name=l20 lab=VDD}
-T {left branch's floating source: one pMOS.  A copy of MAP/MAN here hogged the branch in its nMOS (triode, L1 high-impedance) near VDD-1 V at 3.0 V and notched the UGF (docs/failures.md 22) MAP at twice the width, as it carries the whole left branch (MAP carries half the right's): L1 sits near GP} 60 300 0 0 0.15 0.15 {}
+T {left branch's floating source: one pMOS.  A copy of MAP/MAN here hogged the branch in its nMOS (triode, L1 high-impedance) near VDD-1 V at 3.0 V and notched the UGF (doc/failures.md 26) MAP at twice the width, as it carries the whole left branch (MAP carries half the right's): L1 sits near GP} 60 300 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 400 260 0 0 {name=MD1 l=0.5u w=24u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 230 0 1 {name=l21 lab=L2}
 C {lab_pin.sym} 380 260 0 0 {name=l22 lab=VCN}
@@ -63,12 +63,20 @@ T {= MD1} 860 300 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1200 260 0 0 {name=MB1 l=2u w=80u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 230 0 1 {name=l29 lab=DP1}
 C {lab_pin.sym} 1180 260 0 0 {name=l30 lab=L2}
-C {lab_pin.sym} 1220 290 0 1 {name=l31 lab=VSS}
+C {lab_pin.sym} 1220 290 0 1 {name=l31 lab=SB1}
 C {lab_pin.sym} 1220 260 0 1 {name=l32 lab=VSS}
 T {mirror input, up to 13 I0 (95 uA tt); L 2 um: at 4 um its gate capacitance put a doublet near the UGF (-12 deg)} 1260 300 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 520 0 0 {name=MB2 l=2u w=80u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 490 0 1 {name=l33 lab=DP2}
 C {lab_pin.sym} -20 520 0 0 {name=l34 lab=L2}
-C {lab_pin.sym} 20 550 0 1 {name=l35 lab=VSS}
+C {lab_pin.sym} 20 550 0 1 {name=l35 lab=SB2}
 C {lab_pin.sym} 20 520 0 1 {name=l36 lab=VSS}
 T {= MB1} 60 560 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 400 520 0 0 {name=RB1 w=5u l=23u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 400 490 0 1 {name=l37 lab=SB1}
+C {lab_pin.sym} 400 550 0 1 {name=l38 lab=VSS}
+T {source degeneration of the bottom mirror: its current moves by 8 I0 over common mode, so its mismatch was the largest term of the offset's change over common mode (doc/failures.md 31) ~1.2 kOhm, 0.11 V at 95 uA: gm R ~0.5; 2 kOhm cost 3 deg more PM at 3.6 V, -40 C} 460 560 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 800 520 0 0 {name=RB2 w=5u l=23u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 800 490 0 1 {name=l39 lab=SB2}
+C {lab_pin.sym} 800 550 0 1 {name=l40 lab=VSS}
+T {= XRB1} 860 560 0 0 0.15 0.15 {}

@@ -44,7 +44,7 @@ XMCN VCN VCN VSS VSS sg13_hv_nmos w=0.9u l=4u ng=1 m=1 ; Vgs ~1.25 V at 5 uA: M1
 XMI3 VCPF IREF VSS VSS sg13_hv_nmos w=2u l=4u ng=1 m=1 ; IREF/2
 XMCPF VCPF VCPF VDD VDD sg13_hv_pmos w=4.2u l=4u ng=1 m=1 ; W/L 1.05: Vsg ~1.25 V at 5 uA
 XMPD VCNF vpb VDD VDD sg13_hv_pmos w=8u l=4u ng=1 m=1 ; sources 5 uA into the VCNF diode
-XMCNF VCNF VCNF VSS VSS sg13_hv_nmos w=1.2u l=4u ng=1 m=1 ; W/L 0.3: Vgs ~1.18 V at 5 uA
+XMCNF VCNF VCNF VSS VSS sg13_hv_nmos w=1.05u l=4u ng=1 m=1 ; W/L 0.26: Vgs ~1.25 V at 5 uA, 0.11 V above the first cut's for the bottom mirror's degeneration
 * fc_sum top sources at 9 I0: the largest n half-tail (4 I0) and a branch floor of 5 I0 (>= 20 uA
 * at 3.0 V, 105 C), all from I0 so that the class-AB branch current tracks its references
 XMS VPS VPS VDD VDD sg13_hv_pmos w=10.67u l=2u ng=1 m=1 ; 1/9 of MT1/MT2: each top source 9 I0

@@ -21,10 +21,14 @@ XMT2 DN2 VPS VDD VDD sg13_hv_pmos w=96u l=2u ng=8 m=1 ; = MT1
 XMC1 L1 VCP DN1 VDD sg13_hv_pmos w=96u l=0.4u ng=8 m=1 ; cascode, wide and short: the folding node carries Cc, its pole sets the gain margin at ff, -40 C
 XMC2 GP VCP DN2 VDD sg13_hv_pmos w=96u l=0.4u ng=8 m=1 ; = MC1
 * left branch's floating source: one pMOS.  A copy of MAP/MAN here hogged the branch in its
-* nMOS (triode, L1 high-impedance) near VDD-1 V at 3.0 V and notched the UGF (docs/failures.md 22)
+* nMOS (triode, L1 high-impedance) near VDD-1 V at 3.0 V and notched the UGF (doc/failures.md 26)
 XMF1 L2 VABP L1 VDD sg13_hv_pmos w=40u l=0.5u ng=4 m=1 ; MAP at twice the width, as it carries the whole left branch (MAP carries half the right's): L1 sits near GP
 XMD1 L2 VCN DP1 VSS sg13_hv_nmos w=24u l=0.5u ng=2 m=1 ; bottom cascode, wide: small Vov under GN
 XMD2 GN VCN DP2 VSS sg13_hv_nmos w=24u l=0.5u ng=2 m=1 ; = MD1
-XMB1 DP1 L2 VSS VSS sg13_hv_nmos w=80u l=2u ng=8 m=1 ; mirror input, up to 13 I0 (95 uA tt); L 2 um: at 4 um its gate capacitance put a doublet near the UGF (-12 deg)
-XMB2 DP2 L2 VSS VSS sg13_hv_nmos w=80u l=2u ng=8 m=1 ; = MB1
+XMB1 DP1 L2 SB1 VSS sg13_hv_nmos w=80u l=2u ng=8 m=1 ; mirror input, up to 13 I0 (95 uA tt); L 2 um: at 4 um its gate capacitance put a doublet near the UGF (-12 deg)
+XMB2 DP2 L2 SB2 VSS sg13_hv_nmos w=80u l=2u ng=8 m=1 ; = MB1
+* source degeneration of the bottom mirror: its current moves by 8 I0 over common mode, so its
+* mismatch was the largest term of the offset's change over common mode (doc/failures.md 31)
+XRB1 SB1 VSS VSS rppd w=5u l=23u m=1 b=0 ; ~1.2 kOhm, 0.11 V at 95 uA: gm R ~0.5; 2 kOhm cost 3 deg more PM at 3.6 V, -40 C
+XRB2 SB2 VSS VSS rppd w=5u l=23u m=1 b=0 ; = XRB1
 .ends

@@ -26,7 +26,7 @@ mun/mup = 91.5/26.4 = 3.47 at tt (3.4-3.5 at every corner).
   cascode biases VCP and VCN keep the bottom devices saturated at 4 I0 at every corner. With the
   core's sizes the window that keeps both devices of the nMOS mirror saturated over 0 to 4 I0
   closes at the slow and hot ends, so there M16/M18 sit in triode at mid-supply (doc/failures.md
-  29).
+  30).
 - Keep-alive devices MK1 and MK2 (tens of nA, gates VB3 and VB1) keep each side of the processor
   conducting when M1 or M2 is off near a rail, so the operating point is well defined there.
 - Pairs: n 16/4 um, p 28/2 um (W/L x 3.47 for equal beta at the n pair's density), Vov ~0.2 V at
@@ -43,7 +43,7 @@ mun/mup = 91.5/26.4 = 3.47 at tt (3.4-3.5 at every corner).
   The cascodes are 96/0.4 um, short and wide, because the folding node carries the compensation
   current and its pole sets the gain margin at the fast, cold end.
 - The left branch's floating source is one pMOS at twice MAP's width. A copy of the class-AB pair
-  there notched the UGF at the slow, hot end (doc/failures.md 25).
+  there notched the UGF at the slow, hot end (doc/failures.md 26).
 - Output pair 200/0.5 um (p) and 60/0.5 um (n), Iq ~27 I0 (200 uA at tt) from references at I0
   (Monticelli class-AB control MAP/MAN; the references MA3/MA7 at a quarter of MAN/MAP and
   MA4/MA8 at 1/30 of MON/MOP).
@@ -51,7 +51,7 @@ mun/mup = 91.5/26.4 = 3.47 at tt (3.4-3.5 at every corner).
   folding nodes DN2 and DP2 through S_cc, with no nulling resistor. gm1 moves 0.59x to 1.66x of
   typical over the range (gm bench minima at 3.0 V, 105 C, ss and 3.6 V, -40 C, ff: mobility and
   supply), and Cc balances the UGF at 3.0 V, 105 C against the phase
-  and gain margins at 3.6 V, -40 C (doc/failures.md 24-26).
+  and gain margins at 3.6 V, -40 C (doc/failures.md 25-27).
 
 ## Trim
 - DAC: Iu = gm1 V_u / 256 with V_u = IREF x 18 squares of rppd (~47 mV): a replica n pair at 1/8

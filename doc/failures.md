@@ -151,3 +151,81 @@ signoff/buffer.toml BENCH --corner C` on the schematic unless a line says otherw
     out of the 20 mV band (hand run of the top bench's power cycle at tt, old design). Fix:
     bit 5's shifter is wired inverted in cgm_buffer, so that the code rests at 100000 without
     VDDL.
+
+## Corners and the ends of the range (first-cut review R9-R14)
+
+Runs are `signoff sim signoff/buffer.toml ac --corner C [--at vdd=V --at temp=T]` unless a line
+says otherwise; "3.0 V, 105 C" is the slow or fast process at that point with the corner's own
+passives (ss: wcs, ff: bcs).
+
+25. **UGF 7.4 to 9.1 MHz at 3.0 V, 105 C** (first cut, every process; design review R9). Cause:
+    gm1 follows the processor's I0, which follows mobility: at 3.0 V, 105 C it is 0.58x of
+    typical (78 against 134 uS, gm bench), while Cc was fixed at 2 x 0.6 pF. Attempts:
+    - a: Miller with Rz kept, Cc 2 x 0.4 pF, output pair and its references at L = 1 um (R12):
+      PM fell to 40 deg at tt (the output pair's gate capacitance on GP/GN), and the lowest UGF,
+      at Vcm = VDD - 0.15 V, did not move (11.5 MHz at tt). There the output pMOS is in triode
+      sourcing the load and the idle current, so the output stage's gain A2 is small and the
+      loop gain falls by A2 / (1 + A2 + C_GP/Cc); not kept.
+    - b: L back to 0.5 um and the bottom mirror of fc_sum at L = 2 um instead of 4 um (its gate
+      capacitance made a doublet worth ~12 deg at the UGF): PM 64 deg at tt, but the gain margin
+      at ff, 3.6 V, -40 C was 8.7 dB, and the nulling resistor only traded phase margin against
+      gain margin (13, 17, 22 um of rppd: PM 54.6/57.0/58.9 deg, GM 9.9/8.7/7.3 dB there).
+    - c (kept): cascoded Miller compensation. Cc reaches the folding nodes DN2/DP2 (the
+      cascodes' sources) through S_cc, with no nulling resistor. The UGF at VDD - 0.15 V rose
+      from ~11 to ~14 MHz at 3.0 V, 105 C (bcs), since the output stage's low gain there no
+      longer divides the loop gain as much. With Cc 2 x 0.55 pF the slow process at 3.0 V,
+      105 C (wcs) still gave 8.4 MHz, at a notch near Vcm = 1.95 V (item 26).
+    Final (after items 26 and 27): Cc 2 x 0.47 pF; UGF 10.6 MHz at ss, 3.0 V, 105 C (Vcm
+    2.85 V) and 14.9 MHz at ff there; PM 59.5 deg and GM 10.7 dB at ff, 3.6 V, -40 C (extracted
+    core, this session's runs).
+26. **A UGF notch of ~12 % over 0.2 V of common mode** (design review R10: at ff near 2.75 V in
+    the first cut; here at ss, 3.0 V, 105 C near 1.95 V, 8.5 against 9.8 MHz beside it, while
+    the gm bench was flat there). Cause: the left branch's floating source was a copy of the
+    class-AB pair, biased by VABP/VABN. Its nMOS has its Vgs set by VABN and the bottom mirror's
+    diode, so it took the whole branch current and went into triode while its pMOS turned off,
+    which left L1 at a high impedance; 0.3 pF added at L1 moved the notch UGF from 9.9 to
+    7.3 MHz, while 0.3 pF on TP, TN, DP1, DP2, DN1, L2, GP, GN, r1, r2, t1a, t2a or n2 moved it
+    by 0.2 MHz at most (schematic core, points 1.75, 2.05, 2.3 V). Fix: the floating source is
+    one pMOS at twice MAP's width; the UGF there is 12.8 MHz (same run).
+27. **Gain margin 8.5 dB at ff, 3.6 V, -40 C** with Cc 2 x 0.42 pF. The phase falls fast above
+    the UGF while the magnitude still falls at 20 dB/dec. Measured one change at a time there:
+    fc_sum's top cascodes 48/0.5 -> 96/0.4 um +0.8 dB; top sources 192/4 -> 96/2 um +0.7 dB;
+    output Iq +50 % +0.9 dB; a half-size n pair +1.7 dB (not taken: it sets the THD over
+    mismatch, item 19); the DAC's steering switches 0 dB. Fix: the first two, Iq from 20 to
+    ~27 I0 (bias branches at IREF/2 and references at I0 pay for it: supply 462 uA at tt), and
+    Cc 2 x 0.47 pF.
+28. **The ac bench's operating point needed the transient fallback** at ss for Vcm 2.5-2.9 V
+    (design review R11), and with the new amplifier also at tt near the top. Cause: with the
+    input near VDD, M1 is off and the whole p side of the processor (n1, r1, r1b, t1a, t1b, TP)
+    carries only leakage, so Newton's iterates have nothing to hold on to; 1 GOhm from n1 and r1
+    to VSS (a diagnosis, not kept) made the op converge, either one alone did not. Fix:
+    keep-alive devices MK1 (45-65 nA into n1, gate VB3) and MK2 (40-100 nA out of n2, gate VB1)
+    in cgm_core; the op converges by gmin stepping at every Vcm at tt, ss and 3.0 V, 105 C; the
+    gm spread moved by under 0.3 points.
+29. **Class-AB idle current did not follow I0** (R12: 49 to 180 uA over the corners, with the
+    idle MON at 203 uA at OUT = VDD - 0.15 V, tt). Cause: fc_sum's top sources had a 20 uA floor
+    from IREF, so the class-AB branch current and the references at 2 I0 drifted apart over
+    PVT. Fix: top sources 9 I0, references at the branch's density; Iq/I0 is 22-32 over tt, ss,
+    ff and 3.0 V, 105 C (opx runs). Left as it is: the branch current still falls by 4 I0 from
+    the bottom to the top of the common-mode range (the n pair's half-tail), so at the top the
+    class-AB control keeps the idle device near Iq instead of lowering it (MON 240 uA at
+    OUT = 3.0 V, tt). A copy of the n half-tail into the top sources would hold the branch
+    constant but adds an offset that moves with common mode (~1 mV sigma, estimated); not done.
+    L = 1 um for the output pair (attempt 25a) was not kept.
+30. **Reversal mirrors worked as simple mirrors** (R14: M8, M10, M16, M18 at 8-119 mV). Fix:
+    VCP and VCN moved to the wide-swing window (VDD - 1.3 V and 1.25 V at tt, from IREF/2);
+    headroom bench: every listed device saturated at tt and ff. Left: over 0 to 4 I0 the window
+    that keeps both devices of the nMOS mirror saturated closes at the slow and hot ends with
+    the core's sizes (Vov15 + Vov16 at 4 I0 exceeds Vtn less margins), so VCN keeps the bottom
+    devices saturated and the cascodes M16/M18 sit in triode at mid-supply (ss -18 mV,
+    ss 3.0 V 105 C -99 mV). Widening M16/M18 alone did not help (ss 3.0 V 105 C -115 mV).
+31. **vos_cm_delta 3.7 mV on a tt sample** after items 25-27 (stretch limit 2 mV; 4 samples,
+    0.19 to 3.69 mV; untrimmed offset sigma 3.6 mV), the attempt aimed at this row. Cause: the
+    bottom mirror of fc_sum carries 13 I0 at the bottom of the common-mode range and 5 I0 at
+    the top, so its mismatch gives an offset that moves by ~8 I0 x (dI/I) / gm1 over common
+    mode, and at 80/2 um (item 25b) it became the largest term (~2 mV sigma, estimated from the
+    kit's mismatch figures). Fix: rppd source degeneration of MB1/MB2 (1.2 kOhm, gm R ~0.5) and
+    VCNF 0.11 V higher for its drop; same 4 seeds at tt on the schematic core: vos_cm_delta 0.78
+    to 1.23 mV, untrimmed sigma 0.96 mV. 2 kOhm gave 0.75 to 2.0 mV but cost 3 deg more phase
+    margin at 3.6 V, -40 C (56 deg); MB at 40/2 um with 2 kOhm left MB in triode at ff, Vcm 0.1 V.
+    The n-to-p pair offset difference (item 20) remains; the CI figure is in signoff/pending.
