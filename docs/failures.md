@@ -132,8 +132,9 @@ signoff/buffer.toml BENCH --corner C` on the schematic unless a line says otherw
     of each other on both edges at tt, ss and ff (`make io-corners IO_CORNERS="tt ss ff"`, TDB
     from a 2 ns edge; a hand run with the shifter driving TDB gave up to 0.86 ns at ss), with
     S_cc 0.28 to 0.34 ns behind S_fb. The decide
-    bench now reads CMP right at +1/2 and -1/2 LSB at tt, ss and ff, and the TMODE pre-bias of
-    trim_dac is back to one unit (1/2 LSB).
+    bench now reads CMP right at +1/2 and -1/2 LSB at tt, ss and ff, and at +1/4 and -1/4 LSB
+    too (`--at frac=0.25`: +-0.09 to +-0.11 mV), so any threshold left is under 1/4 LSB. The
+    TMODE pre-bias of trim_dac is back to one unit (1/2 LSB).
 23. **A 40 ns delay of S_cc stopped decide runs with a time step too small.** The first fix of
     item 22 opened S_cc ~40 ns after S_fb (a starved inverter on a capacitor and a NAND), so that
     the input kick would decay while GP and GN were still on the Miller capacitors; it cut the
