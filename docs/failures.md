@@ -115,7 +115,8 @@ signoff/buffer.toml BENCH --corner C` on the schematic unless a line says otherw
     nMOS clamp from RT to VSS on TMB, so the header and the clamp form an inverter that drives RT
     to VSS in normal mode. Those warnings are gone at that crossing, but the chain nodes still
     draw singular-matrix and vmax warnings at other points (ff nominal, ff 3.0 V 105 C, tt 3.6 V
-    -40 C), each time followed by a successful gmin stepping. The transient fallback that the
+    -40 C), as does the node between Cc and Rz in ab_out (outc1, outc2), each time followed by a
+    successful gmin stepping. The transient fallback that the
     bench needs at cold for Vcm VDD - 0.5 V and VDD - 0.15 V (ss, ss and tt at 3.6 V -40 C) is not
     in the trim interface: with trim_sw, cmp_rd and the shifters replaced by ideal parts and
     trim_dac removed (hand runs of the bench's own deck at ss, Vcm 2.5 V, and at ss 3.6 V -40 C,
