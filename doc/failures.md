@@ -115,7 +115,8 @@ signoff/buffer.toml BENCH --corner C` on the schematic unless a line says otherw
     nMOS clamp from RT to VSS on TMB, so the header and the clamp form an inverter that drives RT
     to VSS in normal mode. Those warnings are gone at that crossing, but the chain nodes still
     draw singular-matrix and vmax warnings at other points (ff nominal, ff 3.0 V 105 C, tt 3.6 V
-    -40 C), each time followed by a successful gmin stepping. The transient fallback that the
+    -40 C), as does the node between Cc and Rz in ab_out (outc1, outc2), each time followed by a
+    successful gmin stepping. The transient fallback that the
     bench needs at cold for Vcm VDD - 0.5 V and VDD - 0.15 V (ss, ss and tt at 3.6 V -40 C) is not
     in the trim interface: with trim_sw, cmp_rd and the shifters replaced by ideal parts and
     trim_dac removed (hand runs of the bench's own deck at ss, Vcm 2.5 V, and at ss 3.6 V -40 C,
@@ -132,8 +133,9 @@ signoff/buffer.toml BENCH --corner C` on the schematic unless a line says otherw
     of each other on both edges at tt, ss and ff (`make io-corners IO_CORNERS="tt ss ff"`, TDB
     from a 2 ns edge; a hand run with the shifter driving TDB gave up to 0.86 ns at ss), with
     S_cc 0.28 to 0.34 ns behind S_fb. The decide
-    bench now reads CMP right at +1/2 and -1/2 LSB at tt, ss and ff, and the TMODE pre-bias of
-    trim_dac is back to one unit (1/2 LSB).
+    bench now reads CMP right at +1/2 and -1/2 LSB at tt, ss and ff, and at +1/4 and -1/4 LSB
+    too (`--at frac=0.25`: +-0.09 to +-0.11 mV), so any threshold left is under 1/4 LSB. The
+    TMODE pre-bias of trim_dac is back to one unit (1/2 LSB).
 23. **A 40 ns delay of S_cc stopped decide runs with a time step too small.** The first fix of
     item 22 opened S_cc ~40 ns after S_fb (a starved inverter on a capacitor and a NAND), so that
     the input kick would decay while GP and GN were still on the Miller capacitors; it cut the
