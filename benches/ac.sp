@@ -57,12 +57,12 @@ while k < np
   reset
   alter vpr acmag = 1
   alter ipr acmag = 0
-  ac dec 50 100k 1g
+  ac dec 30 100k 1g
   let tv = -v(out)/v(x)
   set first = "$curplot"
   alter vpr acmag = 0
   alter ipr acmag = 1
-  ac dec 50 100k 1g
+  ac dec 30 100k 1g
   let ti = -i(vpr)/(1 + i(vpr))
   let t = ({$first}.tv*ti - 1)/({$first}.tv + ti + 2)
   let mag = db(t)

@@ -41,6 +41,9 @@ rl out mid 10k
 cl out mid 5p
 emid mid 0 vdd 0 0.5
 .csparam vddc={vdd}
+* XSPICE sets trtol to 1 (xtrtol); 7, as in the analog benches, gave the same figures to six
+* digits at tt in two thirds of the time
+.options xtrtol=7
 .control
 save v(vdd) v(out) v(in) v(en) v(done)
 tran 5n 34.5u 0 50n

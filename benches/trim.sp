@@ -27,6 +27,9 @@ xdut vdd 0 vddl iref in out out t0 t1 t2 t3 t4 t5 tm td cmp cgm_buffer
 rl out mid 10k
 cl out mid 5p
 vmid mid 0 {vdd/2}
+* XSPICE sets trtol to 1 (xtrtol); 7, as in the analog benches, gave the same figures to six
+* digits at tt in two thirds of the time
+.options xtrtol=7
 .control
 save v(out) v(in) v(en) v(done) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5)
 tran 5n 20.5u 0 50n

@@ -72,11 +72,11 @@ C {lab_pin.sym} -20 520 0 0 {name=l34 lab=L2}
 C {lab_pin.sym} 20 550 0 1 {name=l35 lab=SB2}
 C {lab_pin.sym} 20 520 0 1 {name=l36 lab=VSS}
 T {= MB1} 60 560 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 400 520 0 0 {name=RB1 w=5u l=23u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 400 520 0 0 {name=RB1 w=10u l=23u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 490 0 1 {name=l37 lab=SB1}
 C {lab_pin.sym} 400 550 0 1 {name=l38 lab=VSS}
-T {source degeneration of the bottom mirror: its current moves by 8 I0 over common mode, so its mismatch was the largest term of the offset's change over common mode (doc/failures.md 31) ~1.2 kOhm, 0.11 V at 95 uA: gm R ~0.5; 2 kOhm cost 3 deg more PM at 3.6 V, -40 C} 460 560 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 800 520 0 0 {name=RB2 w=5u l=23u model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {source degeneration of the bottom mirror: its current moves by 8 I0 over common mode, so its mismatch was the largest term of the offset's change over common mode (doc/failures.md 31) ~0.6 kOhm, 57 mV at 95 uA: 1.2 kOhm took THD over mismatch past -66 dBc on an ss sample (doc/failures.md 31)} 460 560 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 800 520 0 0 {name=RB2 w=10u l=23u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 800 490 0 1 {name=l39 lab=SB2}
 C {lab_pin.sym} 800 550 0 1 {name=l40 lab=VSS}
 T {= XRB1} 860 560 0 0 0.15 0.15 {}

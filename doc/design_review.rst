@@ -1,33 +1,205 @@
-Design review: cases from the second review of the plan
-=======================================================
+Design review
+=============
 
-The second review read the plan and the specification; nothing had been simulated then. Each
-case below held for the plan as written. Where it stands now is in ``docs/review.md``.
+This is the project's review table. It holds every finding of the three reviews: the plan's
+review before any circuit (R1 to R8), the second review of the plan (cases 1 to 3) and the review
+of the first cut (R9 to R23). Each row gives the failing case, its severity, the fix or the reason
+for none, the test or run that covers it, and its latest result with the run that made it.
 
-Case 1 - the trim DAC's replica drive was as small as the replica's own offset
--------------------------------------------------------------------------------
-The plan drove the DAC's replica pair with V_u = 5.6 mV (2 V_u / 32 = 0.35 mV). A replica pair
-has an offset of about 1.5 mV sigma (more when it is scaled down), so the LSB would have moved by
-~27 % sigma and could even reverse sign; the residual budget had no term for it.
-In the first cut V_u is ~47 mV (IREF x 18 squares of rppd), the replica is 1/8 of the n pair in
-W/L at 1/8 of its mid-supply current but large in area (8 x 16 um per device, sigma ~1.3 mV,
-~3 % of V_u), and its difference current is divided by 16 (16 reference units, unit current
-~25 nA): LSB = V_u / 128.
+Figures marked CI come from ``signoff run`` in the clean-clone ``.ci/run`` of commit CI_COMMIT,
+with cgm_core extracted from its layout and the other cells as schematics. Figures marked sim
+come from single runs of ``signoff sim`` on the same design in this session (command given).
+Review benches run with ``signoff sim tests/review/review.toml BENCH --corner C``; that file also
+defines the crossings ss_cold_3v0, ff_hot_3v0, ss_hot_3v0 and ff_cold_3v6 (transistors at one
+extreme, passives at the other).
 
-Case 2 - THD was judged without mismatch
-----------------------------------------
-The offsets of the n and p pairs differ at random; the trim cancels only their mix at
-mid-supply, so the offset ramps between the two as the input crosses the handover region and
-adds harmonics that the nominal thd bench never sees. The thd bench now trims each sample
-first (a bisection at mid-supply in the deck, the SAR's order of bits), and the project's row
-``thd_mismatch`` judges THD on the 16 fixed-seed samples at tt, ss and ff at the -66 dBc limit.
-The case held: with the 8/2 um n pair (sigma of dVt 2.5 mV a pair, the largest term of the
-difference) one tt sample gave -64.8 dBc. The n pair is now 16/4 um (1.24 mV), and a longer
-zero resistor buys back the phase that its tail capacitance costs; runs and attempts are in
-docs/failures.md.
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 7 24 18 24
 
-Case 3 - start-up could pass with a dead amplifier
---------------------------------------------------
-With IN at VDD/2 during the ramp, the 10 kOhm load returned to VDD/2 alone brings OUT to IN
-within 50 ns, so start-up would read near zero whatever the bias did. The top bench ramps the
-supplies with IN at 0.5 V (first run) and at VDD - 0.5 V (second run) and reports the slower.
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+     - Latest result
+   * - R1
+     - A railed trial leaves OUT at a rail; the next residual of 0.5 LSB of the other sign needs
+       4 to 6 us to cross back, so later bits go wrong.
+     - high
+     - Each bit starts from balance: 3 clocks in unity gain about VMID (TDEC = 0), 13 open loop.
+     - decide bench (review): code 63 then +1/2 LSB, code 0 then -1/2 LSB.
+     - sim: CMP right for +-1/2 LSB after each rail at tt, ss and ff (flips = 1; LSB 0.366,
+       0.385, 0.349 mV); also right at +-1/4 LSB.
+   * - R2
+     - Phase margin budget of 44 to 50 deg at tt and ~35 deg at ff, hot.
+     - high
+     - Superseded by R9: cascoded Miller compensation, Iq from I0, wide short summing cascodes.
+     - ac bench, rows ugf, phase_margin, gain_margin and the four rows at 3.0 V, 105 C and
+       3.6 V, -40 C.
+     - CI: see R9.
+   * - R3
+     - Keep/clear search leaves a one-sided residual up to one LSB.
+     - medium
+     - One DAC unit on in TMODE shifts the comparison by -1/2 LSB.
+     - SAR bench (row sar_bench); trim bench (row vos_trimmed, 16 samples a corner).
+     - CI: VOS_TRIM_RESULT
+   * - R4
+     - With EN high during power-up the output is a comparator for 11 us, so start-up fails.
+     - medium
+     - Start-up is judged with EN low; EN rises after the supplies and IREF.
+     - top bench (rows startup, function_tt, function).
+     - CI: TOP_RESULT
+   * - R5
+     - Level shifters do not flip at ss, -40 C, VDDL 1.08 V, VDD 3.0 V.
+     - high
+     - lv input nMOS under an hv cascode gated by VDDL, current-limited pull-ups.
+     - ``make io-corners`` (ls_up bench at ss and ff).
+     - sim: every io bench passes at tt, ss and ff (io-corners run of the trim-interface cut).
+   * - R6
+     - The trim step follows IREF while gm1 follows the processor.
+     - medium
+     - DAC unit from a replica pair driven by V_u = IREF x rppd.
+     - dac bench (review).
+     - sim: LSB 0.366 / 0.385 / 0.349 mV at tt / ss / ff (decide bench's calibration). CROSS_DAC
+   * - R7
+     - The summing stage dominates the untrimmed offset (sigma ~6.7 mV).
+     - medium
+     - Long-L summing sources; since this cut the bottom mirror is source-degenerated.
+     - trim bench, row vos_untrimmed (16 samples a corner).
+     - CI: VOS_PRE_RESULT
+   * - R8
+     - Power-up leaves the SAR and the shifters in unknown states.
+     - medium
+     - rst_n resets every flop; without VDDL the code shifters rest at 100000 (bit 5's shifter
+       wired inverted) and TMODE at 0.
+     - Icarus reset test (row sar_reset); top bench power-up 2 with VDDL 2 us after VDD.
+     - CI: sar_reset 0 unknown outputs; start-up 2 no longer waits for VDDL (TOP_RESULT).
+   * - Case 1
+     - The DAC replica's drive (5.6 mV) was as small as its own offset.
+     - medium
+     - V_u ~47 mV, a large replica at 1/8 of the n pair's W/L, its difference current divided by
+       16.
+     - dac bench (review).
+     - sim: see R6.
+   * - Case 2
+     - THD judged without mismatch; the n-to-p offset difference ramps in at the handover.
+     - high
+     - thd bench trims each sample by bisection (the deck's stand-in for the SAR), row
+       thd_mismatch on 16 samples a corner.
+     - thd bench, row thd_mismatch.
+     - CI: THD_MC_RESULT
+   * - Case 3
+     - With IN at VDD/2 the load alone brings OUT to IN, so start-up reads zero.
+     - medium
+     - Power-ups with IN at 0.5 V and at VDD - 0.5 V; the slower counts.
+     - top bench.
+     - CI: TOP_RESULT
+   * - R9
+     - UGF 7.4 / 8.5 / 9.1 MHz at 3.0 V, 105 C on ss / tt / ff.
+     - high
+     - Cascoded Miller compensation into the folding nodes, Cc 2 x 0.47 pF, no nulling resistor;
+       Iq ~27 I0; summing cascodes 96/0.4 um; left floating source one pMOS
+       (doc/failures.md 25-27).
+     - ac bench; rows ugf_hot_low_supply, pm_hot_low_supply, ugf_cold_high_supply,
+       pm_cold_high_supply (ss and ff).
+     - CI: AC_RESULT
+   * - R10
+     - Seven common-mode points missed the worst; a UGF notch at ff near 2.75 V.
+     - medium
+     - 0.1 V steps, 0.05 V through the handovers, the worst's Vcm printed. The notch's cause (the
+       left branch's nMOS floating source in triode) is removed (doc/failures.md 26).
+     - ac bench.
+     - CI: the worst figures' Vcm are in the ac bench's output (AC_VCM_RESULT).
+   * - R11
+     - The ac bench's operating point needed the transient fallback (ss) or failed (3.6 V,
+       -40 C, singular matrix in the divider).
+     - medium
+     - Keep-alive devices MK1/MK2 in the processor; a clamp on the VMID divider's top node.
+     - ac bench logs at every corner and crossing.
+     - sim: no fallback at tt, ff and the six runs at 3.0 V, 105 C and 3.6 V, -40 C; at ss one
+       point (Vcm 2.55 V) still falls back on the extracted core (listed in signoff/pending).
+   * - R12
+     - Class-AB idle current 49 to 180 uA over the corners; the idle device at 203 uA at the top.
+     - medium
+     - Top sources 9 I0 and references at the branch's density; L = 1 um for the output pair was
+       tried and not kept (PM -12 deg). The idle device stays near Iq at the top: the branch
+       current falls by 4 I0 there; a copy of the n half-tail would hold it but adds an offset
+       that moves with common mode (doc/failures.md 29).
+     - iq bench; opx runs of the follower's operating point.
+     - sim: Iq/I0 22 to 32 over tt, ss, ff and ss at 3.0 V, 105 C; supply SUPPLY_RESULT.
+   * - R13
+     - MC2 in triode at OUT = 0.15 V at 105 C; MB1/MB2 in triode at ff, Vcm 0.1 V.
+     - medium
+     - VCNF and VCPF re-set; bottom mirror 80/2 um with degeneration.
+     - headroom bench (review), least Vds - Vdsat of the devices that must be saturated.
+     - sim: HEADROOM_RESULT
+   * - R14
+     - The reversal mirrors worked as simple mirrors (cascodes at 8 to 119 mV).
+     - medium
+     - VCP and VCN in the wide-swing window. The window over 0 to 4 I0 closes at the slow and
+       hot ends with the core's sizes, so M16/M18 stay in triode at mid-supply there (listed).
+     - headroom bench (review).
+     - sim: see R13.
+   * - R15
+     - Start-up timed from a fixed 2.97 V.
+     - low
+     - Timed from 0.9 VDD of the corner.
+     - top bench.
+     - CI: TOP_RESULT
+   * - R16
+     - IREF an ideal current source in eight benches.
+     - low
+     - A 10 uA source with 10 MOhm across it in every bench.
+     - bench decks.
+     - Done in every deck of benches/.
+   * - R17
+     - The SAR bench cannot tell when the decision is sampled.
+     - medium
+     - Open: a decision model that settles late for small residuals; the early-sampling mutant as
+       the planted logic fault.
+     - sar bench.
+     - Not built yet (listed as fault_logic).
+   * - R18
+     - CI costs ~4.4 core-hours.
+     - medium
+     - Saved nodes and step limits in trim and top; thd on one coherent period; bias and ac
+       sweeps sized for their measures.
+     - /usr/bin/time around the clean-clone .ci/run.
+     - CI: CI_CPU_RESULT
+   * - R19
+     - The SAR bench does not report code against injected offset.
+     - low
+     - Open.
+     - sar bench.
+     - Not built yet.
+   * - R20
+     - The d_cosim wrapper deck cannot fail on a wrong answer and is not in CI.
+     - low
+     - Open.
+     - sar-dig deck.
+     - Not built yet.
+   * - R21
+     - Measurement code inside the decks has no known-answer tests.
+     - medium
+     - Open for the ac, settle, top, trim and trim_sw decks (listed as measure_tests). The new
+       headroom measure is Tcl with tcltest cases (tools/headroom_post.tcl).
+     - tests/tcl.
+     - headroom_post: 10 cases pass; the rest not built yet.
+   * - R22
+     - Irregular leaf schematics typed out as grids of labels.
+     - medium
+     - cgm_core is drawn as a wired xschem schematic; its netlist is checked device by device
+       (tests/tools/run.sh) and it is the LVS source of the layout. bias, fc_sum, ab_out, ls_up,
+       trim_sw and cmp_rd are open.
+     - LVS of the core in signoff/core.toml.
+     - CI: LVS match, 28 devices.
+   * - R23
+     - The decision bias (+0.25 to +0.5 mV) was calibrated away by a 1.5 LSB pre-bias.
+     - medium
+     - Cause: the TDB edge led TD by 5 to 7 ns, so the switches' n and p halves switched apart
+       and kicked INN while S_cc had left the loop open. Decision switches now driven from TDB
+       alone through matched local drivers; S_cc one gate behind S_fb; pre-bias back to 1/2 LSB
+       (doc/failures.md 22-23).
+     - decide bench (review).
+     - sim: see R1.

@@ -29,6 +29,6 @@ XMB1 DP1 L2 SB1 VSS sg13_hv_nmos w=80u l=2u ng=8 m=1 ; mirror input, up to 13 I0
 XMB2 DP2 L2 SB2 VSS sg13_hv_nmos w=80u l=2u ng=8 m=1 ; = MB1
 * source degeneration of the bottom mirror: its current moves by 8 I0 over common mode, so its
 * mismatch was the largest term of the offset's change over common mode (doc/failures.md 31)
-XRB1 SB1 VSS VSS rppd w=5u l=23u m=1 b=0 ; ~1.2 kOhm, 0.11 V at 95 uA: gm R ~0.5; 2 kOhm cost 3 deg more PM at 3.6 V, -40 C
-XRB2 SB2 VSS VSS rppd w=5u l=23u m=1 b=0 ; = XRB1
+XRB1 SB1 VSS VSS rppd w=10u l=23u m=1 b=0 ; ~0.6 kOhm, 57 mV at 95 uA: 1.2 kOhm took THD over mismatch past -66 dBc on an ss sample (doc/failures.md 31)
+XRB2 SB2 VSS VSS rppd w=10u l=23u m=1 b=0 ; = XRB1
 .ends

@@ -56,7 +56,13 @@ mun/mup = 91.5/26.4 = 3.47 at tt (3.4-3.5 at every corner).
 ## Trim
 - DAC: Iu = gm1 V_u / 256 with V_u = IREF x 18 squares of rppd (~47 mV): a replica n pair at 1/8
   of the mid-supply density-matched n pair drives 16 reference units; bit k is 2^k units steered
-  to DN1 (1) or DN2 (0); in TMODE three extra units pull from DN2 (+1.5 LSB on OUT): 1/2 LSB
-  centres the search, 1 LSB cancels the open-loop comparison's own offset (doc/failures.md 17).
+  to DN1 (1) or DN2 (0); in TMODE one extra unit pulls from DN2 (+1/2 LSB on OUT), which centres
+  the keep/clear search.
+- Decision switches (S_fb, S_mid_n, S_cc) are driven from TDB alone through matched local
+  drivers, so their n and p halves switch together and the decision has no threshold of its own
+  (doc/failures.md 22); S_cc follows S_fb by one gate. Without VDDL the code shifters rest at
+  100000 (bit 5's shifter is wired inverted), the SAR's reset code.
+- The DAC's reference node settles ~8 us after a cold power-up: raise EN no earlier than 10 us
+  after VDD.
 - Trim sequence: architecture, 'Trim sequence'; logic in rtl/trim_sar.sv (DONE on the 115th clock
   edge after EN).

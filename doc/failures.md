@@ -230,4 +230,19 @@ passives (ss: wcs, ff: bcs).
     VCNF 0.11 V higher for its drop; same 4 seeds at tt on the schematic core: vos_cm_delta 0.78
     to 1.23 mV, untrimmed sigma 0.96 mV. 2 kOhm gave 0.75 to 2.0 mV but cost 3 deg more phase
     margin at 3.6 V, -40 C (56 deg); MB at 40/2 um with 2 kOhm left MB in triode at ff, Vcm 0.1 V.
-    The n-to-p pair offset difference (item 20) remains; the CI figure is in signoff/pending.
+    The n-to-p pair offset difference (item 20) remains. In the clean-clone CI of commit
+    9c2a836 (1.2 kOhm) vos_cm_delta was 0.015 to 4.67 mV over the 48 samples (13 above 2 mV)
+    and thd_mismatch missed: -65.98 dBc at ss sample 7. That sample's THD got worse with more
+    degeneration (2 kOhm -65.65, 1.2 kOhm -65.98, 0.6 kOhm -66.37, none -66.56 dBc; `signoff sim
+    signoff/buffer.toml thd --corner ss --samples 16` on variants), so its mirror mismatch had
+    partly cancelled the pairs' difference. Kept: 0.6 kOhm (thd_mismatch -69.5 / -66.4 / -73.5 dBc
+    at tt / ss / ff over 16 samples each, the same runs).
+32. **The bottom mirror of fc_sum leaves saturation at ff, 3.6 V, -40 C with wcs passives**
+    (crossing ff_cold_3v6, `signoff sim tests/review/review.toml headroom --corner ff_cold_3v6
+    --schematic`): MB2 at Vds 0.09 V against Vdsat 0.28 V with 165 uA (13 I0) at Vcm 0.1-0.15 V,
+    and the gm spread there is 15.7 % (gm bench, within the 20 % of every corner; 12.8 % with bcs
+    passives, 9.0 % before item 31). Cause: item 31's degeneration drops ~0.2 V more at the
+    largest current, while VCNF comes from IREF and does not follow I0 up at the fast, cold end.
+    Not mended in this cut: a wider MB (lower Vdsat) costs phase margin in the mirror pole, and a
+    VCNF from I0 moves the other crossings; listed in signoff/pending. At ff, 3.0 V, 105 C MC2
+    sits 65 mV into triode at Vcm 0.1 V (same bench), as in design review R13's case.
