@@ -6,7 +6,7 @@ review before any circuit (R1 to R8), the second review of the plan (cases 1 to 
 of the first cut (R9 to R23). Each row gives the failing case, its severity, the fix or the reason
 for none, the test or run that covers it, and its latest result with the run that made it.
 
-Figures marked CI come from ``signoff run`` in the clean-clone ``.ci/run`` of commit CI_COMMIT,
+Figures marked CI come from ``signoff run`` in the clean-clone ``.ci/run`` of commit bf94836,
 with cgm_core extracted from its layout and the other cells as schematics. Figures marked sim
 come from single runs of ``signoff sim`` on the same design in this session (command given).
 Review benches run with ``signoff sim tests/review/review.toml BENCH --corner C``; that file also
@@ -43,13 +43,13 @@ extreme, passives at the other).
      - medium
      - One DAC unit on in TMODE shifts the comparison by -1/2 LSB.
      - SAR bench (row sar_bench); trim bench (row vos_trimmed, 16 samples a corner).
-     - CI: VOS_TRIM_RESULT
+     - CI: abs(Vos) at most 0.197 / 0.214 / 0.252 mV over 16 samples at tt / ss / ff; SAR bench 0 failures.
    * - R4
      - With EN high during power-up the output is a comparator for 11 us, so start-up fails.
      - medium
      - Start-up is judged with EN low; EN rises after the supplies and IREF.
      - top bench (rows startup, function_tt, function).
-     - CI: TOP_RESULT
+     - CI: function 0.176 / 0.213 / 0.212 mV, start-up 0 / 0.105 / 0 us at tt / ss / ff
    * - R5
      - Level shifters do not flip at ss, -40 C, VDDL 1.08 V, VDD 3.0 V.
      - high
@@ -61,20 +61,20 @@ extreme, passives at the other).
      - medium
      - DAC unit from a replica pair driven by V_u = IREF x rppd.
      - dac bench (review).
-     - sim: LSB 0.366 / 0.385 / 0.349 mV at tt / ss / ff (decide bench's calibration). CROSS_DAC
+     - sim: LSB 0.366 / 0.385 / 0.349 mV at tt / ss / ff (decide bench's calibration). Crossings (review, commit 9c2a836): LSB 0.32 to 0.41 mV, range +-9.9 (ss_cold_3v0) to +-13.0 mV.
    * - R7
      - The summing stage dominates the untrimmed offset (sigma ~6.7 mV).
      - medium
      - Long-L summing sources; since this cut the bottom mirror is source-degenerated.
      - trim bench, row vos_untrimmed (16 samples a corner).
-     - CI: VOS_PRE_RESULT
+     - CI: untrimmed offset -6.5 .. 2.6 / -6.5 .. 2.6 / -6.7 .. 2.8 mV over 16 samples at tt / ss / ff, inside the +-11 mV range.
    * - R8
      - Power-up leaves the SAR and the shifters in unknown states.
      - medium
      - rst_n resets every flop; without VDDL the code shifters rest at 100000 (bit 5's shifter
        wired inverted) and TMODE at 0.
      - Icarus reset test (row sar_reset); top bench power-up 2 with VDDL 2 us after VDD.
-     - CI: sar_reset 0 unknown outputs; start-up 2 no longer waits for VDDL (TOP_RESULT).
+     - CI: sar_reset 0 unknown outputs; start-up 2 no longer waits for VDDL (function 0.176 / 0.213 / 0.212 mV, start-up 0 / 0.105 / 0 us at tt / ss / ff).
    * - Case 1
      - The DAC replica's drive (5.6 mV) was as small as its own offset.
      - medium
@@ -88,13 +88,13 @@ extreme, passives at the other).
      - thd bench trims each sample by bisection (the deck's stand-in for the SAR), row
        thd_mismatch on 16 samples a corner.
      - thd bench, row thd_mismatch.
-     - CI: THD_MC_RESULT
+     - CI: worst of 16 samples -69.5 / -66.4 / -73.5 dBc at tt / ss / ff (met; ss sample 7 has 0.4 dB of margin).
    * - Case 3
      - With IN at VDD/2 the load alone brings OUT to IN, so start-up reads zero.
      - medium
      - Power-ups with IN at 0.5 V and at VDD - 0.5 V; the slower counts.
      - top bench.
-     - CI: TOP_RESULT
+     - CI: function 0.176 / 0.213 / 0.212 mV, start-up 0 / 0.105 / 0 us at tt / ss / ff
    * - R9
      - UGF 7.4 / 8.5 / 9.1 MHz at 3.0 V, 105 C on ss / tt / ff.
      - high
@@ -103,14 +103,14 @@ extreme, passives at the other).
        (doc/failures.md 25-27).
      - ac bench; rows ugf_hot_low_supply, pm_hot_low_supply, ugf_cold_high_supply,
        pm_cold_high_supply (ss and ff).
-     - CI: AC_RESULT
+     - CI: lowest UGF 18.6 / 16.4 / 17.3 MHz, PM 65.9 / 68.1 / 63.0 deg, GM 12.5 / 12.8 / 11.8 dB at tt / ss / ff; at 3.0 V, 105 C UGF 10.5 (ss) and 14.7 (ff) MHz; at 3.6 V, -40 C PM 66.9 (ss) and 58.1 (ff) deg.
    * - R10
      - Seven common-mode points missed the worst; a UGF notch at ff near 2.75 V.
      - medium
      - 0.1 V steps, 0.05 V through the handovers, the worst's Vcm printed. The notch's cause (the
        left branch's nMOS floating source in triode) is removed (doc/failures.md 26).
      - ac bench.
-     - CI: the worst figures' Vcm are in the ac bench's output (AC_VCM_RESULT).
+     - CI: the worst figures' Vcm are in the ac bench's output (ugf_vcm_v, pm_vcm_v, gain_margin_vcm_v).
    * - R11
      - The ac bench's operating point needed the transient fallback (ss) or failed (3.6 V,
        -40 C, singular matrix in the divider).
@@ -127,13 +127,13 @@ extreme, passives at the other).
        current falls by 4 I0 there; a copy of the n half-tail would hold it but adds an offset
        that moves with common mode (doc/failures.md 29).
      - iq bench; opx runs of the follower's operating point.
-     - sim: Iq/I0 22 to 32 over tt, ss, ff and ss at 3.0 V, 105 C; supply SUPPLY_RESULT.
+     - sim: Iq/I0 22 to 32 over tt, ss, ff and ss at 3.0 V, 105 C; supply 462 uA at tt (CI).
    * - R13
      - MC2 in triode at OUT = 0.15 V at 105 C; MB1/MB2 in triode at ff, Vcm 0.1 V.
      - medium
      - VCNF and VCPF re-set; bottom mirror 80/2 um with degeneration.
      - headroom bench (review), least Vds - Vdsat of the devices that must be saturated.
-     - sim: HEADROOM_RESULT
+     - sim: least margins (review headroom bench, --schematic, commit bf94836 before the 0.6 kOhm change) +47 mV tt, -21 mV ss (M18), -5 mV ff (M16), -189 mV at ff_cold_3v6 (MB2, listed as summing_headroom).
    * - R14
      - The reversal mirrors worked as simple mirrors (cascodes at 8 to 119 mV).
      - medium
@@ -146,7 +146,7 @@ extreme, passives at the other).
      - low
      - Timed from 0.9 VDD of the corner.
      - top bench.
-     - CI: TOP_RESULT
+     - CI: function 0.176 / 0.213 / 0.212 mV, start-up 0 / 0.105 / 0 us at tt / ss / ff
    * - R16
      - IREF an ideal current source in eight benches.
      - low
@@ -166,7 +166,7 @@ extreme, passives at the other).
      - Saved nodes and step limits in trim and top; thd on one coherent period; bias and ac
        sweeps sized for their measures.
      - /usr/bin/time around the clean-clone .ci/run.
-     - CI: CI_CPU_RESULT
+     - CI: 4.8 core-hours, 41 min on 8 cores (commit bf94836); still above 3 (listed as ci_cost).
    * - R19
      - The SAR bench does not report code against injected offset.
      - low

@@ -1,10 +1,7 @@
 # headroom_post.tcl: least Vds - Vdsat of the devices that must stay saturated
-#
-# Reads the lines "hd VCM DEVICE IDS VDS VDSS" that benches/headroom.sp prints into its log
-# ($SIGNOFF_DIR/run.log, or FILE).  Devices carrying less than 0.5 uA are off and left out.
-# Prints headroom_mv (the least |VDS| - |VDSS| in mV), headroom_vcm_v and devices_on, and
-# a line naming the device.  Fails on a missing or empty log, a garbled hd line, or no device on.
 
+# Devices under 0.5 uA are off and left out; a log with no 'hd VCM DEVICE IDS VDS VDSS' line,
+# a garbled one, or no device on fails.
 namespace eval ::headroom_post {
     variable ion 0.5e-6
 }
