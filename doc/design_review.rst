@@ -117,8 +117,8 @@ extreme, passives at the other).
      - medium
      - Keep-alive devices MK1/MK2 in the processor; a clamp on the VMID divider's top node.
      - ac bench logs at every corner and crossing.
-     - sim: no fallback at tt, ff and the six runs at 3.0 V, 105 C and 3.6 V, -40 C; at ss one
-       point (Vcm 2.55 V) still falls back on the extracted core (listed in signoff/pending).
+     - CI: no run of the ac bench took the transient fallback (logs of the seven runs at tt, ss,
+       ff and the four ends); in the CI of 9c2a836 one ss point (Vcm 2.55 V) still did.
    * - R12
      - Class-AB idle current 49 to 180 uA over the corners; the idle device at 203 uA at the top.
      - medium
