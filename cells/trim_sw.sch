@@ -83,25 +83,25 @@ C {lab_pin.sym} 2270 -30 0 1 {name=l41 lab=CCA1}
 C {lab_pin.sym} 2230 0 0 0 {name=l42 lab=NC}
 C {lab_pin.sym} 2270 30 0 1 {name=l43 lab=CCB1}
 C {lab_pin.sym} 2270 0 0 1 {name=l44 lab=VSS}
-T {MN_cc1: S_cc1 n, closed at TDEC=0, on GP (~VDD-0.7 V) where it barely conducts: minimum, little charge} 2310 -50 0 0 0.2 0.2 {}
+T {MN_cc1: S_cc1 n, closed at TDEC=0, on DN2 (~VDD-0.3 V) where it barely conducts: minimum, little charge} 2310 -50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2250 200 0 0 {name=MP_cc1 l=0.4u w=12u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2270 230 0 1 {name=l45 lab=CCA1}
 C {lab_pin.sym} 2230 200 0 0 {name=l46 lab=PC}
 C {lab_pin.sym} 2270 170 0 1 {name=l47 lab=CCB1}
 C {lab_pin.sym} 2270 200 0 1 {name=l48 lab=VDD}
-T {MP_cc1: S_cc1 p: carries GP; Ron ~0.55 kOhm < Rz/5; small, so its charge into GP when it opens is a fraction of an LSB} 2310 150 0 0 0.2 0.2 {}
+T {MP_cc1: S_cc1 p: carries DN2, the n-side folding node (cascoded Miller); Ron ~0.55 kOhm; small, so its charge when it opens is a fraction of an LSB} 2310 150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2700 0 0 0 {name=MN_cc2 l=0.45u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2720 -30 0 1 {name=l49 lab=CCA2}
 C {lab_pin.sym} 2680 0 0 0 {name=l50 lab=NC}
 C {lab_pin.sym} 2720 30 0 1 {name=l51 lab=CCB2}
 C {lab_pin.sym} 2720 0 0 1 {name=l52 lab=VSS}
-T {MN_cc2: S_cc2 n: carries GN (~0.7 V), Ron ~0.3 kOhm; W L (Vgs-Vt) equal to that of S_cc1 p, so the charges that the two put on GP and GN when they open cancel (GP and GN move together through the class-AB pair)} 2760 -50 0 0 0.2 0.2 {}
+T {MN_cc2: S_cc2 n: carries DP2 (~0.3 V), the p-side folding node, Ron ~0.3 kOhm; W L (Vgs-Vt) near that of S_cc1 p, so the charges that the two put into the summing stage when they open largely cancel} 2760 -50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2700 200 0 0 {name=MP_cc2 l=0.4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2720 230 0 1 {name=l53 lab=CCA2}
 C {lab_pin.sym} 2680 200 0 0 {name=l54 lab=PC}
 C {lab_pin.sym} 2720 170 0 1 {name=l55 lab=CCB2}
 C {lab_pin.sym} 2720 200 0 1 {name=l56 lab=VDD}
-T {MP_cc2: S_cc2 p: barely conducts at GN: small} 2760 150 0 0 0.2 0.2 {}
+T {MP_cc2: S_cc2 p: barely conducts at DP2: small} 2760 150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3150 0 0 0 {name=MN_d1 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 3170 -30 0 1 {name=l57 lab=D}
 C {lab_pin.sym} 3130 0 0 0 {name=l58 lab=TDB}

@@ -43,11 +43,11 @@ tg('midn','VMID','INN','PF','NF','midn','midp',
 
 # Miller switches
 tg('cc1','CCA1','CCB1','NC','PC','cc1n','cc1p',
-   'S_cc1 n, closed at TDEC=0, on GP (~VDD-0.7 V) where it barely conducts: minimum, little charge',
-   'S_cc1 p: carries GP; Ron ~0.55 kOhm < Rz/5; small, so its charge into GP when it opens is a fraction of an LSB')
+   'S_cc1 n, closed at TDEC=0, on DN2 (~VDD-0.3 V) where it barely conducts: minimum, little charge',
+   'S_cc1 p: carries DN2, the n-side folding node (cascoded Miller); Ron ~0.55 kOhm; small, so its charge when it opens is a fraction of an LSB')
 tg('cc2','CCA2','CCB2','NC','PC','cc2n','cc2p',
-   'S_cc2 n: carries GN (~0.7 V), Ron ~0.3 kOhm; W L (Vgs-Vt) equal to that of S_cc1 p, so the charges that the two put on GP and GN when they open cancel (GP and GN move together through the class-AB pair)',
-   'S_cc2 p: barely conducts at GN: small')
+   'S_cc2 n: carries DP2 (~0.3 V), the p-side folding node, Ron ~0.3 kOhm; W L (Vgs-Vt) near that of S_cc1 p, so the charges that the two put into the summing stage when they open largely cancel',
+   'S_cc2 p: barely conducts at DP2: small')
 
 # input switch drivers from TDB alone
 inv('d1','TDB','D','d1n','d1p',
