@@ -179,7 +179,7 @@ C {lab_pin.sym} 5870 -30 0 1 {name=l105 lab=NC}
 C {lab_pin.sym} 5830 0 0 0 {name=l106 lab=YB}
 C {lab_pin.sym} 5870 30 0 1 {name=l107 lab=VSS}
 C {lab_pin.sym} 5870 0 0 1 {name=l108 lab=VSS}
-T {MN_nc: NC (n gates of S_cc): falls with PC rising, so the charges of S_cc1 p and S_cc2 n reach GP and GN together} 5910 -50 0 0 0.2 0.2 {}
+T {MN_nc: NC (n gates of S_cc): falls with PC rising, so the charges of S_cc1 p and S_cc2 n reach DN2 and DP2 together} 5910 -50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 5850 200 0 0 {name=MP_nc l=0.4u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 5870 230 0 1 {name=l109 lab=NC}
 C {lab_pin.sym} 5830 200 0 0 {name=l110 lab=YB}

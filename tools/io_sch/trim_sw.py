@@ -68,7 +68,7 @@ inv('y','D','Y','yn','yp',
     'Y follows TDB one gate late, so S_cc opens and closes ~1 ns after S_fb. A 40 ns delay here (a starved inverter on a capacitor, with a NAND) stopped most decide runs with a time step too small as S_cc opened, and the matched edges alone keep the decision within +-1/2 LSB',
     'as its n')
 inv('c1','Y','YB','c1n','c1p','first of two inverters to NC','as its n')
-inv('nc','YB','NC','ncn','ncp','NC (n gates of S_cc): falls with PC rising, so the charges of S_cc1 p and S_cc2 n reach GP and GN together','NC rises through this p')
+inv('nc','YB','NC','ncn','ncp','NC (n gates of S_cc): falls with PC rising, so the charges of S_cc1 p and S_cc2 n reach DN2 and DP2 together','NC rises through this p')
 tg('tc','Y','F','VDD','VSS','tcn','tcp','always-on pass gate: matches the delay of c1','as its n')
 inv('pc','F','PC','pcn','pcp','PC (p gates of S_cc)','PC rises through this p, to match NC falling')
 
