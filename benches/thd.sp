@@ -4,13 +4,15 @@
 * while OUT is above IN), by operating points in the control block; this bisection stands in
 * for the SAR (whose run is the trim bench) so that each mismatch sample is judged trimmed
 * (second review, case 2; a constant offset adds no harmonic, the trim current does bias the
-* summing stage).  Then 1.1 periods of the sine: 10 us to let the start pass, and
+* summing stage).  The bits are set with alter, not alterparam and reset, which would read the
+* models again for each operating point.  Then 1.1 periods of the sine: 10 us to let the start pass, and
 * tools/thd_post.tcl -periods 1 takes the last whole period (coherent) from thd.dat and prints
 * thd_dbc (harmonics 2 to 9).  Max step 100 ns = T/1000, the step thd_post.tcl asks for.
 .include ../netlist/cgm_amp.spice
 .include ../netlist/cgm_buffer.spice
 .param vdd=3.3 vddl=1.2
 .param c0=0 c1=0 c2=0 c3=0 c4=0 c5=1
+.csparam vddlc={vddl}
 vdd vdd 0 {vdd}
 vddl vddl 0 {vddl}
 * IREF: 10 uA source with its 10 MOhm output resistance across it
@@ -41,15 +43,13 @@ vmid mid 0 {vdd/2}
 save v(out) v(in)
 * trim by bisection at IN = VDD/2 (the sine source's DC value), bits 5..0
 foreach bit 5 4 3 2 1 0
-  alterparam c$bit=1
-  reset
+  alter vt$bit dc = $&vddlc
   op
   let d = v(out) - v(in)
   if d le 0
-    alterparam c$bit=0
+    alter vt$bit dc = 0
   end
 end
-reset
 op
 let vos_mv = (v(out) - v(in))*1e3
 echo "thd_trim_vos_mv = $&vos_mv"

@@ -1,6 +1,6 @@
-* sar_dig: trim_sar (rtl/trim_sar.sv, Icarus through XSPICE d_cosim) with its 1.2 V pins
-* buffered by kit standard cells at transistor level, powered from VDDL.
-* in:  CLK RST_N EN CMP -> sg13g2_buf_1 (real input load and edges) -> adc_bridge (0.6 V)
+* sar_dig: trim_sar (rtl/trim_sar.sv, Icarus through XSPICE d_cosim) with its 1.2 V pins;
+* the outputs buffered by kit standard cells at transistor level, powered from VDDL.
+* in:  CLK RST_N EN CMP -> a kit gate's input capacitance -> adc_bridge (VDDL/2)
 * out: d_cosim -> dac_bridge (0 / vddl) -> sg13g2_buf_2 -> TRIMk TMODE TDEC DONE
 *                                       -> sg13g2_inv_2 -> TRIMBk TMODEB TDECB
 *      (complements for the differential level shifters; inv_2 has buf_2's output stage, so both
@@ -14,15 +14,17 @@
 .subckt sar_dig VDDL VSS CLK RST_N EN CMP TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5
 + TRIMB0 TRIMB1 TRIMB2 TRIMB3 TRIMB4 TRIMB5 TMODE TMODEB TDEC TDECB DONE
 
-* input buffers: the pins see a kit gate, the bridges a clean VDDL-swing edge
-XBI_CLK  clk_b  CLK   VDDL VSS sg13g2_buf_1
-XBI_RST  rstn_b RST_N VDDL VSS sg13g2_buf_1
-XBI_EN   en_b   EN    VDDL VSS sg13g2_buf_1
-XBI_CMP  cmp_b  CMP   VDDL VSS sg13g2_buf_1
+* input pins: sg13g2_buf_1's input capacitance (2.26 fF, typical Liberty)
+* Input buffers at transistor level drove only the bridges from an ideal VDDL, so they set no
+* analog figure; their fast inner edges at each clock edge took over half of a trim run's time.
+CI_CLK CLK   VSS 2.26f
+CI_RST RST_N VSS 2.26f
+CI_EN  EN    VSS 2.26f
+CI_CMP CMP   VSS 2.26f
 
-* threshold 0.6 V = VDDL/2 at typical; the buffers swing rail to rail at every corner
-AIN [clk_b rstn_b en_b cmp_b] [d_clk d_rstn d_en d_cmp] sar_in
-.model sar_in adc_bridge in_low=0.6 in_high=0.6 rise_delay=10p fall_delay=10p
+* threshold VDDL/2, a kit gate's switching point at every corner
+AIN [CLK RST_N EN CMP] [d_clk d_rstn d_en d_cmp] sar_in
+.model sar_in adc_bridge in_low={vddl/2} in_high={vddl/2} rise_delay=10p fall_delay=10p
 
 * the SAR: ports in the module's order, vectors MSB first
 ASAR [d_clk d_rstn d_en d_cmp] [d_t5 d_t4 d_t3 d_t2 d_t1 d_t0 d_tmode d_tdec d_done] sar_cosim
