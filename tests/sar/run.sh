@@ -1,6 +1,8 @@
 #!/usr/bin/env bash
 # Logic benches of trim_sar (Icarus 13, Yosys). Builds in $SIGNOFF_DIR, else build/sar.
-#   1. tb_trim_sar.sv on the RTL: self-checking search bench -> cases, failures
+#   1. tb_trim_sar.sv on the RTL: self-checking search bench around a late-deciding comparator
+#      -> cases, failures; the sweep's code and residual against offset in $B/trim_sweep.txt,
+#      and residual_max_lsb, late_decisions and code_at_* (printed only, no rows)
 #   2. tb_reset.sv on the RTL and on Yosys's generic gate netlist (flops and gates simulated from
 #      Yosys's simcells.v, where an unknown state propagates instead of taking an else branch)
 #      -> unknown_outputs: output bits ever x/z after reset release + 1 clock, in either run
@@ -26,15 +28,35 @@ fig() {
   echo "$v"
 }
 
+# one real figure from a log: exactly one line `NAME = number`
+figr() {
+  local v
+  v=$(grep -E "^$1 = -?[0-9]+(\.[0-9]+)?$" "$2" | sed 's/.* = //')
+  [ "$(printf '%s\n' "$v" | grep -c .)" = 1 ] || die "$2: no single line '$1 = number'"
+  echo "$v"
+}
+
 # 1. search bench
+echo "sar: search bench (tb_trim_sar.sv)"
+rm -f "$B/trim_sweep.txt"
 iverilog -g2012 -o "$B/tb_trim_sar.vvp" rtl/trim_sar.sv tests/sar/tb_trim_sar.sv \
   || die "iverilog failed (tb_trim_sar)"
-vvp -n "$B/tb_trim_sar.vvp" > "$B/tb_trim_sar.log" 2>&1 || die "vvp failed (tb_trim_sar)"
+vvp -n "$B/tb_trim_sar.vvp" +table="$B/trim_sweep.txt" > "$B/tb_trim_sar.log" 2>&1 \
+  || die "vvp failed (tb_trim_sar)"
 grep '^FAIL' "$B/tb_trim_sar.log" | head -20
 cases=$(fig cases "$B/tb_trim_sar.log") || exit 1
 bench_failures=$(fig failures "$B/tb_trim_sar.log") || exit 1
+rows=$(grep -cE '^-?[0-9]+\.[0-9]+ [0-9]+ -?[0-9]+\.[0-9]+$' "$B/trim_sweep.txt" 2>/dev/null)
+[ "$rows" = 1241 ] || die "$B/trim_sweep.txt: ${rows:-no} sweep rows, expected 1241"
+residual_max=$(figr residual_max_lsb "$B/tb_trim_sar.log") || exit 1
+late=$(fig late_decisions "$B/tb_trim_sar.log") || exit 1
+codes=()
+for at in minus_20 minus_10_3 0 10_3 20; do
+  codes+=("code_at_$at = $(fig code_at_$at "$B/tb_trim_sar.log")") || exit 1
+done
 
 # 2. reset test, RTL and gate level
+echo "sar: reset test (tb_reset.sv), RTL and gate level"
 iverilog -g2012 -o "$B/tb_reset.vvp" rtl/trim_sar.sv tests/sar/tb_reset.sv \
   || die "iverilog failed (tb_reset)"
 vvp -n "$B/tb_reset.vvp" > "$B/tb_reset.log" 2>&1 || die "vvp failed (tb_reset)"
@@ -60,6 +82,9 @@ fig unknown_outputs "$B/tb_reset_gl.log" >/dev/null || exit 1
 # output bits unknown in either run (union of the names each run lists)
 unknown=$(cat "$B/tb_reset.log" "$B/tb_reset_gl.log" | grep '^unknown after reset: ' | sort -u | tee /dev/stderr | grep -c .)
 
+echo "residual_max_lsb = $residual_max"
+echo "late_decisions = $late"
+printf '%s\n' "${codes[@]}"
 echo "cases = $cases"
 echo "bench_failures = $bench_failures"
 echo "flops = $flops"

@@ -1,11 +1,21 @@
 `timescale 1ns/1ps
-// Self-checking bench of trim_sar around a decision model of the buffer in trim mode.
+// Self-checking bench of trim_sar around a decision model of the buffer in trim mode
 //
-// Model: an injected offset vos (LSB). With TDEC = 1 (open loop) the reader gives
-//   cmp = 1 when vos - (code - 32 - 1/2) > 0,
-// the extra DAC unit on in TMODE counting as -1/2 LSB of code (design review R3), so that the
-// keep/clear search ends at the nearest code: residual vos - (code - 32) in (-1/2, +1/2].
-// With TDEC = 0 (unity gain about VMID) cmp is a seeded random 0/1 each clock (never x).
+// Model: an injected offset vos (LSB). A decision compares vos with the trial code, the extra
+// DAC unit on in TMODE counting as -1/2 LSB of code (design review R3):
+//   margin = vos - (code - 32 - 1/2),   decision = (margin > 0)
+// so that the keep/clear search ends at the nearest code, residual vos - (code - 32) in
+// (-1/2, +1/2]. The decision reaches cmp late, and cmp shows the last rail (the previous
+// decision) until then:
+//   t_d = T_START + K_RAMP / |margin|   after TDEC rises, if TDEC stays high and the code holds
+// In open loop OUT leaves VMID at a rate proportional to the margin, so the time to reach the
+// reader's trip point goes as 1/|margin|. The decide bench at tt (residual set in unity gain,
+// then 1.3 us open loop) put the crossing 192, 70 and 35 ns after TDEC rose for 0.5, 2 and
+// 8 LSB, a fit of 25 ns + 85 ns LSB / |margin|. K_RAMP is 60 ns LSB, so that the smallest
+// margin of the sweep (0.05 LSB) lands at 1.225 us, within the last clock of the 1.3 us open
+// loop, as the slot is sized for; with the fitted 85 ns LSB it would land after the sample.
+// A SAR that samples cmp before clock 16 then reads the stale rail for small margins and ends
+// more than 1/2 LSB off. A margin under 1e-9 LSB never lands (either code is then right).
 //
 // Checks, each counted once per case when it fails:
 //   timeline  edge by edge after en rises: tmode 0 until edge 3, 16 settling clocks,
@@ -17,7 +27,9 @@
 // Cases: vos from -31 to +31 LSB in 0.05 LSB steps (1241), saturation beyond the range, en
 // dropped at several points of the search, rst_n asserted mid-search (with en low and with en
 // held high at release), en raised again after done.
-// Prints `cases = M` and, last, `failures = N`.
+// Writes the sweep's vos, code and residual to the file given by +table=PATH. Prints
+// residual_max_lsb, late_decisions (decisions landing after 1/2 of the open loop),
+// code_at_* (codes at chosen offsets), `cases = M` and, last, `failures = N`.
 
 module tb_trim_sar;
 
@@ -43,13 +55,44 @@ module tb_trim_sar;
   int          drop_at[6] = '{1, 10, 20, 40, 77, 113};
 
   // ---- decision model of the buffer in trim mode ----------------------------------------
-  function automatic logic decide(real v, logic [5:0] code);
-    return (v - (real'(code) - 32.0 - 0.5)) > 0.0;
+  localparam real T_START  = 25.0;       // ns, from TDEC rising to OUT leaving VMID
+  localparam real K_RAMP   = 60.0;       // ns LSB, ramp to the reader's trip point
+  localparam real T_OPEN   = 1300.0;     // ns, open loop of a slot (clocks 4-16)
+  localparam real M_NONE   = 1e-9;       // LSB, a margin that never lands
+
+  function automatic real margin(real v, logic [5:0] code);
+    return v - (real'(code) - 32.0 - 0.5);
   endfunction
 
-  // The reader settles within the clock: cmp follows the code and TDEC by each falling edge.
-  always @(negedge clk)
-    cmp <= tdec ? decide(vos, trim) : logic'($urandom(seed) % 2);
+  function automatic real decision_delay(real m);
+    return T_START + K_RAMP / (m < 0.0 ? -m : m);
+  endfunction
+
+  int late = 0;                          // decisions landing after T_OPEN / 2
+
+  // cmp holds the last rail until the slot's decision lands; a falling TDEC or a new code
+  // first cancels it.
+  initial begin : reader
+    real        m, t_d;
+    logic [5:0] code;
+    forever begin
+      @(posedge tdec);
+      code = trim;
+      m    = margin(vos, code);
+      if ((m < 0.0 ? -m : m) < M_NONE) continue;
+      t_d = decision_delay(m);
+      fork
+        #(t_d);
+        @(negedge tdec);
+        @(trim);
+      join_any
+      disable fork;
+      if (tdec === 1'b1 && trim === code) begin
+        cmp = (m > 0.0);
+        if (t_d > T_OPEN / 2) late++;
+      end
+    end
+  end
 
   // ---- reporting ----------------------------------------------------------------------------
   task automatic fail(input string what);
@@ -94,6 +137,7 @@ module tb_trim_sar;
     logic [5:0] slot_code = 6'bx;
     bit         tl_bad = 0;
     vos = v;
+    cmp = logic'($urandom(seed) % 2);      // the reader's side of VMID after settling
     @(posedge clk);
     #(1.0 + ($urandom(seed) % 97));          // en arrives 1..97 ns after an edge
     en = 1'b1;
@@ -140,8 +184,7 @@ module tb_trim_sar;
     if (bad) fail("not back to the follower state (100000, tmode/tdec/done 0) after en fell");
   endtask
 
-  task automatic full_case(input real v);
-    logic [5:0] code;
+  task automatic full_case(input real v, output logic [5:0] code);
     cases++;
     trim_run(v, code);
     check_code(v, code);
@@ -157,21 +200,51 @@ module tb_trim_sar;
     $finish(0);
   end
 
+  // sweep points whose codes are printed: vos -20, -10.3, 0, 10.3, 20 LSB
+  int          shown_at[5]   = '{220, 414, 620, 826, 1020};
+  string       shown_name[5] = '{"code_at_minus_20", "code_at_minus_10_3", "code_at_0",
+                                 "code_at_10_3", "code_at_20"};
+  int          code_at[5]    = '{-1, -1, -1, -1, -1};
+
   initial begin : main
     logic [5:0] code;
     bit         bad;
-    rst_n = 1'b0;
+    real        v, r;
+    real        r_max;
+    string      sweep_path;
+    int         sweep_file;
+    r_max      = 0.0;
+    sweep_file = 0;
+    rst_n      = 1'b0;
     repeat (3) @(posedge clk);
     #13 rst_n = 1'b1;
     repeat (4) @(posedge clk);
     cases++;
     if (!is_follower()) fail("outputs after reset are not the follower state");
 
-    // 1. Offset sweep -31..+31 LSB, 0.05 LSB steps.
-    for (int i = 0; i <= 1240; i++) full_case(-31.0 + 0.05 * i);
+    // 1. Offset sweep -31..+31 LSB, 0.05 LSB steps, written to the table.
+    if (!$value$plusargs("table=%s", sweep_path)) begin
+      fail("no +table=PATH for the sweep's table");
+    end else begin
+      sweep_file = $fopen(sweep_path, "w");
+      if (sweep_file == 0) fail($sformatf("cannot write %s", sweep_path));
+    end
+    if (sweep_file != 0) $fdisplay(sweep_file, "vos_lsb code residual_lsb");
+    for (int i = 0; i <= 1240; i++) begin
+      v = -31.0 + 0.05 * i;
+      full_case(v, code);
+      r = v - (real'(code) - 32.0);
+      if (sweep_file != 0) $fdisplay(sweep_file, "%.2f %0d %.3f", v, code, r);
+      if (!$isunknown(code) && (r < 0.0 ? -r : r) > r_max) r_max = (r < 0.0 ? -r : r);
+      foreach (shown_at[k]) if (i == shown_at[k]) code_at[k] = code;
+    end
+    if (sweep_file != 0) begin
+      $fclose(sweep_file);
+      $display("sweep written to %s", sweep_path);
+    end
 
     // 2. Beyond the range: the code saturates.
-    foreach (sat_v[k]) full_case(sat_v[k]);
+    foreach (sat_v[k]) full_case(sat_v[k], code);
 
     // 3. en dropped during the search (settling, first slot, mid slots, last slot).
     foreach (drop_at[k]) begin
@@ -212,7 +285,7 @@ module tb_trim_sar;
         repeat (6) @(posedge clk);
         #1;
         if (!is_follower()) fail("after reset release with en low: not the follower state");
-        full_case(-12.45);
+        full_case(-12.45, code);
       end else begin
         // released with en held high: a full trim follows (2 reset-sync + 115 edges)
         #(1.0 + ($urandom(seed) % 97));
@@ -241,6 +314,9 @@ module tb_trim_sar;
     check_code(-7.8, code);
     drop_en(4);
 
+    $display("residual_max_lsb = %.3f", r_max);
+    $display("late_decisions = %0d", late);
+    foreach (shown_at[k]) $display("%s = %0d", shown_name[k], code_at[k]);
     $display("cases = %0d", cases);
     $display("failures = %0d", failures);
     $finish(0);
