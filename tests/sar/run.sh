@@ -80,7 +80,11 @@ vvp -n "$B/tb_reset_gl.vvp" > "$B/tb_reset_gl.log" 2>&1 || die "vvp failed (tb_r
 fig unknown_outputs "$B/tb_reset_gl.log" >/dev/null || exit 1
 
 # output bits unknown in either run (union of the names each run lists)
-unknown=$(cat "$B/tb_reset.log" "$B/tb_reset_gl.log" | grep '^unknown after reset: ' | sort -u | tee /dev/stderr | grep -c .)
+# The names go to stderr through the open descriptor: `tee /dev/stderr` would reopen a log file
+# that holds both streams and truncate it, wiping the lines printed before.
+names=$(cat "$B/tb_reset.log" "$B/tb_reset_gl.log" | grep '^unknown after reset: ' | sort -u)
+[ -z "$names" ] || printf '%s\n' "$names" >&2
+unknown=$(printf '%s' "$names" | grep -c .)
 
 echo "residual_max_lsb = $residual_max"
 echo "late_decisions = $late"
