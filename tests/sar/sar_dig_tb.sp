@@ -5,11 +5,14 @@ sar_dig_tb: trim_sar in d_cosim behind its kit-cell pins; one search with a fixe
 * edges 35 + 16 s (4.5 + 1.6 s us); CMP takes the slot's decision in mid-slot (3.7 + 1.6 s us):
 * 1 0 1 1 0 1 for bits 5..0, so the codes after each decision are 110000 101000 101100 101110
 * 101101 101101 and DONE rises on edge 115 (12.5 us): done_clocks = (12.5 - 1.05) / 0.1 = 114.5.
-* Prints done_clocks, code_slotK (code just after decision K, K = 0 before the first decision),
-* code_final, and the complement and level checks.
+* Each figure is compared with its expected value below: times within 0.1 clock (the pins' kit
+* buffers add ~2 ns), codes and levels exactly. A wrong one prints a FAIL line; the deck prints
+* sar_dig_errors = N last and quits with status 1 when N > 0. A measure that fails leaves its
+* figure at -1, which no expected value matches.
 
 .param vddl=1.2
 .param tclk=100n
+.csparam vddlc={vddl} tclkc={tclk}
 
 .include $ROOT/netlist/sar_dig.spice
 
@@ -60,30 +63,102 @@ BCOMP compl 0 V = abs(u(v(trim0)-vddl/2) - 1 + u(v(trimb0)-vddl/2))
 + + abs(u(v(trim5)-vddl/2) - 1 + u(v(trimb5)-vddl/2)) + abs(u(v(tmode)-vddl/2) - 1 + u(v(tmodeb)-vddl/2))
 + + abs(u(v(tdec)-vddl/2) - 1 + u(v(tdecb)-vddl/2))
 
-.tran 0.5n 13.5u
+.control
+save v(en) v(done) v(code) v(tmode) v(tdec) v(compl)
+tran 0.5n 13.5u
+let half = vddlc/2
 
-.meas tran t_en   when v(en)={vddl/2} rise=1
-.meas tran t_done when v(done)={vddl/2} rise=1
-.meas tran done_clocks param='(t_done - t_en) / tclk'
-* reset state before EN; the trim configuration before the first decision
-.meas tran code_reset find v(code) at=1.0u
-.meas tran tmode_reset find v(tmode) at=1.0u
-.meas tran t_tmode when v(tmode)={vddl/2} rise=1
-.meas tran tmode_clocks param='(t_tmode - t_en) / tclk'
-.meas tran code_slot0 find v(code) at=4.45u
-.meas tran code_slot1 find v(code) at=4.55u
-.meas tran code_slot2 find v(code) at=6.15u
-.meas tran code_slot3 find v(code) at=7.75u
-.meas tran code_slot4 find v(code) at=9.35u
-.meas tran code_slot5 find v(code) at=10.95u
-.meas tran code_final find v(code) at=13.4u
-* TDEC in the first slot: rises on slot clock 4 (edge 22, 3.2 us), falls on edge 35 (4.5 us)
-.meas tran t_tdec_up when v(tdec)={vddl/2} rise=1
-.meas tran t_tdec_dn when v(tdec)={vddl/2} fall=1
-.meas tran tdec_up_clocks param='(t_tdec_up - t_en) / tclk'
-.meas tran tdec_dn_clocks param='(t_tdec_dn - t_en) / tclk'
-.meas tran tmode_final find v(tmode) at=13.4u
-.meas tran done_final  find v(done) at=13.4u
-.meas tran compl_mid find v(compl) at=4.0u
-.meas tran compl_end find v(compl) at=13.4u
+* figures; -1 stands until a measure sets one
+let t_en = -1
+let t_done = -1
+let t_tmode = -1
+let t_tdec_up = -1
+let t_tdec_dn = -1
+let code_reset = -1
+let tmode_reset = -1
+let code_slot0 = -1
+let code_slot1 = -1
+let code_slot2 = -1
+let code_slot3 = -1
+let code_slot4 = -1
+let code_slot5 = -1
+let code_final = -1
+let tmode_final = -1
+let done_final = -1
+let compl_mid = -1
+let compl_end = -1
+meas tran t_en when v(en)=$&half rise=1
+meas tran t_done when v(done)=$&half rise=1
+meas tran t_tmode when v(tmode)=$&half rise=1
+meas tran t_tdec_up when v(tdec)=$&half rise=1
+meas tran t_tdec_dn when v(tdec)=$&half fall=1
+meas tran code_reset find v(code) at=1.0u
+meas tran tmode_reset find v(tmode) at=1.0u
+meas tran code_slot0 find v(code) at=4.45u
+meas tran code_slot1 find v(code) at=4.55u
+meas tran code_slot2 find v(code) at=6.15u
+meas tran code_slot3 find v(code) at=7.75u
+meas tran code_slot4 find v(code) at=9.35u
+meas tran code_slot5 find v(code) at=10.95u
+meas tran code_final find v(code) at=13.4u
+meas tran tmode_final find v(tmode) at=13.4u
+meas tran done_final find v(done) at=13.4u
+meas tran compl_mid find v(compl) at=4.0u
+meas tran compl_end find v(compl) at=13.4u
+let done_clocks = -1
+let tmode_clocks = -1
+let tdec_up_clocks = -1
+let tdec_dn_clocks = -1
+if t_en > 0
+  let done_clocks = (t_done - t_en) / tclkc
+  let tmode_clocks = (t_tmode - t_en) / tclkc
+  let tdec_up_clocks = (t_tdec_up - t_en) / tclkc
+  let tdec_dn_clocks = (t_tdec_dn - t_en) / tclkc
+end
+* logic levels as 0/1 for the comparison
+let tmode_reset = tmode_reset gt half
+let tmode_final = tmode_final gt half
+let done_final = done_final gt half
+
+* compare with the expected values
+* clocks from EN: TMODE on edge 3, TDEC up on edge 22 (slot clock 4), down on edge 35, DONE on 115
+compose expect values 2.5 21.5 34.5 114.5
+let errors = 0
+let k = 0
+foreach name tmode_clocks tdec_up_clocks tdec_dn_clocks done_clocks
+  let got = $name
+  let want = expect[k]
+  if abs(got - want) > 0.1
+    echo "FAIL $name = $&got, expected $&want (within 0.1)"
+    let errors = errors + 1
+  end
+  let k = k + 1
+end
+* codes and levels: reset 100000 with TMODE 0, the trial before the first decision, the code
+* after each decision, then TMODE 0 and DONE 1; complements inverse of their pins (0)
+compose expect values 32 0 32 48 40 44 46 45 45 0 1 0 0
+let k = 0
+foreach name code_reset tmode_reset code_slot0 code_slot1 code_slot2 code_slot3 code_slot4 code_slot5 code_final tmode_final done_final compl_mid compl_end
+  let got = $name
+  let want = expect[k]
+  if abs(got - want) > 1e-3
+    echo "FAIL $name = $&got, expected $&want"
+    let errors = errors + 1
+  end
+  let k = k + 1
+end
+
+echo "done_clocks = $&done_clocks"
+echo "tmode_clocks = $&tmode_clocks"
+echo "tdec_up_clocks = $&tdec_up_clocks"
+echo "tdec_dn_clocks = $&tdec_dn_clocks"
+foreach name code_reset tmode_reset code_slot0 code_slot1 code_slot2 code_slot3 code_slot4 code_slot5 code_final tmode_final done_final compl_mid compl_end
+  let got = $name
+  echo "$name = $&got"
+end
+echo "sar_dig_errors = $&errors"
+if errors > 0
+  quit 1
+end
+.endc
 .end
