@@ -10,12 +10,15 @@
 //   t_d = T_START + K_RAMP / |margin|   after TDEC rises, if TDEC stays high and the code holds
 // In open loop OUT leaves VMID at a rate proportional to the margin, so the time to reach the
 // reader's trip point goes as 1/|margin|. The decide bench at tt (residual set in unity gain,
-// then 1.3 us open loop) put the crossing 192, 70 and 35 ns after TDEC rose for 0.5, 2 and
-// 8 LSB, a fit of 25 ns + 85 ns LSB / |margin|. K_RAMP is 60 ns LSB, so that the smallest
-// margin of the sweep (0.05 LSB) lands at 1.225 us, within the last clock of the 1.3 us open
-// loop, as the slot is sized for; with the fitted 85 ns LSB it would land after the sample.
+// then 1.3 us open loop) put the crossing 351, 192, 70 and 35 ns after TDEC rose for 1/4, 1/2,
+// 2 and 8 LSB, which 28 ns + 81 ns LSB / |margin| fits within 3 ns. K_RAMP is 60 ns LSB, so
+// that the smallest margin of the sweep (0.05 LSB) lands at 1.228 us, in the last clock of the
+// 1.3 us open loop; with the fitted 81 ns LSB it would land after the sample.
 // A SAR that samples cmp before clock 16 then reads the stale rail for small margins and ends
 // more than 1/2 LSB off. A margin under 1e-9 LSB never lands (either code is then right).
+// The real reader goes back to its own side of VMID in the unity-gain clocks (decide bench at
+// tt: CMP fell 70 ns after TDEC fell, after the high rail). The model holds the last rail
+// instead, a stale level that is wrong whenever two decisions in a row differ.
 //
 // Checks, each counted once per case when it fails:
 //   timeline  edge by edge after en rises: tmode 0 until edge 3, 16 settling clocks,
@@ -55,7 +58,7 @@ module tb_trim_sar;
   int          drop_at[6] = '{1, 10, 20, 40, 77, 113};
 
   // ---- decision model of the buffer in trim mode ----------------------------------------
-  localparam real T_START  = 25.0;       // ns, from TDEC rising to OUT leaving VMID
+  localparam real T_START  = 28.0;       // ns, from TDEC rising to OUT leaving VMID
   localparam real K_RAMP   = 60.0;       // ns LSB, ramp to the reader's trip point
   localparam real T_OPEN   = 1300.0;     // ns, open loop of a slot (clocks 4-16)
   localparam real M_NONE   = 1e-9;       // LSB, a margin that never lands
