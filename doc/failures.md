@@ -246,3 +246,18 @@ passives (ss: wcs, ff: bcs).
     Not mended in this cut: a wider MB (lower Vdsat) costs phase margin in the mirror pole, and a
     VCNF from I0 moves the other crossings; listed in signoff/pending. At ff, 3.0 V, 105 C MC2
     sits 65 mV into triode at Vcm 0.1 V (same bench), as in design review R13's case.
+
+## SAR bench and measurement code (design review R17, R20, R21)
+
+33. **The SAR bench passed a SAR that captured CMP 100 ns into the open loop** (design review
+    R17; the capture on slot clock 4, written into the code at clock 16, so every output's
+    timing stayed right). Cause: the bench's decision model put the decision on CMP by the next
+    falling clock edge, while the real path needs 350 ns for 1/4 LSB and about 1.3 us for the
+    smallest residuals (decide bench at tt, residuals of 1/4 to 8 LSB). Fix: the model lands
+    each decision 28 ns + 60 ns LSB / |margin| after TDEC rises and holds the last rail until
+    then. The early-sampling SAR (tests/faults/sar_early_sample.patch) now fails 802 of 1264
+    cases and the RTL passes (`signoff sim signoff/buffer.toml sar --corner tt`, this session).
+34. **The SAR bench's first figure line was lost in signoff's log.** Cause: tests/sar/run.sh
+    wrote the unknown-output names through `tee /dev/stderr`, which reopens the log that holds
+    both streams and truncates it, so the lines printed before it became NUL bytes and the
+    first figure after them was not read. Fix: the names go to the open stderr descriptor.
