@@ -1,6 +1,6 @@
 #!/bin/bash
-# gen_cases.sh: writes the real-format example cases gm_example.dat and thd_example.dat by
-# running ngspice (batch, one thread) on gm_example.cir and thd_example.cir, and marks each
+# gen_cases.sh: writes the real-format example cases gm_example.dat, thd_example.dat and
+# settle_example.dat by running ngspice (batch, one thread) on their .cir decks, and marks each
 # file as generated on a leading '#' line (tools/wrdata.tcl skips '#' lines before the header).
 # Run from anywhere: bash tests/cases/gen_cases.sh
 set -euo pipefail
@@ -8,7 +8,7 @@ here=$(cd "$(dirname "$0")" && pwd)
 work=$(mktemp -d)
 trap 'rm -rf "$work"' EXIT
 echo 'set num_threads=1' > "$work/.spiceinit"
-for c in gm_example thd_example; do
+for c in gm_example thd_example settle_example; do
     cp "$here/$c.cir" "$work/"
     (cd "$work" && ngspice -b "$c.cir" > "$c.log" 2>&1) || { cat "$work/$c.log"; exit 1; }
     test -s "$work/$c.dat" || { echo "gen_cases: ngspice wrote no $c.dat" >&2; cat "$work/$c.log"; exit 1; }

@@ -280,7 +280,7 @@ test settle-4.8 {bad options} -body {
          [fails [run -band 2 $path] {usage}]
 } -result {1 1 1 1 1}
 
-# The ngspice-written example (tests/cases/gen_settle_case.sh): a lag of 10 ns rising and 20 ns
+# The ngspice-written example (tests/cases/gen_cases.sh): a lag of 10 ns rising and 20 ns
 # falling behind 5 ns input edges, 69.181 and 138.207 ns by the formula in settle_example.cir.
 test settle-5.1 {ngspice example: 69.18 / 138.21 ns} -body {
     set r [run [file join $root tests cases settle_example.dat]]
