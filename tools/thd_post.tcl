@@ -20,8 +20,12 @@
 # Fails (stderr, exit 1, no figure) when the file is missing, empty or garbled,
 # when times do not increase, when the record is shorter than P periods, or when
 # |X_1| < 1 mV (no signal).
+# -spectrum PATH also writes the harmonics 1..H that the figures come from, before
+# any figure is printed (a file that can't be written is a failure), as a header
+# line and one row a harmonic:
+#     harmonic  frequency_hz  dbc           dbc = 20 log10(|X_k| / |X_1|), 0 for k = 1
 #
-# Use:  tclsh tools/thd_post.tcl [-f0 HZ] [-periods P] [-harmonics H] [FILE]
+# Use:  tclsh tools/thd_post.tcl [-f0 HZ] [-periods P] [-harmonics H] [-spectrum PATH] [FILE]
 #       defaults 10e3, 2, 9; FILE defaults to $SIGNOFF_DIR/thd.dat.
 
 source [file join [file dirname [file normalize [info script]]] wrdata.tcl]
@@ -136,7 +140,8 @@ proc ::thd_post::figures {times values f0 periods harmonics} {
         thd_dbc [expr {10.0 * log10($ratio)}] \
         h2_dbc  [expr {10.0 * log10($r2)}] \
         h3_dbc  [expr {10.0 * log10($r3)}] \
-        amp_v   $a1]
+        amp_v   $a1 \
+        amps    $amp]
 }
 
 # A command-line value: a finite number, or a whole number >= lo.
@@ -154,23 +159,44 @@ proc ::thd_post::option_value {name word {integer_min ""}} {
     return $v
 }
 
+# Harmonic amplitudes (V, k = 1..H) -> the spectrum file's text.
+proc ::thd_post::spectrum_text {amps f0} {
+    variable floor
+    set a1 [lindex $amps 0]
+    set text "harmonic frequency_hz dbc\n"
+    set k 1
+    foreach a $amps {
+        set dbc [expr {10.0 * log10(max(pow($a / $a1, 2), $floor))}]
+        append text [format "%d %.6e %.4f\n" $k [expr {$k * $f0}] $dbc]
+        incr k
+    }
+    return $text
+}
+
 proc ::thd_post::main {argv} {
     set f0 10e3
     set periods 2
     set harmonics 9
+    set spectrum ""
     set path ""
     while {[llength $argv] > 0} {
         set argv [lassign $argv a]
-        if {$a in {-f0 -periods -harmonics}} {
+        if {$a in {-f0 -periods -harmonics -spectrum}} {
             if {[llength $argv] == 0} {error "$a needs a value"}
             set argv [lassign $argv val]
             switch -- $a {
                 -f0        {set f0 [option_value -f0 $val]}
                 -periods   {set periods [option_value -periods $val 1]}
                 -harmonics {set harmonics [option_value -harmonics $val 3]}
+                -spectrum  {
+                    if {$val eq "" || [string index $val 0] eq "-"} {
+                        error "-spectrum wants a file name, got '$val'"
+                    }
+                    set spectrum $val
+                }
             }
         } elseif {[string index $a 0] eq "-" || $path ne ""} {
-            error "usage: tclsh tools/thd_post.tcl \[-f0 HZ\] \[-periods P\] \[-harmonics H\] \[FILE\]"
+            error "usage: tclsh tools/thd_post.tcl \[-f0 HZ\] \[-periods P\] \[-harmonics H\] \[-spectrum PATH\] \[FILE\]"
         } else {
             set path $a
         }
@@ -187,6 +213,11 @@ proc ::thd_post::main {argv} {
     set rows [dict get [wrdata::load $path 2] rows]
     set fig [figures [lmap r $rows {lindex $r 0}] [lmap r $rows {lindex $r 1}] \
                  $f0 $periods $harmonics]
+    if {$spectrum ne ""} {
+        set f [open $spectrum w]
+        puts -nonewline $f [spectrum_text [dict get $fig amps] $f0]
+        close $f
+    }
     # Everything is computed before the first line is printed: a failure prints no figure.
     foreach name {thd_dbc h2_dbc h3_dbc amp_v} {
         puts [format "%s = %.6f" $name [dict get $fig $name]]

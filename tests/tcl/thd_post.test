@@ -335,5 +335,77 @@ test thd-8.1 {ngspice example: -59.59 dBc, 1.5014 V} -body {
          [near [fig $r h3_dbc] -70 0.05] [near [fig $r amp_v] 1.501424 1e-4]
 } -result {1 1 1 1}
 
+# Spectrum file (-spectrum): the harmonics the figures come from, figures unchanged.
+proc spectrum_rows {path} {
+    set f [open $path]
+    set lines [split [string trimright [read $f] \n] \n]
+    close $f
+    if {[lindex $lines 0] ne "harmonic frequency_hz dbc"} {
+        error "header is '[lindex $lines 0]'"
+    }
+    return [lrange $lines 1 end]
+}
+
+# The row of harmonic k, as 1 when its frequency and dBc are within 1 Hz and 0.1 dB.
+proc spectrum_row {rows k hz dbc} {
+    lassign [lindex $rows [expr {$k - 1}]] kk ff dd
+    if {$kk == $k && abs($ff - $hz) <= 1 && abs($dd - $dbc) <= 0.1} {return 1}
+    return "row $k is '[lindex $rows [expr {$k - 1}]]'"
+}
+
+test thd-9.1 {2nd at -60 and 3rd at -70 dBc: nine rows, 0 / -60 / -70 dBc at 10 / 20 / 30 kHz} -body {
+    set spec [file join $tmp spec23.txt]
+    set r [run -periods 1 -spectrum $spec [write_rec h23.dat $t3 [signal 10e3 {2 -60 0 3 -70 0}]]]
+    set rows [spectrum_rows $spec]
+    list [near [fig $r thd_dbc] $c2 0.1] [llength $rows] \
+         [spectrum_row $rows 1 10e3 0] [spectrum_row $rows 2 20e3 -60] \
+         [spectrum_row $rows 3 30e3 -70] [expr {[lindex $rows 8 2] < -120}] \
+         [spectrum_row $rows 9 90e3 [lindex $rows 8 2]]
+} -result {1 9 1 1 1 1 1}
+
+test thd-9.2 {the same levels the other way round: 2nd at -70, 3rd at -60 dBc} -body {
+    set spec [file join $tmp spec32.txt]
+    set r [run -periods 1 -spectrum $spec [write_rec h32.dat $t3 [signal 10e3 {2 -70 0 3 -60 0}]]]
+    set rows [spectrum_rows $spec]
+    list [spectrum_row $rows 2 20e3 -70] [spectrum_row $rows 3 30e3 -60]
+} -result {1 1}
+
+test thd-9.3 {the printed figures are the same with and without -spectrum} -body {
+    set path [write_rec h23.dat $t3 [signal 10e3 {2 -60 0.4 3 -70 1.1 5 -80 0}]]
+    set plain [run -periods 1 $path]
+    set with  [run -periods 1 -spectrum [file join $tmp spec_same.txt] $path]
+    list [dict get $plain rc] [expr {[dict get $plain out] eq [dict get $with out]}] \
+         [llength [dict keys [dict get $with fig]]]
+} -result {0 1 4}
+
+test thd-9.4 {-f0 20e3 -harmonics 4: four rows at 20 .. 80 kHz} -body {
+    set spec [file join $tmp spec20.txt]
+    set r [run -f0 20e3 -harmonics 4 -spectrum $spec \
+        [write_rec f20.dat [uniform 3e-4 [expr {$T / 4000}]] [signal 20e3 {2 -60 0}]]]
+    set rows [spectrum_rows $spec]
+    list [near [fig $r thd_dbc] -60 0.1] [llength $rows] \
+         [spectrum_row $rows 2 40e3 -60] [lindex $rows 3 1]
+} -result {1 4 1 8.000000e+04}
+
+test thd-9.5 {a spectrum file that can't be written: failure, no figure} -body {
+    fails [run -spectrum [file join $tmp nonesuch_dir spec.txt] \
+        [write_rec h2.dat $t3 [signal 10e3 {2 -60 0}]]] {couldn't open|no such file}
+} -result 1
+
+test thd-9.6 {a garbled record with -spectrum: failure, and no spectrum file} -body {
+    set path [write_rec garbled9.dat $t3 [signal 10e3 {}]]
+    set f [open $path]; set lines [split [read $f] \n]; close $f
+    lset lines 200 " 9.95000000e-06  1.6x5e+00 "
+    set f [open $path w]; puts -nonewline $f [join $lines \n]; close $f
+    set spec [file join $tmp spec_garbled.txt]
+    list [fails [run -spectrum $spec $path] {not a number}] [file exists $spec]
+} -result {1 0}
+
+test thd-9.7 {-spectrum with no file name} -body {
+    set path [write_rec h2.dat $t3 [signal 10e3 {2 -60 0}]]
+    list [fails [run $path -spectrum] {needs a value}] \
+         [fails [run -spectrum -periods 1 $path] {wants a file name}]
+} -result {1 1}
+
 file delete -force $tmp
 cleanupTests
