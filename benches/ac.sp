@@ -4,13 +4,11 @@
 * to OUT at the load): a 0 V source vpr in series and a current source ipr into the FB side.
 * Two ac runs give the loop gain by Middlebrook's double injection: with the voltage injected,
 * Tv = -v(OUT)/v(FB side); with the current injected, Ti = -i(vpr)/(1 + i(vpr)) (the current
-* returned by the output over the current into the FB side); T = (Tv Ti - 1)/(Tv + Ti + 2).
-* Gain margin: -|T| in dB where the phase of T first reaches -180 deg; where it does not within
-* 1 GHz, -|T| at 1 GHz (a lower bound).
+* returned by the output over the current into the FB side).  The deck writes Tv and Ti of each
+* point (loop_K.dat) and the list of points (loop_points.dat); tools/loop_post.tcl takes T,
+* the crossings, the margins and the worst over common mode from them.
 * Vcm from 0.15 V to VDD-0.15 V (the output's range) in 0.1 V steps, and in 0.05 V steps through
 * the two handovers (0.35-0.85 V and VDD-1.0 to VDD-0.45 V), where a pair reaches its limit.
-* Prints per point vcm_v_N, ugf_mhz_N, pm_deg_N, gm_db_N, the worst as ugf_mhz, pm_deg,
-* gain_margin_db, and the common mode of each worst as ugf_vcm_v, pm_vcm_v, gain_margin_vcm_v.
 .include ../netlist/cgm_amp.spice
 .include ../netlist/cgm_buffer.spice
 .param vdd=3.3 vddl=1.2 vcm=1.65
@@ -47,12 +45,20 @@ while i le nstep
   end
   let i = i + 1
 end
-let ugfs = vector(np)
-let pms = vector(np)
-let gms = vector(np)
+set wr_singlescale
+set wr_vecnames
+
+* list the points
 let k = 0
+setplot new
+let index = vector(np)
+let vcm = const.points[0,np-1]
+setscale index
+wrdata loop_points.dat vcm
+
+* inject voltage, then current, at each point
 while k < np
-  let v = points[k]
+  let v = const.points[k]
   alterparam vcm = $&v
   reset
   alter vpr acmag = 1
@@ -63,82 +69,12 @@ while k < np
   alter vpr acmag = 0
   alter ipr acmag = 1
   ac dec 30 100k 1g
+  let tv = {$first}.tv
   let ti = -i(vpr)/(1 + i(vpr))
-  let t = ({$first}.tv*ti - 1)/({$first}.tv + ti + 2)
-  let mag = db(t)
-  let ph = 180/pi*cph(t)
-  let f = frequency
-  let n = length(f)
-  let j = 0
-  let iu = -1
-  let ip = -1
-  while j < n - 1
-    if iu < 0
-      if mag[j] >= 0
-        if mag[j+1] < 0
-          let iu = j
-        end
-      end
-    end
-    if ip < 0
-      if ph[j] > -180
-        if ph[j+1] <= -180
-          let ip = j
-        end
-      end
-    end
-    let j = j + 1
-  end
-  if iu < 0
-    echo "ac: no unity-gain crossing at vcm = $&v"
-    quit 1
-  end
-  let fu = f[iu] + (f[iu+1]-f[iu]) * mag[iu]/(mag[iu]-mag[iu+1])
-  let pu = ph[iu] + (ph[iu+1]-ph[iu]) * mag[iu]/(mag[iu]-mag[iu+1])
-  let ugfs[k] = real(fu)/1e6
-  let pms[k] = 180 + real(pu)
-  if ip < 0
-    let gms[k] = -real(mag[n-1])
-  else
-    let gms[k] = -real(mag[ip])
-  end
-  echo "vcm_v_$&k = $&v"
-  let tmp = ugfs[k]
-  echo "ugf_mhz_$&k = $&tmp"
-  let tmp = pms[k]
-  echo "pm_deg_$&k = $&tmp"
-  let tmp = gms[k]
-  echo "gm_db_$&k = $&tmp"
+  set name = loop_$&k
+  wrdata {$name}.dat tv ti
+  destroy $first
   let k = k + 1
 end
-* worst of each figure and its common mode
-let iu = 0
-let ip = 0
-let ig = 0
-let k = 1
-while k < np
-  if ugfs[k] lt ugfs[iu]
-    let iu = k
-  end
-  if pms[k] lt pms[ip]
-    let ip = k
-  end
-  if gms[k] lt gms[ig]
-    let ig = k
-  end
-  let k = k + 1
-end
-let worst = ugfs[iu]
-echo "ugf_mhz = $&worst"
-let worst = points[iu]
-echo "ugf_vcm_v = $&worst"
-let worst = pms[ip]
-echo "pm_deg = $&worst"
-let worst = points[ip]
-echo "pm_vcm_v = $&worst"
-let worst = gms[ig]
-echo "gain_margin_db = $&worst"
-let worst = points[ig]
-echo "gain_margin_vcm_v = $&worst"
 .endc
 .end
