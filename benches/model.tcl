@@ -17,6 +17,7 @@ proc need_env {name} {
 }
 
 # Write a deck: the fragment's title line, the includes, then the rest of the fragment
+# The fragments set no supply: it comes from signoff's header, or from the script for the model.
 proc write_deck {fragment path includes {card ""}} {
     set f [open $fragment]
     set lines [split [read $f] \n]

@@ -1,7 +1,6 @@
 * model_follower: output limits and supply current of the follower
 * cgm_buffer in normal mode as in the ac bench, OUT joined to FB, IN swept 0 to VDD in 50 mV
 * steps; follower.dat holds IN, OUT and the current into VDD.
-.param vdd=3.3 vddl=1.2
 .csparam vddc={vdd}
 vdd vdd 0 {vdd}
 vddl vddl 0 {vddl}

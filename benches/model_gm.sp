@@ -1,7 +1,6 @@
 * model_gm: input-stage gm over common mode for the model's polynomial
 * The circuit of the gm bench: cgm_core and fc_sum with GP and GN held, Vcm swept 0.1 V to
 * VDD-0.1 V in 25 mV steps at +-1 mV differential; gm.dat holds Vcm, gm and the two tail currents.
-.param vdd=3.3
 .csparam vlo=0.1
 .csparam vhi={vdd-0.1}
 vdd vdd 0 {vdd}

@@ -4,7 +4,7 @@
 * VDD-0.4 V, VDD-0.25 V and VDD-0.15 V; loop_points.dat lists them and loop_K.dat holds Tv and Ti
 * of point K.  The fit takes the poles at VDD/2 and the loss near each rail from the two points
 * nearest it; 0.4 V and VDD-0.4 V feed no fit.
-.param vdd=3.3 vddl=1.2 vcm=1.65
+.param vcm=1.65
 .csparam vddc={vdd}
 vdd vdd 0 {vdd}
 vddl vddl 0 {vddl}

@@ -2,7 +2,6 @@
 * IN swings 0.15 V to VDD-0.15 V at 163 cycles in 16384 samples of 1 MS/s (9.949 kHz); load
 * 5 pF || 10 kOhm to VDD/2.  The record starts at 20 us; steps of at most 62.5 ns keep the
 * interpolation onto the sample grid below -110 dBc.  sfdr.dat holds OUT.
-.param vdd=3.3
 .param fin={163/16384*1e6}
 vdd vdd 0 {vdd}
 vin ins 0 sin({vdd/2} {vdd/2-0.15} {fin} 0 0 0)

@@ -1,7 +1,7 @@
 * model_va_loop: loop gain of the Verilog-A model at the seven points of model_loop
 * The same probe, load and points as model_loop, with the fitted model in place of the
 * transistors (the command script adds its .model card and loads the compiled model).
-.param vdd=3.3 vddl=1.2 vcm=1.65
+.param vcm=1.65
 .csparam vddc={vdd}
 vdd vdd 0 {vdd}
 vin ins 0 {vcm}
