@@ -246,3 +246,19 @@ passives (ss: wcs, ff: bcs).
     Not mended in this cut: a wider MB (lower Vdsat) costs phase margin in the mirror pole, and a
     VCNF from I0 moves the other crossings; listed in signoff/pending. At ff, 3.0 V, 105 C MC2
     sits 65 mV into triode at Vcm 0.1 V (same bench), as in design review R13's case.
+
+## Verilog-A model
+
+33. **The model missed the transistor UGF by 23 % at VDD-0.15 V** (tt, model bench, first
+    form: GBW in proportion to the gm sweep, poles fitted at mid-supply). Cause: within about
+    0.2 V of either rail the follower's loop gain falls below what the input stage's gm gives
+    (0.93 at 0.15 V, 0.83 at VDD-0.15 V, against 0.97 to 1.02 elsewhere over the ac bench's 42
+    points), as the output device runs out of headroom, and the gm bench, with GP and GN held,
+    cannot show it. Fix: a loss term 1 - a exp(-d/w) on each side, d the output's distance from
+    the rail, with a and w fitted from the two loop points nearest that rail; the model's worst
+    error became 3.6 % (tt), at VDD-0.4 V, a point that feeds no fit.
+34. **The fit stopped at ss and ff** ("the gm rows do not reach both ends of the window"). Cause:
+    the model bench's deck fragments kept `.param vdd=3.3` after the included signoff header, so
+    every transistor run of the bench was at 3.3 V whatever the corner. Fix: the fragments set no
+    supply; the fit's checks that the gm sweep reaches VDD-0.1 V and that the follower sweep ends
+    at VDD caught it.
