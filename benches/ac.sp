@@ -74,6 +74,7 @@ while k < np
   set name = loop_$&k
   wrdata {$name}.dat tv ti
   destroy $first
+  destroy $curplot
   let k = k + 1
 end
 .endc
