@@ -9,6 +9,8 @@
 * the crossings, the margins and the worst over common mode from them.
 * Vcm from 0.15 V to VDD-0.15 V (the output's range) in 0.1 V steps, and in 0.05 V steps through
 * the two handovers (0.35-0.85 V and VDD-1.0 to VDD-0.45 V), where a pair reaches its limit.
+* 1 MHz to 1 GHz, 30 points a decade: the loop gain is above 15 dB at 1 MHz at every corner.
+* The common mode is stepped with alter, since alterparam and reset would read the models again.
 .include ../netlist/cgm_amp.spice
 .include ../netlist/cgm_buffer.spice
 .param vdd=3.3 vddl=1.2 vcm=1.65
@@ -59,16 +61,15 @@ wrdata loop_points.dat vcm
 * inject voltage, then current, at each point
 while k < np
   let v = const.points[k]
-  alterparam vcm = $&v
-  reset
+  alter vin dc = $&v
   alter vpr acmag = 1
   alter ipr acmag = 0
-  ac dec 30 100k 1g
+  ac dec 30 1meg 1g
   let tv = -v(out)/v(x)
   set first = "$curplot"
   alter vpr acmag = 0
   alter ipr acmag = 1
-  ac dec 30 100k 1g
+  ac dec 30 1meg 1g
   let tv = {$first}.tv
   let ti = -i(vpr)/(1 + i(vpr))
   set name = loop_$&k
