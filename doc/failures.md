@@ -277,3 +277,14 @@ passives (ss: wcs, ff: bcs).
     every transistor run of the bench was at 3.3 V whatever the corner. Fix: the fragments set no
     supply; the fit's checks that the gm sweep reaches VDD-0.1 V and that the follower sweep ends
     at VDD caught it.
+
+## Offset change over common mode (stretch row vos_cm_delta)
+
+37. **vos_cm_delta stays near 3.8 mV after the bottom mirror's degeneration** (item 31; worst of
+    48 samples, clean-clone CI of commit bf94836). Cause, from the kit's mismatch figures
+    (sg13g2_moshv_mismatch.lib: delvto 7 mV um for nMOS, 4.5 mV um for pMOS, one sigma): the n
+    pair (16/4 um) has a sigma of 1.24 mV and the p pair (28/2 um) 0.85 mV, so the n-to-p offset
+    difference that the single mid-supply trim cannot cancel has a sigma of 1.5 mV, and its
+    largest magnitude over 48 samples is about 3.4 mV before any other device. No fix in this
+    design: 2 mV needs both pairs at about four times their area, a new core with new
+    capacitances and a new layout. The row stays in the pending list with its figure.
