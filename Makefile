@@ -63,4 +63,4 @@ signoff: build
 # The trim-interface leaf cells are typed out by tools/io_sch/*.py (sizes and reasons there).
 .PHONY: io-sch
 io-sch:
-	for cell in ls_up trim_sw; do (cd tools/io_sch && python3 $$cell.py) || exit 1; done
+	for cell in trim_sw; do (cd tools/io_sch && python3 $$cell.py) || exit 1; done

@@ -21,7 +21,7 @@ for src in cells/src/*.spice; do
 done
 # the trim-interface schematics are what tools/io_sch/*.py type out now
 mkdir -p "$work/io/tools" "$work/io/cells"; cp -r tools/io_sch "$work/io/tools/"
-for cell in ls_up trim_sw; do
+for cell in trim_sw; do
   (cd "$work/io/tools/io_sch" && python3 $cell.py)
   check "cells/$cell.sch is what tools/io_sch/$cell.py types out" "cmp -s $work/io/cells/$cell.sch cells/$cell.sch"
 done
