@@ -9,7 +9,7 @@ export PDK_ROOT
 XSCHEMRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS       := bias cgm_core fc_sum ab_out trim_dac ls_up trim_sw cmp_rd
 # leaf cells whose schematic is typed out from a SPICE source (tools/spice2sch.py)
-SRC_CELLS   := bias trim_dac
+SRC_CELLS   := trim_dac
 NETLISTS    := $(patsubst %,build/netlists/%.spice,$(CELLS))
 CONFIGS     := $(wildcard signoff/*.toml)
 
