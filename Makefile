@@ -8,7 +8,7 @@ PDK_ROOT    ?= /opt/pdk
 export PDK_ROOT
 XSCHEMRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS       := bias cgm_core fc_sum ab_out trim_dac ls_up trim_sw cmp_rd
-# leaf cells whose schematic is typed out from a SPICE source (tools/spice2sch.py)
+# the one leaf cell whose schematic is typed out, from a generated SPICE source (tools/spice2sch.py)
 SRC_CELLS   := trim_dac
 NETLISTS    := $(patsubst %,build/netlists/%.spice,$(CELLS))
 CONFIGS     := $(wildcard signoff/*.toml)
@@ -59,8 +59,3 @@ signoff: build
 	  signoff run $$config | tee build/$$(basename $$config .toml).signoff.txt || exit 1; \
 	  tail -n 1 build/$$(basename $$config .toml).signoff.txt | grep -Eq '^SIGNOFF (PASS|OPEN)' || exit 1; \
 	done
-
-# The trim-interface leaf cells are typed out by tools/io_sch/*.py (sizes and reasons there).
-.PHONY: io-sch
-io-sch:
-	for cell in trim_sw; do (cd tools/io_sch && python3 $$cell.py) || exit 1; done

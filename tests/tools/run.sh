@@ -1,8 +1,5 @@
 #!/usr/bin/env bash
-# Tests of the cell generators: the committed schematics and the DAC source are what
-# tools/spice2sch.py and tools/gen_trim_dac.py type out now, and spice2sch refuses sources it
-# must not turn into a schematic; the drawn cgm_core netlists to the devices it had when typed
-# out and the two keep-alive devices.  Prints 'N passed, N failed'.
+# Tests of the cell generators
 set -u
 cd "$(dirname "$0")/../.."
 work=$(mktemp -d); trap 'rm -rf "$work"' EXIT
@@ -10,6 +7,8 @@ pass=0; fail=0
 check() { if eval "$2" >/dev/null 2>&1; then pass=$((pass+1)); else fail=$((fail+1)); echo "FAIL: $1"; fi; }
 refuse() { if python3 tools/spice2sch.py "$2" "$work/out.sch" >/dev/null 2>&1; then fail=$((fail+1)); echo "FAIL: $1 (accepted)"; else pass=$((pass+1)); fi; }
 
+# the DAC's source and every typed-out schematic are what their generators type out now
+echo 'generators'
 python3 tools/gen_trim_dac.py > "$work/trim_dac.spice"
 check "cells/src/trim_dac.spice is what gen_trim_dac.py types out" "cmp -s $work/trim_dac.spice cells/src/trim_dac.spice"
 for src in cells/src/*.spice; do
@@ -19,12 +18,10 @@ for src in cells/src/*.spice; do
   # every device of the source is in the schematic, with its sizes
   check "$cell: device count" "[ \$(grep -c '^X' $src) -eq \$(grep -c 'sg13g2_pr/' cells/$cell.sch) ]"
 done
-# the trim-interface schematics are what tools/io_sch/*.py type out now
-mkdir -p "$work/io/tools" "$work/io/cells"; cp -r tools/io_sch "$work/io/tools/"
-for cell in trim_sw; do
-  (cd "$work/io/tools/io_sch" && python3 $cell.py)
-  check "cells/$cell.sch is what tools/io_sch/$cell.py types out" "cmp -s $work/io/cells/$cell.sch cells/$cell.sch"
-done
+# only the cells with a source in cells/src say that they are typed out
+typed=$(grep -l 'typed out by' cells/*.sch | xargs -n1 basename | sed 's/\.sch$//' | sort | tr '\n' ' ')
+sources=$(ls cells/src/*.spice | xargs -n1 basename | sed 's/\.spice$//' | sort | tr '\n' ' ')
+check "typed-out schematics ($typed) are those with a source ($sources)" "[ '$typed' = '$sources' ]"
 # the drawn cgm_core netlists to the devices of the typed-out one it replaced (commit b3eeb74),
 # and to the keep-alive devices XMK1 and XMK2 added after it:
 # name, model, drain, gate, source, body, w, l, ng; ports in order
@@ -76,6 +73,7 @@ devices() {
     END { exit bad || !done }' "$1"
 }
 same_devices() { devices "$1" > "$work/got.devices" && cmp -s "$work/got.devices" "$work/cgm_core.devices"; }
+echo 'drawn cgm_core against its device list'
 netlist=build/netlists/cgm_core.spice
 check "cgm_core: netlist newer than cells/cgm_core.sch (make netlists)" "[ $netlist -nt cells/cgm_core.sch ]"
 check "cgm_core: drawn netlist has the typed-out devices, nets and sizes" "same_devices $netlist"
@@ -95,6 +93,7 @@ check "cgm_core: comparison refuses a missing netlist" "! same_devices $work/non
 : > "$work/empty.spice"
 check "cgm_core: comparison refuses an empty netlist" "! same_devices $work/empty.spice"
 # a hand-made source: known device count and labels
+echo 'spice2sch on known and refused sources'
 cat > "$work/ok.spice" <<'SRC'
 .subckt okcell A Y VSS
 *.ipin A
