@@ -27,11 +27,11 @@ at enable. The requirement is the project's specification; its limits are
  CLK, RST_N, EN, CMP -> trim_sar (SystemVerilog; in benches through d_cosim, pins through kit cells)
 ```
 
-Leaf cells are xschem schematics (`cells/*.sch`, netlisted by `make`). cgm_core is drawn by hand,
-wired, with the reasons for its sizes beside the devices, and laid out by `layout/cgm_core.tcl`
-(Magic, the kit's devices; `make layout` writes `build/layout/cgm_core.gds`). bias, fc_sum and
-ab_out are typed out from `cells/src/*.spice` by `tools/spice2sch.py`, trim_dac's source by
-`tools/gen_trim_dac.py`, and ls_up, trim_sw and cmp_rd by `tools/io_sch/*.py`. Levels above:
+Leaf cells are xschem schematics (`cells/*.sch`, netlisted by `make`), wired by signal flow
+with the reasons for their sizes beside the devices. cgm_core is laid out by `layout/cgm_core.tcl`
+(Magic, the kit's devices; `make layout` writes `build/layout/cgm_core.gds`). trim_dac, a regular
+array, is the one cell typed out: `tools/gen_trim_dac.py` writes `cells/src/trim_dac.spice`, and
+`tools/spice2sch.py` turns it into `cells/trim_dac.sch`. Levels above:
 `netlist/cgm_amp.spice`, `netlist/cgm_buffer.spice` (hand-written, with estimated wire loads on
 the nets outside the drawn core), `netlist/sar_dig.spice` (the SAR in d_cosim). Logic:
 `rtl/trim_sar.sv`. Benches: `benches/`. Design notes: `doc/design.md`; failures met:
