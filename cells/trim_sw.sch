@@ -179,7 +179,7 @@ N 820 -870 820 -800 {lab=PF}
 N 820 -800 820 -730 {lab=PF}
 N 820 -800 960 -800 {lab=PF}
 C {lab_pin.sym} 960 -800 0 1 {name=l12 lab=PF}
-T {y: Y follows TDB one gate late, so S_cc opens and closes ~1 ns after S_fb. A 40 ns delay here
+T {y: Y follows TDB one gate late, so S_cc opens and closes one gate (~0.3 ns at tt) after S_fb. A 40 ns delay here
 (a starved inverter on a capacitor, with a NAND) stopped most decide runs with a time step too
 small as S_cc opened; the matched edges alone keep the decision within +-1/2 LSB.
 c1: first of two inverters to NC.
