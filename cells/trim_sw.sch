@@ -29,8 +29,8 @@ nf: NF drives the n gates of S_fb and the p gate of S_mid_n. Widths are set agai
 so that NF and PF cross mid-rail together on both edges; NF rises through the p of nf.} 1060 -1380 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2700 -1200 0 0 {name=MN_in l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2900 -1200 2 0 {name=MP_in l=0.4u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {S_in, closed at TM = 0. n: Ron ~2.5 kOhm
-with the p at mid-rail, ss; sees only ~0.5 pF.
+T {S_in, closed at TM = 0: Ron <= 1.1 kOhm
+over 0..VDD at ss; sees only ~0.5 pF.
 p: 2.5x the n width for the weaker hole
 mobility; carries the upper half of 0..VDD.} 2660 -1100 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2700 -700 0 0 {name=MN_fb l=0.45u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -89,8 +89,8 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 920 200 2 0 {name=MP_tc l=0.4u w=2u ng=1 m=1 mode
 C {sg13g2_pr/sg13_hv_nmos.sym} 1200 300 0 0 {name=MN_pc l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1200 100 0 0 {name=MP_pc l=0.4u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 4400 -1000 0 0 {name=MPH l=0.5u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {header, on at TM = 1: ~0.5 kOhm at ss,
-VMID 0.15 % under VDD/2; off at TM = 0,
+T {header, on at TM = 1: ~0.9 kOhm at ss,
+VMID 0.4 % under VDD/2; off at TM = 0,
 no current} 4480 -1110 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 4400 -800 0 0 {name=MNH l=0.5u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {clamp, on at TM = 0: with MPH an inverter,
