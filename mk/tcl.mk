@@ -1,4 +1,4 @@
-# Tcl measurement code (tools/gm_post.tcl, tools/thd_post.tcl, tools/wrdata.tcl) and its tests.
+# Tcl measurement code (tools/*_post.tcl, model_fit.tcl, sfdr.tcl, wave.tcl, wrdata.tcl) and its tests.
 #   make test-tcl     runs tests/tcl/*.test through tests/tcl/all.tcl; fails on any failed test
 #   make tcl-cases    rewrites the ngspice example cases in tests/cases/ (needs ngspice)
 .PHONY: test-tcl tcl-cases

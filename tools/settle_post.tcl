@@ -22,34 +22,11 @@
 #       defaults 1e-3, 100e-9; FILE defaults to $SIGNOFF_DIR/settle.dat.
 
 source [file join [file dirname [file normalize [info script]]] wrdata.tcl]
+source [file join [file dirname [file normalize [info script]]] wave.tcl]
 
 namespace eval ::settle_post {
     variable min_step 1e-3    ;# V: an input swing below this is no step
     variable level    1e-3    ;# of the step: the input has left its level beyond this
-}
-
-# Linear interpolation of list vs at time t between rows i-1 and i.
-proc ::settle_post::at {times vs i t} {
-    set ta [lindex $times [expr {$i - 1}]]
-    set tb [lindex $times $i]
-    set va [lindex $vs [expr {$i - 1}]]
-    set vb [lindex $vs $i]
-    return [expr {$va + ($vb - $va) * ($t - $ta) / ($tb - $ta)}]
-}
-
-# Time-weighted mean of vs over [t0, t1] (trapezoids, ends interpolated).
-proc ::settle_post::mean {times vs t0 t1} {
-    set n [llength $times]
-    set sum 0.0
-    for {set i 1} {$i < $n} {incr i} {
-        set ta [lindex $times [expr {$i - 1}]]
-        set tb [lindex $times $i]
-        if {$tb <= $t0 || $ta >= $t1} continue
-        set a [expr {max($ta, $t0)}]
-        set b [expr {min($tb, $t1)}]
-        set sum [expr {$sum + 0.5 * ([at $times $vs $i $a] + [at $times $vs $i $b]) * ($b - $a)}]
-    }
-    return [expr {$sum / ($t1 - $t0)}]
 }
 
 # times, vin, vout: lists of equal length; tol (fraction); window (s) -> dict of figures.
@@ -57,16 +34,8 @@ proc ::settle_post::figures {times vin vout tol window} {
     variable min_step
     variable level
 
+    ::wave::check_times $times
     set n [llength $times]
-    if {$n < 2} {
-        error "only $n row: no record"
-    }
-    for {set i 1} {$i < $n} {incr i} {
-        if {!([lindex $times $i] > [lindex $times [expr {$i - 1}]])} {
-            error [format "time does not increase at row %d (%.12g after %.12g)" \
-                       [expr {$i + 1}] [lindex $times $i] [lindex $times [expr {$i - 1}]]]
-        }
-    }
 
     # Input steps: crossings of the mid-level.
     set lo [tcl::mathfunc::min {*}$vin]
@@ -113,9 +82,9 @@ proc ::settle_post::figures {times vin vout tol window} {
         }
 
         # Input swing and final value of the step.
-        set in_after [mean $times $vin $t0 $tend]
+        set in_after [::wave::mean $times $vin $t0 $tend "final window"]
         set swing [expr {abs($in_after - $in_before)}]
-        set final [mean $times $vout $t0 $tend]
+        set final [::wave::mean $times $vout $t0 $tend "final window"]
         if {abs($final - $out_before) < 0.5 * $swing} {
             error [format "the output moves by %.3g V on the %s input step of %.3g V at %.6g s:\
                            no output step" [expr {abs($final - $out_before)}] $dir $swing $ts]

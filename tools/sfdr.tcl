@@ -5,6 +5,7 @@
 package require math::fourier
 
 source [file join [file dirname [file normalize [info script]]] wrdata.tcl]
+source [file join [file dirname [file normalize [info script]]] wave.tcl]
 
 namespace eval ::sfdr {
     variable min_amp 1e-3       ;# V: a fundamental below this is no signal
@@ -13,16 +14,8 @@ namespace eval ::sfdr {
 
 # Resample (times, values) at start + i/fs, i = 0 .. n-1, by linear interpolation
 proc ::sfdr::resample {times values start fs n} {
+    ::wave::check_times $times
     set count [llength $times]
-    if {$count < 2} {
-        error "only $count row: no record"
-    }
-    for {set i 1} {$i < $count} {incr i} {
-        if {!([lindex $times $i] > [lindex $times [expr {$i - 1}]])} {
-            error [format "time does not increase at row %d (%.12g after %.12g)" \
-                       [expr {$i + 1}] [lindex $times $i] [lindex $times [expr {$i - 1}]]]
-        }
-    }
     set last [expr {$start + ($n - 1) / double($fs)}]
     if {$start < [lindex $times 0] || $last > [lindex $times end]} {
         error [format "the record spans %.9g .. %.9g s, the samples %.9g .. %.9g s" \

@@ -29,6 +29,7 @@
 #       defaults 10e3, 2, 9; FILE defaults to $SIGNOFF_DIR/thd.dat.
 
 source [file join [file dirname [file normalize [info script]]] wrdata.tcl]
+source [file join [file dirname [file normalize [info script]]] wave.tcl]
 
 namespace eval ::thd_post {
     variable per_period 4096    ;# grid points a period (see the head of the file)
@@ -47,16 +48,8 @@ proc ::thd_post::figures {times values f0 periods harmonics} {
     variable floor
     variable start_tol
 
+    ::wave::check_times $times
     set n [llength $times]
-    if {$n < 2} {
-        error "only $n row: no record"
-    }
-    for {set i 1} {$i < $n} {incr i} {
-        if {!([lindex $times $i] > [lindex $times [expr {$i - 1}]])} {
-            error [format "time does not increase at row %d (%.12g after %.12g)" \
-                       [expr {$i + 1}] [lindex $times $i] [lindex $times [expr {$i - 1}]]]
-        }
-    }
     set T [expr {1.0 / $f0}]
     set tend [lindex $times end]
     set t0 [expr {$tend - $periods * $T}]
