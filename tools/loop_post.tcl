@@ -205,9 +205,41 @@ proc ::loop_post::report {dir} {
     return $lines
 }
 
+# dir, vcm, path: write frequency, |T| (dB) and phase (deg) of the point nearest vcm to path
+proc ::loop_post::write_bode {dir vcm path} {
+    set points [dict get [wrdata::load [file join $dir loop_points.dat] 2] rows]
+    set best ""
+    foreach p $points {
+        lassign $p k v
+        if {$best eq "" || abs($v - $vcm) < abs([lindex $best 1] - $vcm)} {
+            set best [list [expr {int($k)}] $v]
+        }
+    }
+    if {$best eq ""} {
+        error "loop_points.dat lists no point"
+    }
+    lassign [read_point [file join $dir loop_[lindex $best 0].dat]] freqs loop
+    lassign [bode $loop] mags phases
+    set f [open $path w]
+    puts $f [format "# loop gain at Vcm %.4g V, written by tools/loop_post.tcl -bode" [lindex $best 1]]
+    puts $f " frequency_hz mag_db phase_deg"
+    foreach fr $freqs m $mags ph $phases {
+        puts $f [format "%.9e %.6f %.4f" $fr $m $ph]
+    }
+    close $f
+}
+
 proc ::loop_post::main {argv} {
+    set bode ""
+    if {[lindex $argv 0] eq "-bode"} {
+        if {[llength $argv] < 3} {
+            error "usage: tclsh tools/loop_post.tcl \[-bode VCM FILE\] \[DIR\]"
+        }
+        set bode [lrange $argv 1 2]
+        set argv [lrange $argv 3 end]
+    }
     if {[llength $argv] > 1 || [string index [lindex $argv 0] 0] eq "-"} {
-        error "usage: tclsh tools/loop_post.tcl \[DIR\]"
+        error "usage: tclsh tools/loop_post.tcl \[-bode VCM FILE\] \[DIR\]"
     }
     set dir [lindex $argv 0]
     if {$dir eq ""} {
@@ -217,7 +249,11 @@ proc ::loop_post::main {argv} {
         set dir $::env(SIGNOFF_DIR)
     }
     # Everything is computed before the first line is printed: a failure prints no figure.
-    puts [join [report $dir] \n]
+    set lines [report $dir]
+    if {$bode ne ""} {
+        write_bode $dir {*}$bode
+    }
+    puts [join $lines \n]
 }
 
 # Run only as a script, not when a test sources the file for its procs.

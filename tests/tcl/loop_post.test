@@ -10,6 +10,7 @@ file mkdir $tmp
 foreach v {SIGNOFF_DIR SIGNOFF_VDD SIGNOFF_CORNER} {unset -nocomplain env($v)}
 
 set pi [expr {acos(-1.0)}]
+source [file join $root tools wrdata.tcl]
 
 # Run the script on a folder; -> dict rc, out, err, fig
 proc run {args} {
@@ -240,6 +241,23 @@ test frequency-order {frequencies out of order fail} -body {
     puts $f " 1.0e5 1.0 0.0 1.0 0.0"
     close $f
     fails [run $dir] {does not increase}
+} -result 1
+
+test bode-1 {-bode writes |T| and phase of the point nearest the common mode asked for} -body {
+    global pi
+    set dir [write_case bode {{0.5 4 {5e6 5e6 5e6}} {1.65 1e4 {2e3 40e6}}}]
+    set out [file join $tmp bode.dat]
+    set r [run -bode 1.6 $out $dir]
+    set rows [dict get [wrdata::load $out 3] rows]
+    lassign [lindex $rows 30] f mag ph
+    set want_mag [expr {80 - 10 * log10(1 + pow(1e6 / 2e3, 2)) - 10 * log10(1 + pow(1e6 / 40e6, 2))}]
+    set want_ph [expr {-(atan(1e6 / 2e3) + atan(1e6 / 40e6)) * 180 / $pi}]
+    list [dict get $r rc] [llength $rows] [near $f 1e6 1] [near $mag $want_mag 1e-3] \
+        [near $ph $want_ph 1e-3]
+} -result {0 121 1 1 1}
+
+test bode-2 {-bode without its file name fails} -body {
+    fails [run -bode 1.6] {usage}
 } -result 1
 
 test no-folder {no SIGNOFF_DIR and no folder fails} -body {

@@ -62,20 +62,10 @@ plot() {
   [ "$bytes" -le $MAX_BYTES ] || { rm -f "$png"; die "$png is $bytes bytes, over $MAX_BYTES"; }
 }
 
-# Loop-gain plot alone (the ac bench's run is not made here)
-if [ "${1:-}" = loop ]; then
-  file=${2:-}
-  [ -n "$file" ] || die "loop: no loop-gain file named"
-  [ -s "$file" ] || die "loop: $file: missing or empty (the ac bench's loop-gain file)"
-  plot loop_gain -e "data='$file'" \
-    -e "note='tools/plots/plots.sh from $file (ac bench, tt), $core, commit $commit'"
-  echo "plots: done"
-  exit 0
-fi
-[ $# -eq 0 ] || die "usage: tools/plots/plots.sh [loop FILE]"
+[ $# -eq 0 ] || die "usage: tools/plots/plots.sh"
 
 # Bench runs, two at a time
-runs=("thd tt" "settle tt" "gm tt" "gm ss" "gm ff" "sar tt")
+runs=("ac tt" "thd tt" "settle tt" "gm tt" "gm ss" "gm ff" "sar tt")
 declare -A running=()
 failed=""
 finish_one() {
@@ -146,5 +136,17 @@ residual=$(figure residual_max_lsb $dir/command.log) || exit 1
 plot trim -e "data='$data'" -e "residual_max=$residual" \
   -e "note='tools/plots/plots.sh from the sar bench (trim_sar RTL in Icarus, decision model, no analog corner), commit $commit'"
 
-echo "plots: the loop-gain plot is not made here (make plots-loop LOOP_DATA=FILE)"
+# 5. Loop gain at tt, mid-supply common mode, by loop_post.tcl as the bench runs it
+dir=$RUNS/ac-tt/spec/ac/tt
+corner=$(corner_of $dir/run.sp) || exit 1
+read -r vdd temp <<< "$corner"
+bode=$RUNS/ac-tt/loop_gain.dat
+rm -f "$bode"
+echo "plots: tclsh tools/loop_post.tcl -bode $vdd/2 $bode $dir"
+tclsh tools/loop_post.tcl -bode "$(awk "BEGIN { print $vdd / 2 }")" "$bode" "$dir" > "$RUNS/ac-tt/bode.log" \
+  || die "loop_post.tcl failed on $dir"
+data_file $bode > /dev/null || exit 1
+plot loop_gain -e "data='$bode'" \
+  -e "note='tools/plots/plots.sh from the ac bench at tt, Vcm VDD/2 (signoff sim), $core, commit $commit'"
+
 echo "plots: done"
