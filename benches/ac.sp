@@ -10,7 +10,8 @@
 * Vcm from 0.15 V to VDD-0.15 V (the output's range) in 0.1 V steps, and in 0.05 V steps through
 * the two handovers (0.35-0.85 V and VDD-1.0 to VDD-0.45 V), where a pair reaches its limit.
 * 1 MHz to 1 GHz, 30 points a decade: the loop gain is above 15 dB at 1 MHz at every corner.
-* The common mode is stepped with alter, since alterparam and reset would read the models again.
+* Each point starts its operating point afresh (alterparam and reset): stepped with alter from
+* the last point's solution, the point at VDD - 0.25 V took ngspice's transient fallback at tt.
 .include ../netlist/cgm_amp.spice
 .include ../netlist/cgm_buffer.spice
 .param vdd=3.3 vddl=1.2 vcm=1.65
@@ -61,7 +62,8 @@ wrdata loop_points.dat vcm
 * inject voltage, then current, at each point
 while k < np
   let v = const.points[k]
-  alter vin dc = $&v
+  alterparam vcm = $&v
+  reset
   alter vpr acmag = 1
   alter ipr acmag = 0
   ac dec 30 1meg 1g

@@ -6,7 +6,7 @@ review before any circuit (R1 to R8), the second review of the plan (cases 1 to 
 of the first cut (R9 to R23). Each row gives the failing case, its severity, the fix or the reason
 for none, the test or run that covers it, and its latest result with the run that made it.
 
-Figures marked CI come from ``signoff run`` in the clean-clone ``.ci/run`` of commit bf94836,
+Figures marked CI come from ``signoff run`` in the clean-clone ``.ci/run`` of commit de52fc0,
 with cgm_core extracted from its layout and the other cells as schematics. Figures marked sim
 come from single runs of ``signoff sim`` on the same design in this session (command given).
 Review benches run with ``signoff sim tests/review/review.toml BENCH --corner C``; that file also
@@ -43,7 +43,7 @@ extreme, passives at the other).
      - medium
      - One DAC unit on in TMODE shifts the comparison by -1/2 LSB.
      - SAR bench (row sar_bench); trim bench (row vos_trimmed, 16 samples a corner).
-     - CI: abs(Vos) at most 0.197 / 0.214 / 0.252 mV over 16 samples at tt / ss / ff; SAR bench 0 failures.
+     - CI: abs(Vos) at most 0.275 / 0.230 / 0.294 mV over 16 samples at tt / ss / ff; SAR bench 0 failures.
    * - R4
      - With EN high during power-up the output is a comparator for 11 us, so start-up fails.
      - medium
@@ -67,7 +67,7 @@ extreme, passives at the other).
      - medium
      - Long-L summing sources; since this cut the bottom mirror is source-degenerated.
      - trim bench, row vos_untrimmed (16 samples a corner).
-     - CI: untrimmed offset -6.5 .. 2.6 / -6.5 .. 2.6 / -6.7 .. 2.8 mV over 16 samples at tt / ss / ff, inside the +-11 mV range.
+     - CI: untrimmed offset -7.3 .. 3.3 / -6.9 .. 3.0 / -7.7 .. 3.7 mV over 16 samples at tt / ss / ff, inside the +-11 mV range.
    * - R8
      - Power-up leaves the SAR and the shifters in unknown states.
      - medium
@@ -103,7 +103,8 @@ extreme, passives at the other).
        (doc/failures.md 25-27).
      - ac bench; rows ugf_hot_low_supply, pm_hot_low_supply, ugf_cold_high_supply,
        pm_cold_high_supply (ss and ff).
-     - CI: lowest UGF 18.6 / 16.4 / 17.3 MHz, PM 65.9 / 68.1 / 63.0 deg, GM 12.5 / 12.8 / 11.8 dB at tt / ss / ff; at 3.0 V, 105 C UGF 10.5 (ss) and 14.7 (ff) MHz; at 3.6 V, -40 C PM 66.9 (ss) and 58.1 (ff) deg.
+     - CI: lowest UGF 18.6 / 16.4 / 17.3 MHz, PM 65.9 / 68.1 / 63.0 deg, GM 13.3 / 13.6 / 12.5 dB at tt / ss / ff (the gain margin now interpolated at the
+       -180 deg crossing; 12.5 / 12.8 / 11.8 dB read at the sample before it in the CI of bf94836); at 3.0 V, 105 C UGF 10.5 (ss) and 14.7 (ff) MHz; at 3.6 V, -40 C PM 66.9 (ss) and 58.1 (ff) deg.
    * - R10
      - Seven common-mode points missed the worst; a UGF notch at ff near 2.75 V.
      - medium
@@ -117,8 +118,10 @@ extreme, passives at the other).
      - medium
      - Keep-alive devices MK1/MK2 in the processor; a clamp on the VMID divider's top node.
      - ac bench logs at every corner and crossing.
-     - CI: no run of the ac bench took the transient fallback (logs of the seven runs at tt, ss,
-       ff and the four ends); in the CI of 9c2a836 one ss point (Vcm 2.55 V) still did.
+     - CI: two points took the transient fallback (tt at VDD - 0.25 V; ss, 3.6 V, -40 C at
+       VDD - 0.15 V) while the deck stepped the common mode with alter from the last point's
+       solution; the deck is back to alterparam and reset for each point, with which no run of
+       the CI of bf94836 took it. FINAL_R11
    * - R12
      - Class-AB idle current 49 to 180 uA over the corners; the idle device at 203 uA at the top.
      - medium
@@ -156,44 +159,60 @@ extreme, passives at the other).
    * - R17
      - The SAR bench cannot tell when the decision is sampled.
      - medium
-     - Open: a decision model that settles late for small residuals; the early-sampling mutant as
-       the planted logic fault.
-     - sar bench.
-     - Not built yet (listed as fault_logic).
+     - The bench's decision model puts a decision on CMP 28 ns + 60 ns LSB / abs(margin) after
+       TDEC rises (fitted to the decide deck at tt: 351 ns at 1/4 LSB, 35 ns at 8 LSB) and holds
+       the last rail until then. The early-sampling SAR is the planted logic fault
+       (tests/faults/sar_early_sample.patch).
+     - sar bench; [[fault]] on sar_bench.
+     - CI: 1264 cases, 0 failures; the planted early-sampling SAR caught (faults 4 of 4 in
+       signoff/buffer.toml). sim: the fault fails 802 cases.
    * - R18
      - CI costs ~4.4 core-hours.
      - medium
-     - Saved nodes and step limits in trim and top; thd on one coherent period; bias and ac
-       sweeps sized for their measures.
+     - The SAR stand-in's input pins are their input capacitance (the input buffers drove only
+       the bridges and took half of each trim run); trim windows 15.3 us instead of 20.5 us; the
+       thd and ac decks step with alter instead of alterparam and reset; the ac sweep starts at
+       1 MHz; saved nodes and step limits as before.
      - /usr/bin/time around the clean-clone .ci/run.
-     - CI: 4.8 core-hours, 41 min on 8 cores (commit bf94836); still above 3 (listed as ci_cost).
+     - CI: 2.36 core-hours, 25 min on 8 cores (commit de52fc0); within 3.
    * - R19
      - The SAR bench does not report code against injected offset.
      - low
-     - Open.
+     - The bench writes code and residual against injected offset over 1241 points
+       (trim_sweep.txt in its run folder) and prints the largest residual in LSB and the codes at
+       -20, -10.3, 0, 10.3 and 20 LSB; doc/plots/trim.png plots it.
      - sar bench.
-     - Not built yet.
+     - CI: largest residual 0.50 LSB; codes 12 / 22 / 32 / 42 / 52 at -20 / -10.3 / 0 / 10.3 /
+       20 LSB.
    * - R20
      - The d_cosim wrapper deck cannot fail on a wrong answer and is not in CI.
      - low
-     - Open.
-     - sar-dig deck.
-     - Not built yet.
+     - tests/sar/sar_dig_tb.sp compares every figure with its expected value and prints
+       sar_dig_errors; make sar-dig-check fails on an error, an ngspice error or a missing .vvp,
+       and runs in make test. Copies with TDEC and TMODE swapped or the bits reversed gave 3 and
+       6 FAIL lines (hand runs).
+     - make sar-dig-check (CI).
+     - CI: sar_dig_errors = 0, every figure as expected.
    * - R21
      - Measurement code inside the decks has no known-answer tests.
      - medium
-     - Open for the ac, settle, top, trim and trim_sw decks (listed as measure_tests). The new
-       headroom measure is Tcl with tcltest cases (tools/headroom_post.tcl).
-     - tests/tcl.
-     - headroom_post: 10 cases pass; the rest not built yet.
+     - The decks write their records; Tcl measures them: tools/loop_post.tcl (ac: loop gain,
+       crossings, margins, worst; 15 cases), tools/settle_post.tcl (24), tools/startup_post.tcl
+       (top: start-up rules, tracking, trim time; 12), tools/trim_post.tcl (offsets, code,
+       vos_cm_delta; 9), with tools/wave.tcl. The trim_sw review bench keeps its in-deck skew
+       measure, which checks itself on two ramps of known skew in both orders.
+     - tests/tcl (make test-tcl, CI).
+     - CI: the Tcl tests pass (199 cases in that run; the -bode option and tools/wave.tcl
+       brought 210 since).
    * - R22
      - Irregular leaf schematics typed out as grids of labels.
      - medium
-     - cgm_core is drawn as a wired xschem schematic; its netlist is checked device by device
-       (tests/tools/run.sh) and it is the LVS source of the layout. bias, fc_sum, ab_out, ls_up,
-       trim_sw and cmp_rd are open.
-     - LVS of the core in signoff/core.toml.
-     - CI: LVS match, 28 devices.
+     - cgm_core, bias, fc_sum, ab_out, ls_up, trim_sw and cmp_rd are drawn xschem schematics with
+       the size reasons beside the devices; their netlists are identical to the typed-out ones
+       they replace. trim_dac stays typed out by tools/gen_trim_dac.py and tools/spice2sch.py.
+     - tests/tools/run.sh; LVS of the core in signoff/core.toml.
+     - CI: the netlists build from the drawn schematics and every bench runs on them; LVS of the
+       core matches (28 devices).
    * - R23
      - The decision bias (+0.25 to +0.5 mV) was calibrated away by a 1.5 LSB pre-bias.
      - medium

@@ -280,8 +280,9 @@ passives (ss: wcs, ff: bcs).
 
 ## Offset change over common mode (stretch row vos_cm_delta)
 
-37. **vos_cm_delta stays near 3.8 mV after the bottom mirror's degeneration** (item 31; worst of
-    48 samples, clean-clone CI of commit bf94836). Cause, from the kit's mismatch figures
+37. **vos_cm_delta stays near 4 mV after the bottom mirror's degeneration** (item 31; worst of
+    48 samples: 3.83 mV in the clean-clone CI of commit bf94836, 4.03 mV in that of de52fc0,
+    whose trim bench draws other samples since the SAR stand-in lost its input buffers). Cause, from the kit's mismatch figures
     (sg13g2_moshv_mismatch.lib: delvto 7 mV um for nMOS, 4.5 mV um for pMOS, one sigma): the n
     pair (16/4 um) has a sigma of 1.24 mV and the p pair (28/2 um) 0.85 mV, so the n-to-p offset
     difference that the single mid-supply trim cannot cancel has a sigma of 1.5 mV, and its

@@ -1,0 +1,183 @@
+# cgm_buffer datasheet
+
+cgm_buffer is a unity-gain buffer for the diagnostic-monitor ADC of an optical transceiver, built
+in IHP SG13G2 with sg13_hv MOS for a 3.0 to 3.6 V supply and -40 to 105 C. It accepts inputs
+anywhere between the rails and drives the ADC's sampling capacitor (5 pF || 10 kOhm returned to
+VDD/2). Its input stage is a pair of complementary differential pairs whose tail currents come
+from a current processor ("1.5 V Rail-to-Rail Constant Gm CMOS Differential Amplifier", Banjevic
+and Tadic, sections 2 and 3), so the input transconductance stays flat within a few percent from
+rail to rail and the loop gain, bandwidth and settling do not change as the input crosses
+mid-supply. A folded-cascode summing stage and a class-AB output stage with cascoded Miller
+compensation follow. At enable, a 6-bit successive-approximation search run by a small
+SystemVerilog block (trim_sar, 1.2 V logic) trims the offset to below 0.6 mV.
+
+```
+ IREF 10uA -> bias -- VB1, VB3, cascode biases, class-AB references -------------------+
+ IN --S_in--> INP -+   +-- cgm_core: current processor + n and p input pairs --+       |
+                   +-->|  tails follow sqrt(I_n) + sqrt(I_p) = const           |--> DN1/DN2, DP1/DP2
+ FB --S_fb--> INN -+   +-------------------------------------------------------+       |
+   VMID -S_mid-> (trim only)                                                           |
+        trim_dac (6 bit, LSB ~0.35 mV, range ~+-11 mV) -> DN1/DN2                      |
+        fc_sum (folded cascode) -> GP/GN -> ab_out (class AB, 2 x Cc to DN2/DP2) -> OUT
+ TRIM<5:0>, TMODE, TDEC (1.2 V) -> level shifters -> code and switch drives
+ OUT -> cmp_rd -> CMP (1.2 V)
+ CLK, RST_N, EN, CMP -> trim_sar -> TRIM<5:0>, TMODE, TDEC, DONE
+```
+
+## Pins
+
+The analog macro is cgm_buffer (`netlist/cgm_buffer.spice`); the trim logic is trim_sar
+(`rtl/trim_sar.sv`), placed beside it in the 1.2 V domain and connected pin to pin.
+
+| pin | cell | direction | domain | range | function |
+|---|---|---|---|---|---|
+| VDD | cgm_buffer | supply | analog | 3.0 to 3.6 V | analog supply |
+| VSS | both | supply | ground | 0 V | ground and substrate |
+| VDDL | both | supply | logic | 1.08 to 1.32 V | logic supply, level shifters, comparator reader |
+| IREF | cgm_buffer | input | analog | 10 uA into the pin | reference current, source impedance 10 MOhm or more |
+| IN | cgm_buffer | input | analog | 0 to VDD | buffer input |
+| OUT | cgm_buffer | output | analog | 0.15 V to VDD - 0.15 V | buffer output |
+| FB | cgm_buffer | input | analog | tied to OUT | Kelvin sense of the output, joined to OUT at the load |
+| TRIM<5:0> | both | trim_sar to cgm_buffer | logic | 0 / VDDL | trim code (100000 at reset) |
+| TMODE | both | trim_sar to cgm_buffer | logic | 0 / VDDL | 1 selects the trim configuration |
+| TDEC | both | trim_sar to cgm_buffer | logic | 0 / VDDL | in trim: 0 unity gain about VMID, 1 open-loop decision |
+| CMP | both | cgm_buffer to trim_sar | logic | 0 / VDDL | 1 when OUT is above the reader's threshold |
+| CLK | trim_sar | input | logic | 10 MHz | trim clock |
+| RST_N | trim_sar | input | logic | active low | power-on reset, asynchronous assertion |
+| EN | trim_sar | input | logic | active high | starts the trim; hold high to keep the code |
+| DONE | trim_sar | output | logic | active high | the trim has finished |
+
+Without VDDL the level shifters rest at code 100000 and TMODE = 0, so the buffer works as a
+follower with its untrimmed offset before the logic supply is up.
+
+## Operating conditions
+
+| quantity | min | typ | max | unit |
+|---|---|---|---|---|
+| VDD | 3.0 | 3.3 | 3.6 | V |
+| VDDL | 1.08 | 1.2 | 1.32 | V |
+| junction temperature | -40 | 27 | 105 | C |
+| IREF | | 10 | | uA |
+| load | | 5 pF parallel with 10 kOhm, returned to VDD/2 | | |
+| CLK frequency | | 10 | | MHz |
+
+## Offset trim
+
+Assert RST_N low at power-up and release it once VDDL is up. The buffer follows IN as soon as VDD
+and IREF are present. To trim, raise EN at least 10 us after VDD has reached 90 % (the DAC's
+reference node settles in about 8 us after a cold start) with IN anywhere and the clock running.
+trim_sar then:
+
+1. sets TMODE, which disconnects IN, ties the non-inverting input to mid-supply (VMID) with
+   the loop still closed and adds half an LSB to the DAC, then waits 16 clocks;
+2. for each bit from 5 to 0, sets the trial bit and spends 16 clocks on it: 3 clocks at unity
+   gain about VMID (TDEC = 0), then 13 clocks open loop (TDEC = 1: the feedback switch and the
+   compensation capacitors open and the inverting input is held at VMID), and samples CMP on
+   the 16th clock, keeping the bit when OUT is still above the reader's threshold;
+3. clears TMODE, raises DONE and holds the code.
+
+DONE rises on the 115th rising clock edge after EN (11.5 us at 10 MHz). The code is held while EN
+stays high; lowering EN returns the code to 100000 and clears DONE. IN is not buffered while TMODE
+is high, so keep the ADC from sampling until DONE.
+
+## Performance
+
+The table gives every row of the specification and the project's own rows at the three corners:
+tt (3.3 V, 27 C), ss (3.0 V, -40 C, worst-case passives) and ff (3.6 V, 105 C, best-case
+passives). All figures come from `signoff run` in the clean-clone CI of commit de52fc0. "Extracted
+core" means the transistor circuit with cgm_core simulated from its extracted layout
+(capacitance only) and the other cells from their schematics with estimated wire loads. Rows
+over mismatch give the worst of 16 fixed-seed samples a corner. The rows at 3.0 V, 105 C and
+3.6 V, -40 C run the ss and ff process with that corner's passives.
+
+| row | limit | tt | ss | ff | source |
+| --- | --- | --- | --- | --- | --- |
+| gm spread over Vcm 0.1 V .. VDD-0.1 V (%) | 15 tt, 20 | 5.92 | 6.66 | 6.21 | extracted core |
+| sqrt(I_n) + sqrt(I_p) spread (%, reported) | - | 3.79 | 4.02 | 2.95 | extracted core |
+| UGF, lowest over Vcm (MHz) | >= 10 | 18.6 | 16.4 | 17.3 | extracted core |
+| phase margin, lowest over Vcm (deg) | >= 55 | 65.9 | 68.1 | 63.0 | extracted core |
+| gain margin, lowest over Vcm (dB) | >= 10 | 13.3 | 13.6 | 12.5 | extracted core |
+| THD, 10 kHz, 0.15 V .. VDD-0.15 V, nominal (dBc) | <= -66 | -94.6 | -93.2 | -91.4 | extracted core |
+| THD after the trim, worst of 16 samples (dBc) | <= -66 | -69.5 | -66.4 | -73.5 | extracted core |
+| settling to 0.1 % of 1 V (ns) | <= 1000 | 47.8 | 59.2 | 59.3 | extracted core |
+| supply current, no signal (uA) | <= 500 | 462 | - | - | extracted core |
+| abs(Vos) after trim, 16 samples (mV) | <= 0.6 | 0.275 | 0.23 | 0.294 | extracted core |
+| clocks from EN to DONE | <= 128 | 115 | 115 | 115 | extracted core |
+| offset before trim, 16 samples (mV, reported) | - | -7.3 .. 3.3 | -6.9 .. 3.0 | -7.7 .. 3.7 | extracted core |
+| offset change over Vcm after trim (mV, stretch) | 2 | 3.72 | 3.55 | 4.03 | extracted core |
+| whole circuit: worst abs(OUT - IN) (mV) | <= 2 | 0.176 | 0.213 | 0.212 | extracted core |
+| start-up with EN low, slower power-up (us) | <= 10 | 0 | 0.105 | 0 | extracted core |
+| model UGF against transistors, worst of 7 Vcm points (%) | <= 10 | 3.6 | 3.14 | 2.54 | model and transistors |
+| model SFDR, 16k-point full-swing record (dB, stretch) | >= 80 | 99.1 | 95.1 | 103 | model and transistors |
+| UGF at 3.0 V, 105 C (MHz) | >= 10 |  | 10.5 | 14.7 | extracted core |
+| phase margin at 3.0 V, 105 C (deg) | >= 55 |  | 70.5 | 63.6 | extracted core |
+| UGF at 3.6 V, -40 C (MHz) | >= 10 |  | 22.6 | 31.8 | extracted core |
+| phase margin at 3.6 V, -40 C (deg) | >= 55 |  | 66.9 | 58.1 | extracted core |
+| SAR bench failures / reset unknown outputs | 0 / 0 | 0 / 0 |  |  | RTL (Icarus) |
+| flow: routing violations, setup / hold slack (ns) | 0, >= 0 | 0, 78.5 / 0.108 |  |  | gate level (OpenROAD) |
+
+THD after the trim uses a bisection of operating points in place of the SAR, which runs in the
+trim and top benches. The drawn core alone passes DRC and LVS in the same run, with a gm spread of
+5.92 / 6.66 / 6.21 % at tt / ss / ff.
+
+### Known limitations
+
+These items are missed or only partly met; each stays in `signoff/pending` with its figure. The
+saturation margins come from the headroom review bench (`signoff sim tests/review/review.toml
+headroom --corner C --schematic`) on the circuits of commit de52fc0; none of them moves a row of
+the specification out of its limit.
+
+| item | figure | cause |
+|---|---|---|
+| offset change over the common-mode range after trim (stretch, 2 mV) | 4.03 mV worst of 48 samples | the n and p pairs' offsets differ at random, and one mid-supply trim cannot cancel both (sigma about 1.5 mV from the pairs alone) |
+| reversal mirrors of the current processor in saturation (design review R14) | M18 20.8 mV into triode at ss and 106.7 mV at ss, 3.0 V, 105 C; M16, M15, M7/M9 41 to 75 mV at the fast ends | the wide-swing window over 0 to 4 I0 closes at the slow, hot and fast ends |
+| summing-stage devices in saturation (design review R13) | MB1/MB2 up to 36 mV into triode at ff, 3.6 V, -40 C; MC2 65 mV and MD1 45 mV at ff, 3.0 V, 105 C | the folded cascode's headroom at the ends of the common-mode range |
+
+## Typical curves
+
+![gm against common mode](plots/gm.png)
+
+![THD spectrum](plots/thd.png)
+
+![Settling](plots/settle.png)
+
+![Trim code against offset](plots/trim.png)
+
+![Loop gain](plots/loop_gain.png)
+
+The plots are made by `make plots` (`tools/plots/plots.sh` and its gnuplot scripts) from the
+benches named under each plot; each plot names its corner, whether the core was simulated from
+its extracted layout, and the commit it was made from.
+
+## Behavioural model
+
+`model/cgm_buffer.va` is a continuous-time Verilog-A model of the buffer in its normal mode, for
+system simulation. Compile it with OpenVAF (`openvaf model/cgm_buffer.va`), load the .osdi file
+in ngspice with `osdi`, and place it as an N element with ports VDD, VSS, IN, OUT and FB (tie FB
+to OUT as on the macro). It models the input transconductance as a sixth-order polynomial in
+common mode, the summing stage's transimpedance and dominant pole, a pole pair, a zero and a
+third pole above it, the loss of loop gain within about 0.2 V of each rail, slew through a
+tanh-limited input current, soft output limits, the quiescent current, and the offset as the
+parameter `vos`.
+
+The parameters are fitted at each corner by the model bench (`benches/model.tcl`, run by
+signoff): it simulates the transistor blocks (gm over common mode, the follower's transfer and
+quiescent current, the loop gain at seven common-mode points), fits the parameters
+(`tools/model_fit.tcl`), compiles the model and compares its unity-gain frequency with the
+transistors' at the same seven points. It also measures the model's SFDR on a 16384-point
+coherent record swinging 0.15 V to VDD - 0.15 V (`tools/sfdr.tcl`). The default parameters in
+the file are placeholders. The model bench writes the fitted `.model cgm_buffer_fit cgm_buffer`
+card of each corner to `cgm_buffer_fit.mod` in its run folder
+(`signoff sim signoff/buffer.toml model --corner C`); include that card in your deck. The model does not follow the strong change of the transistors' DC
+loop gain over common mode, and its slew rate (about 31 V/us at tt) has not been compared with
+the transistors'.
+
+## Layout of the core
+
+![cgm_core layout](cgm_core_layout.png)
+
+The current processor and both input pairs (cgm_core) are drawn in Magic by
+`layout/cgm_core.tcl`. The pairs are common-centroid quads with end dummies and guard rings, the
+p pair sits in its own n-well, and the mirrors are interdigitated. The core measures 50.3 um by
+135.8 um (6833 um2) with 611 fF of wiring capacitance. The other cells are schematics with
+estimated wire loads.
