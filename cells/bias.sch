@@ -66,8 +66,8 @@ of its width} 3180 -230 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 560 200 0 0 {name=MI1 l=4u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {IREF/2} 620 180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 560 -200 0 0 {name=MCP l=4u w=9u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {Vsg ~1.4 V at 5 uA + I0, centred
-between M7/M9 at 4 I0 and M8/M10 at I0} 620 -230 0 0 0.2 0.2 {}
+T {Vsg ~1.3 V at tt (5 uA + I0), inside
+the window of M7/M9 at 4 I0 and M8/M10 at I0} 620 -230 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 920 200 0 0 {name=MI2 l=4u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {IREF copy} 980 180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 920 -200 0 0 {name=MPB l=4u w=16u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -76,8 +76,8 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 1280 -200 0 0 {name=MPC l=4u w=8u ng=1 m=1 model=
 T {sources 5 uA into
 the VCN diode} 1340 -230 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1280 200 0 0 {name=MCN l=4u w=2.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {Vgs ~1.2 V at 5 uA + I0, centred
-between M15/M17 at 4 I0 and M16/M18 at I0} 1340 180 0 0 0.2 0.2 {}
+T {Vgs ~1.24 V at tt (5 uA + I0), inside
+the window of M15/M17 at 4 I0 and M16/M18 at I0} 1340 180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1640 200 0 0 {name=MI3 l=4u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {IREF/2} 1700 180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1640 -200 0 0 {name=MCPF l=4u w=4.2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}

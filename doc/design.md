@@ -23,10 +23,10 @@ mun/mup = 91.5/26.4 = 3.47 at tt (3.4-3.5 at every corner).
   equation, so Imax = 4 I0 follows supply and process: the sum of square roots of the tails is
   flat within 2.4-3.6 % over common mode at all three corners (gm bench, sqrt_sum_spread_pct).
 - Tails: k = 2, by repeated output devices of the wide-swing mirrors M9/M10 and M17/M18. Their
-  cascode biases VCP and VCN keep the bottom devices saturated at 4 I0 at every corner. With the
-  core's sizes the window that keeps both devices of the nMOS mirror saturated over 0 to 4 I0
-  closes at the slow and hot ends, so there M16/M18 sit in triode at mid-supply (doc/failures.md
-  30).
+  cascode biases VCP and VCN are diode voltages (MCP 9/4 um, MCN 2.5/4 um) at IREF/2 plus a copy
+  of I0, so they follow the mirror current over supply and temperature. They lie inside the
+  window that keeps both devices of each mirror saturated over 0 to 4 I0 at every corner and
+  crossing. The window is narrowest at ff (36 mV), where M16 keeps 0.9 mV.
 - Keep-alive devices MK1 and MK2 (tens of nA, gates VB3 and VB1) keep each side of the processor
   conducting when M1 or M2 is off near a rail, so the operating point is well defined there.
 - Pairs: n 16/4 um, p 28/2 um (W/L x 3.47 for equal beta at the n pair's density), Vov ~0.2 V at

@@ -289,3 +289,36 @@ passives (ss: wcs, ff: bcs).
     largest magnitude over 48 samples is about 3.4 mV before any other device. No fix in this
     design: 2 mV needs both pairs at about four times their area, a new core with new
     capacitances and a new layout. The row stays in the pending list with its figure.
+
+## Reversal mirrors (design review R14)
+
+38. **The reversal mirrors' cascode biases from IREF/2 did not follow the mirror current**
+    (item 30; headroom review bench with --schematic, commit d71cdfc: M18 -106.7 mV at ss,
+    3.0 V, 105 C; M16 -74.6 mV at ff, 3.0 V, 105 C; M16 -5.1 mV at ff; M15 -44.8 mV and M7
+    -41.0 mV at ff, 3.6 V, -40 C). Cause: the window that keeps both devices of each mirror
+    saturated is open at every corner (110 mV wide for the nMOS mirror at ss, 3.0 V, 105 C and
+    36 mV at ff), but VCN and VCP were diode voltages at a fixed 5 uA while the mirrors carry 0
+    to 4 I0, and I0 runs from 4.1 uA (ss, 3.0 V, 105 C) to 13.0 uA (ff, 3.6 V, -40 C). VCN
+    sat 162 mV above the window's centre at the slow, hot end and 150 mV below it at the fast,
+    cold end. Fix: a copy of I0 (MCI, MPI) is added to each IREF/2 branch, and MCN (2.5/4 um)
+    and MCP (9/4 um) are resized to centre the biases. A diode carrying I0 alone, or a diode
+    over a triode device, followed I0 too strongly and missed by 20 to 60 mV at ff
+    (hand-run scans of the bias cell at the seven corners). Headroom review bench with
+    --schematic, least margin of the reversal mirrors in mV:
+
+    | corner | before | after |
+    |---|---|---|
+    | tt | 65.2 (M7) | 43.6 (M15) |
+    | ss (either set of passives) | -20.8 (M18) | 54.5 (M18) |
+    | ff | -5.1 (M16) | 0.9 (M16) |
+    | ss, 3.0 V, 105 C | -106.7 (M18) | 15.5 (M18) |
+    | ff, 3.0 V, 105 C | -74.6 (M16) | 12.6 (M16) |
+    | ff, 3.6 V, -40 C | -44.8 (M15) | 10.7 (M15) |
+
+    The bench's least margin is now set by fc_sum (MC2 -65.1 mV at ff, 3.0 V, 105 C; MB2
+    -35.5 mV at ff, 3.6 V, -40 C; MC2 -2.6 mV at ff), unchanged by this fix. The margin of
+    M16 at ff is thin. Between the bench's points the tails' cascodes still leave saturation as
+    the pair's common source follows the input, which no cascode bias can prevent: at tt, over
+    30 points of Vcm (hand run of the headroom deck), M18 is in triode from 0.85 V to 1.38 V
+    (0.5 to 4.4 uA, worst -287 mV, -318 mV before) and M10 from 2.02 V to 2.34 V (worst
+    -190 mV, -192 mV before).
