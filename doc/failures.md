@@ -321,4 +321,10 @@ passives (ss: wcs, ff: bcs).
     the pair's common source follows the input, which no cascode bias can prevent: at tt, over
     30 points of Vcm (hand run of the headroom deck), M18 is in triode from 0.85 V to 1.38 V
     (0.5 to 4.4 uA, worst -287 mV, -318 mV before) and M10 from 2.02 V to 2.34 V (worst
-    -190 mV, -192 mV before).
+    -190 mV, -192 mV before). The other rows stay met with the new biases, all from the
+    schematic (`signoff sim ... --schematic`): gm spread 6.43 % at tt, 6.43 % at ss, 6.82 % at
+    ff, and 6.85, 7.16, 6.42 and 10.1 % at the four crossings of the review configuration
+    (within 0.05 % of a hand run with the old biases); the ac bench at ss gives a UGF of
+    16.5 MHz, a phase margin of 68.5 deg and a gain margin of 14.0 dB (10.6 MHz and 70.9 deg at
+    3.0 V, 105 C; 22.8 MHz and 67.2 deg at 3.6 V, -40 C), and at ff 17.5 MHz, 63.3 deg and
+    12.9 dB (14.9 MHz and 64.1 deg; 32.0 MHz and 58.4 deg).
