@@ -301,7 +301,7 @@ passives (ss: wcs, ff: bcs).
     to 4 I0, and I0 runs from 4.1 uA (ss, 3.0 V, 105 C) to 13.0 uA (ff, 3.6 V, -40 C). VCN
     sat 162 mV above the window's centre at the slow, hot end and 150 mV below it at the fast,
     cold end. Fix: a copy of I0 (MCI, MPI) is added to each IREF/2 branch, and MCN (2.5/4 um)
-    and MCP (9/4 um) are resized to centre the biases. A diode carrying I0 alone, or a diode
+    and MCP (9/4 um) are resized to put the biases inside every corner's window. A diode carrying I0 alone, or a diode
     over a triode device, followed I0 too strongly and missed by 20 to 60 mV at ff
     (hand-run scans of the bias cell at the seven corners). Headroom review bench with
     --schematic, least margin of the reversal mirrors in mV:
@@ -323,8 +323,8 @@ passives (ss: wcs, ff: bcs).
     (0.5 to 4.4 uA, worst -287 mV, -318 mV before) and M10 from 2.02 V to 2.34 V (worst
     -190 mV, -192 mV before). The other rows stay met with the new biases, all from the
     schematic (`signoff sim ... --schematic`): gm spread 6.43 % at tt, 6.43 % at ss, 6.82 % at
-    ff, and 6.85, 7.16, 6.42 and 10.1 % at the four crossings of the review configuration
-    (within 0.05 % of a hand run with the old biases); the ac bench at ss gives a UGF of
+    ff, and 6.85 % (ss, 3.0 V, 105 C), 7.16 % (ff, 3.0 V, 105 C), 6.42 % (ss, bcs passives)
+    and 10.1 % (ff, 3.6 V, -40 C) at the crossings of the review configuration (within 0.05 % of a hand run with the old biases); the ac bench at ss gives a UGF of
     16.5 MHz, a phase margin of 68.5 deg and a gain margin of 14.0 dB (10.6 MHz and 70.9 deg at
     3.0 V, 105 C; 22.8 MHz and 67.2 deg at 3.6 V, -40 C), and at ff 17.5 MHz, 63.3 deg and
     12.9 dB (14.9 MHz and 64.1 deg; 32.0 MHz and 58.4 deg).
