@@ -327,4 +327,5 @@ passives (ss: wcs, ff: bcs).
     and 10.1 % (ff, 3.6 V, -40 C) at the crossings of the review configuration (within 0.05 % of a hand run with the old biases); the ac bench at ss gives a UGF of
     16.5 MHz, a phase margin of 68.5 deg and a gain margin of 14.0 dB (10.6 MHz and 70.9 deg at
     3.0 V, 105 C; 22.8 MHz and 67.2 deg at 3.6 V, -40 C), and at ff 17.5 MHz, 63.3 deg and
-    12.9 dB (14.9 MHz and 64.1 deg; 32.0 MHz and 58.4 deg).
+    12.9 dB (14.9 MHz and 64.1 deg; 32.0 MHz and 58.4 deg). The two copies of I0 add 14.6 uA
+    at tt: the supply current is 477 uA at tt (iq bench, schematic), against a limit of 500 uA.
