@@ -81,20 +81,17 @@ T {Vgs ~1.25 V at 5 uA: M15/M17
 keep their Vdsat at 4 I0, ff} 1340 180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1640 200 0 0 {name=MI3 l=4u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {IREF/2} 1700 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1640 -200 0 0 {name=MCPF l=4u w=6.2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {W/L 1.55: Vsg ~1.15 V at 5 uA. Hot, GP rises
-toward VDD while Vsg here stays, so a lower Vov
-leaves MC2 its Vdsat at 105 C (MT2 sets the
-limit at 3.6 V, -40 C)} 1700 -270 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2000 -200 0 0 {name=MPD l=10u w=5.2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {copy of MR1: I0} 2060 -230 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2000 200 0 0 {name=MCNF l=2u w=56u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2000 60 0 0 {name=MCNP l=2u w=168u ng=12 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {VCNF = Vsg(MCNP) + Vgs(MCNF) at I0, wide so that
-both sit near Vt: it falls with temperature as the
-bottom mirror's window does (MD1 at 5 I0, hot) and
-rises with I0 for MB at 13 I0, 3.6 V, -40 C.
-MCNP has its own well (body at its source).} 2060 100 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1640 -200 0 0 {name=MCPF l=4u w=4.2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {W/L 1.05: Vsg ~1.25 V
+at 5 uA} 1700 -230 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2000 -200 0 0 {name=MPD l=4u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {sources 5 uA into
+the VCNF diode} 2060 -230 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 200 0 0 {name=MCNF l=4u w=1.05u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {W/L 0.26: Vgs ~1.25 V at 5 uA,
+0.11 V above the first cut's,
+for the drop in the bottom
+mirror's degeneration} 2060 160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3480 -200 0 0 {name=MS l=2u w=10.67u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {1/9 of MT1/MT2:
 each top source 9 I0} 3540 -230 0 0 0.2 0.2 {}
@@ -209,7 +206,9 @@ N 900 -200 900 -140 {lab=vpb}
 N 900 -140 940 -140 {lab=vpb}
 N 900 -200 900 -260 {lab=vpb}
 N 900 -260 1260 -260 {lab=vpb}
+N 1260 -260 1980 -260 {lab=vpb}
 N 1260 -260 1260 -200 {lab=vpb}
+N 1980 -260 1980 -200 {lab=vpb}
 C {lab_wire.sym} 940 -60 0 0 {name=l3 lab=vpb}
 N 1300 -170 1300 0 {lab=VCN}
 N 1300 0 1300 140 {lab=VCN}
@@ -224,14 +223,10 @@ N 1620 -200 1620 -140 {lab=VCPF}
 N 1620 -140 1660 -140 {lab=VCPF}
 N 1660 0 1760 0 {lab=VCPF}
 N 2020 -170 2020 0 {lab=VCNF}
-N 2020 0 2020 30 {lab=VCNF}
-N 2020 60 2020 30 {lab=VCNF}
-N 2020 90 2020 140 {lab=cnf}
-N 2020 140 2020 170 {lab=cnf}
-N 1980 200 1980 140 {lab=cnf}
-N 1980 140 2020 140 {lab=cnf}
-N 1980 60 1980 140 {lab=cnf}
-C {lab_wire.sym} 2020 115 0 0 {name=l7 lab=cnf}
+N 2020 0 2020 140 {lab=VCNF}
+N 2020 140 2020 170 {lab=VCNF}
+N 1980 200 1980 140 {lab=VCNF}
+N 1980 140 2020 140 {lab=VCNF}
 N 2020 0 2120 0 {lab=VCNF}
 N 2420 -170 2420 -140 {lab=VX}
 N 2420 -140 2420 0 {lab=VX}
@@ -283,7 +278,6 @@ N 3860 160 3860 190 {lab=an}
 N 3820 220 3820 160 {lab=an}
 N 3820 160 3860 160 {lab=an}
 C {lab_wire.sym} 3860 175 0 0 {name=l4 lab=an}
-C {lab_pin.sym} 1980 -200 0 0 {name=l6 lab=VX}
 N 4220 -190 4220 -160 {lab=ap}
 N 4220 -160 4220 -130 {lab=ap}
 N 4180 -220 4180 -160 {lab=ap}

@@ -39,9 +39,9 @@ T {MF1: the left branch's floating source, MAP at twice the width,
 as it carries the whole left branch; L1 sits near GP. A copy of
 MAP/MAN here hogged the branch in its nMOS (triode, L1 high-impedance)
 near VDD - 1 V at 3.0 V and notched the UGF.} 1100 -370 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 -180 0 1 {name=MD1 l=0.5u w=48u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 -180 0 1 {name=MD1 l=0.5u w=24u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {MD1, MD2: bottom cascodes, wide: small Vov under GN} 1100 -200 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 -180 0 0 {name=MD2 l=0.5u w=48u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 -180 0 0 {name=MD2 l=0.5u w=24u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 400 -40 0 1 {name=MB1 l=2u w=80u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {MB1, MB2: mirror, input MB1 up to 13 I0 (95 uA tt). L 2 um:
 at 4 um its gate capacitance put a doublet near the UGF (-12 deg)} 1100 -70 0 0 0.2 0.2 {}
