@@ -81,9 +81,11 @@ T {Vgs ~1.25 V at 5 uA: M15/M17
 keep their Vdsat at 4 I0, ff} 1340 180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1640 200 0 0 {name=MI3 l=4u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {IREF/2} 1700 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1640 -200 0 0 {name=MCPF l=4u w=4.2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {W/L 1.05: Vsg ~1.25 V
-at 5 uA} 1700 -230 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1640 -200 0 0 {name=MCPF l=4u w=5.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {W/L 1.4: Vsg ~1.17 V at 5 uA. A lower Vov
+lowers Vsg most at 105 C, where GP is nearest
+VDD, so MC2 keeps its Vdsat there (MT2 sets
+the limit at 3.6 V, -40 C)} 1700 -270 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2000 -200 0 0 {name=MPD l=4u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {sources 5 uA into
 the VCNF diode} 2060 -230 0 0 0.2 0.2 {}

@@ -42,6 +42,12 @@ mun/mup = 91.5/26.4 = 3.47 at tt (3.4-3.5 at every corner).
   cascodes stay saturated down to GP = VDD - Vsg(MOP) and GN = Vgs(MON) (doc/failures.md 1-2).
   The cascodes are 96/0.4 um, short and wide, because the folding node carries the compensation
   current and its pole sets the gain margin at the fast, cold end.
+- VCPF comes from a pMOS diode at IREF/2, 5.6/4 um (Vsg ~1.17 V at tt). At 105 C GP comes
+  nearest VDD, and the diode's modest overdrive lets its Vsg fall there, so MC2 sits 4 mV
+  short of saturation at ff, 3.0 V, 105 C (65 mV with a 4.2 um diode) while MT2 keeps 28 mV
+  of Vds - Vdsat at ff, 3.6 V, -40 C. VCNF is still a single diode at IREF/2, and the bottom
+  stack leaves saturation at the fast ends: MD1 by 45 mV at 3.0 V, 105 C (Vcm 2.9 V) and MB2
+  by 34 mV at 3.6 V, -40 C (doc/failures.md 38).
 - The left branch's floating source is one pMOS at twice MAP's width. A copy of the class-AB pair
   there notched the UGF at the slow, hot end (doc/failures.md 26).
 - Output pair 200/0.5 um (p) and 60/0.5 um (n), Iq ~27 I0 (200 uA at tt) from references at I0

@@ -289,3 +289,52 @@ passives (ss: wcs, ff: bcs).
     largest magnitude over 48 samples is about 3.4 mV before any other device. No fix in this
     design: 2 mV needs both pairs at about four times their area, a new core with new
     capacitances and a new layout. The row stays in the pending list with its figure.
+
+## Summing stage headroom (design review R13)
+
+38. **fc_sum's devices left saturation at the fast corners** (headroom review bench on the
+    schematic core, `signoff sim tests/review/review.toml headroom --corner C --schematic`, commit
+    d71cdfc): MC2 65.1 mV into triode at ff, 3.0 V, 105 C (Vcm 0.1 V), MD1 44.7 mV there at
+    Vcm 2.9 V, and MB2 35.6 mV at ff, 3.6 V, -40 C (Vcm 0.15 V, 166 uA; item 32). Cause: VCPF
+    and VCNF came from single diodes at IREF/2 with about 0.6 V of overdrive, so they hardly
+    moved with temperature, while the windows they must sit in move by ~0.2 V from -40 to 105 C.
+    Hot, GP comes nearer VDD and MD1's limit (2 Vt + Vov(MB) at 5 I0) falls; at 3.6 V, -40 C the
+    bottom mirror needs more VCNF for 13 I0 of a large I0. Each attempt ran the bench at tt, ss,
+    ff and the crossings ss_hot_3v0, ss_cold_3v0, ff_hot_3v0, ff_cold_3v6; a margin below is the
+    least Vds - Vdsat of fc_sum's eight devices there.
+    - a: MCPF 4.2/4 -> 5.6/4 um, which lowers its Vsg most where mobility is lowest, at 105 C.
+      Least margins (mV): tt 97.2 (MT2), ss 135.4 (MT2), ff 27.3 (MD1), ss_hot_3v0 2.0 (MD1),
+      ss_cold_3v0 135.3 (MT2), ff_hot_3v0 -45.0 (MD1, Vcm 2.9 V), ff_cold_3v6 -33.7 (MB2).
+      MC2 at ff, 3.0 V, 105 C went from -65.1 to -4.3 mV and MT2 at ff, 3.6 V, -40 C from 75.7
+      to 28.1 mV; the bottom did not move. Worst -65.1 -> -45.0 mV. Kept (after b): gm spread
+      (extracted core) 5.86 / 6.67 / 6.08 % at tt / ss / ff and 7.13 / 6.66 / 6.66 / 9.27 % at
+      ss_hot_3v0 / ss_cold_3v0 / ff_hot_3v0 / ff_cold_3v6; ac at ff: UGF 17.3 MHz, PM 63.0 deg,
+      GM 12.5 dB, at 3.0 V, 105 C 14.8 MHz and 63.7 deg, at 3.6 V, -40 C 31.7 MHz and
+      58.0 deg (GM 11.4 dB); ac at ss: 16.4 MHz, 68.0 deg, 13.6 dB, at 3.0 V, 105 C 10.5 MHz
+      and 70.5 deg, at 3.6 V, -40 C 22.6 MHz and 66.8 deg. The bottom mirror is unchanged, so
+      thd_mismatch was not rerun.
+    - Hand runs of the bias cell at the seven corners, checked against the bench's margins: no
+      single nMOS diode for VCNF, at IREF/2 or I0 and of any width, left MB and MD1 both
+      saturated at all seven corners (best -42 mV), nor did two stacked nMOS diodes with the
+      body at VSS (best -34 mV, too steep in Vt at ss, -40 C).
+    - b (not kept): MCPF 6.2/4 um; VCNF from I0 (MPD a copy of MR1) through a pMOS diode
+      (168/2 um, body at its source) over an nMOS diode (56/2 um), both near Vt, so that VCNF
+      falls with temperature and rises with I0; MD1/MD2 24/0.5 -> 48/0.5 um, whose lower Vgs
+      gives MB ~50 mV more Vds at 13 I0. Least margins (mV): tt 79.2 (MT2), ss 81.6 (MD2), ff
+      19.1 (MB2), ss_hot_3v0 112.7 (MC2), ss_cold_3v0 81.4 (MD2), ff_hot_3v0 15.9 (MC2),
+      ff_cold_3v6 13.0 (MT2); worst +13.0 mV. gm spread (extracted core): 5.69 / 6.78 / 6.18 %
+      at tt / ss / ff, 7.08 / 6.77 / 6.78 / 7.84 % at ss_hot_3v0 / ss_cold_3v0 / ff_hot_3v0 /
+      ff_cold_3v6. ac at ff: UGF 17.2 MHz, PM 63.4 deg, GM 12.7 dB; at 3.0 V, 105 C 14.8 MHz
+      and 63.8 deg; at 3.6 V, -40 C 31.3 MHz, 58.8 deg, 11.3 dB. ac at ss: 16.4 MHz, 68.1 deg,
+      13.7 dB; at 3.0 V, 105 C 10.5 MHz and 70.5 deg. thd_mismatch at ss, 16 samples: worst
+      -69.05 dBc (sample 7, from -66.37 dBc). But at ss, 3.6 V, -40 C the ac bench's operating
+      point at Vcm 0.75 V failed (gmin and source stepping, then the transient fallback:
+      timestep too small), so that corner's UGF and PM rows were not measured. A hand op at
+      0.75 V on the bench's deck failed in the same way, and a hand sweep of its operating
+      points in 0.05 V steps met the same transient-fallback error near 0.65 V. At 0.75 V the
+      circuit of commit d71cdfc converged by gmin stepping, and so did each half of b alone
+      (its bias with the old fc_sum, its fc_sum with the old bias). Not kept for that failure;
+      the cause of the non-convergence was not found.
+    In the hand runs the VCPF that balances MT2 against MC2 sat 0.49 to 0.57 V below GP's
+    highest level at every one of the seven corners, which favours a VCPF from a replica of
+    MOP at its least current (the review's suggestion) over any diode at IREF/2 or I0.
