@@ -47,7 +47,7 @@ mun/mup = 91.5/26.4 = 3.47 at tt (3.4-3.5 at every corner).
   short of saturation at ff, 3.0 V, 105 C (65 mV with a 4.2 um diode) while MT2 keeps 28 mV
   of Vds - Vdsat at ff, 3.6 V, -40 C. VCNF is still a single diode at IREF/2, and the bottom
   stack leaves saturation at the fast ends: MD1 by 45 mV at 3.0 V, 105 C (Vcm 2.9 V) and MB2
-  by 34 mV at 3.6 V, -40 C (doc/failures.md 38).
+  by 34 mV at 3.6 V, -40 C (doc/failures.md 39).
 - The left branch's floating source is one pMOS at twice MAP's width. A copy of the class-AB pair
   there notched the UGF at the slow, hot end (doc/failures.md 26).
 - Output pair 200/0.5 um (p) and 60/0.5 um (n), Iq ~27 I0 (200 uA at tt) from references at I0
