@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {bias} 100 -640 0 0 0.6 0.6 {}
-T {IREF (10 uA into the pin) sets the cascode biases. The replica stack MR1/MR2 sets I0 = beta/8 (VDD - Vtn - |Vtp|)^2 = 7.5 uA at 3.3 V
+T {IREF (10 uA into the pin) sets the cascode biases, with a copy of I0 added to the reversal mirrors' ones. The replica stack MR1/MR2 sets I0 = beta/8 (VDD - Vtn - |Vtp|)^2 = 7.5 uA at 3.3 V
 ("1.5 V Rail-to-Rail Constant Gm CMOS Differential Amplifier" (Banjevic and Tadic), section 2, equation 9), and every bias that follows the processor copies I0.
 Kit figures designed with (sg13_hv, tt, 27 C, L = 2 um, square-law fit over 5-80 uA at W/L = 5): Vtn = 0.58 V, |Vtp| = 0.63 V, beta'n = 91.5 uA/V2, beta'p = 26.4 uA/V2, mun/mup = 3.47.} 100 -580 0 0 0.2 0.2 {}
 T {IREF mirror} 140 -460 0 0 0.3 0.3 {}
