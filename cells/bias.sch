@@ -5,13 +5,14 @@ V {}
 S {}
 E {}
 T {bias} 100 -640 0 0 0.6 0.6 {}
-T {IREF (10 uA into the pin) sets the cascode biases, with a copy of I0 added to the reversal mirrors' ones. The replica stack MR1/MR2 sets I0 = beta/8 (VDD - Vtn - |Vtp|)^2 = 7.5 uA at 3.3 V
+T {IREF (10 uA into the pin) sets the cascode biases. The replica stack MR1/MR2 sets I0 = beta/8 (VDD - Vtn - |Vtp|)^2 = 7.5 uA at 3.3 V
 ("1.5 V Rail-to-Rail Constant Gm CMOS Differential Amplifier" (Banjevic and Tadic), section 2, equation 9), and every bias that follows the processor copies I0.
 Kit figures designed with (sg13_hv, tt, 27 C, L = 2 um, square-law fit over 5-80 uA at W/L = 5): Vtn = 0.58 V, |Vtp| = 0.63 V, beta'n = 91.5 uA/V2, beta'p = 26.4 uA/V2, mun/mup = 3.47.} 100 -580 0 0 0.2 0.2 {}
 T {IREF mirror} 140 -460 0 0 0.3 0.3 {}
 T {reversal-mirror cascode biases} 500 -460 0 0 0.3 0.3 {}
-T {Wide-swing biases of M8/M10 and M16/M18 from IREF/2 + I0. The mirrors carry 0 to 4 I0, so a bias from IREF alone
-sat too low at 3.6 V, -40 C and too high at 3.0 V, 105 C; the I0 part makes VCN and VCP follow the mirror current.} 500 -420 0 0 0.2 0.2 {}
+T {Wide-swing biases of M8/M10 and M16/M18 from IREF/2. Over 0 to 4 I0 the window that keeps both devices saturated
+closes at the slow and hot ends: VCP and VCN keep the bottom devices saturated at 4 I0 at every corner, and leave
+the cascodes in triode at I0 where it closes (headroom bench: ss -18 mV, M18 at mid-supply).} 500 -420 0 0 0.2 0.2 {}
 T {fc_sum cascode biases} 1580 -460 0 0 0.3 0.3 {}
 T {The folding nodes sit ~0.3 V from the rails, so the cascodes
 keep Vds >= 0.2 V down to GP = VDD - Vsg(MOP) and GN = Vgs(MON)
@@ -65,9 +66,9 @@ T {M13 at a quarter
 of its width} 3180 -230 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 560 200 0 0 {name=MI1 l=4u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {IREF/2} 620 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 560 -200 0 0 {name=MCP l=4u w=9u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {Vsg ~1.3 V at tt (5 uA + I0), inside
-the window of M7/M9 at 4 I0 and M8/M10 at I0} 620 -230 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 560 -200 0 0 {name=MCP l=4u w=3.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {Vsg ~1.3 V at 5 uA: M7/M9 keep
+their Vdsat at 4 I0, ff} 620 -230 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 920 200 0 0 {name=MI2 l=4u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {IREF copy} 980 180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 920 -200 0 0 {name=MPB l=4u w=16u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -75,16 +76,14 @@ T {pMOS mirror of IREF} 980 -230 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1280 -200 0 0 {name=MPC l=4u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {sources 5 uA into
 the VCN diode} 1340 -230 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1280 200 0 0 {name=MCN l=4u w=2.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {Vgs ~1.24 V at tt (5 uA + I0), inside
-the window of M15/M17 at 4 I0 and M16/M18 at I0} 1340 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1280 200 0 0 {name=MCN l=4u w=0.9u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {Vgs ~1.25 V at 5 uA: M15/M17
+keep their Vdsat at 4 I0, ff} 1340 180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1640 200 0 0 {name=MI3 l=4u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {IREF/2} 1700 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1640 -200 0 0 {name=MCPF l=4u w=5.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {W/L 1.4: Vsg ~1.17 V at 5 uA. A lower Vov
-lowers Vsg most at 105 C, where GP is nearest
-VDD, so MC2 keeps its Vdsat there (MT2 sets
-the limit at 3.6 V, -40 C)} 1700 -270 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1640 -200 0 0 {name=MCPF l=4u w=4.2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {W/L 1.05: Vsg ~1.25 V
+at 5 uA} 1700 -230 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2000 -200 0 0 {name=MPD l=4u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {sources 5 uA into
 the VCNF diode} 2060 -230 0 0 0.2 0.2 {}
@@ -290,19 +289,3 @@ N 4220 0 4220 170 {lab=VABP}
 N 4180 -100 4180 -40 {lab=VABP}
 N 4180 -40 4220 -40 {lab=VABP}
 N 4220 0 4320 0 {lab=VABP}
-C {sg13g2_pr/sg13_hv_nmos.sym} 740 200 0 0 {name=MPI l=10u w=1.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {copy of MR2: I0} 780 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1460 -200 0 0 {name=MCI l=10u w=5.2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {copy of MR1: I0} 1500 -160 0 0 0.2 0.2 {}
-N 760 230 760 300 {lab=VSS}
-N 760 200 760 230 {lab=VSS}
-N 760 170 760 140 {lab=VCP}
-C {lab_pin.sym} 760 140 0 1 {name=l6 lab=VCP}
-N 720 200 700 200 {lab=VX}
-C {lab_pin.sym} 700 200 0 0 {name=l7 lab=VX}
-N 1480 -300 1480 -230 {lab=VDD}
-N 1480 -200 1480 -230 {lab=VDD}
-N 1480 -170 1480 -140 {lab=VCN}
-C {lab_pin.sym} 1480 -140 0 1 {name=l8 lab=VCN}
-N 1440 -200 1420 -200 {lab=VX}
-C {lab_pin.sym} 1420 -200 0 0 {name=l9 lab=VX}

@@ -134,16 +134,24 @@ extreme, passives at the other).
    * - R13
      - MC2 in triode at OUT = 0.15 V at 105 C; MB1/MB2 in triode at ff, Vcm 0.1 V.
      - medium
-     - VCNF and VCPF re-set; bottom mirror 80/2 um with degeneration.
+     - VCNF and VCPF re-set; bottom mirror 80/2 um with 0.6 kOhm degeneration. Two later
+       attempts were not kept (doc/failures.md 39): VCPF's diode at 5.6/4 um went into a CI that
+       failed with item 38's change; VCNF from I0 broke the ac bench's operating point at ss,
+       3.6 V, -40 C. Open in part (listed as summing_headroom).
      - headroom bench (review), least Vds - Vdsat of the devices that must be saturated.
-     - sim: least margins (review headroom bench, --schematic, commit bf94836 before the 0.6 kOhm change) +47 mV tt, -21 mV ss (M18), -5 mV ff (M16), -189 mV at ff_cold_3v6 (MB2, listed as summing_headroom).
+     - sim (review headroom bench, --schematic, commit d71cdfc): MC2 -65.1 mV and MD1 -44.7 mV
+       at ff_hot_3v0; MB2 -35.6 mV at ff_cold_3v6.
    * - R14
      - The reversal mirrors worked as simple mirrors (cascodes at 8 to 119 mV).
      - medium
-     - VCP and VCN in the wide-swing window. The window over 0 to 4 I0 closes at the slow and
-       hot ends with the core's sizes, so M16/M18 stay in triode at mid-supply there (listed).
-     - headroom bench (review).
-     - sim: see R13.
+     - VCP and VCN in the wide-swing window from IREF/2. Biases from IREF/2 plus a copy of I0
+       saturated every device at the bench's points (doc/failures.md 38) but were not kept: the
+       clean-clone CI of 7663f12 with them failed thd_mismatch at ss (-65.04 dBc) on the
+       samples that the new devices drew, and took the transient fallback at four ac points.
+       Open in part (listed as reversal_cascodes).
+     - headroom bench (review); a 30-point hand run of its deck at tt.
+     - sim (same runs): M18 -20.8 mV at ss and -106.7 mV at ss_hot_3v0, M16 -74.6 mV at
+       ff_hot_3v0, M15 -44.8 mV at ff_cold_3v6.
    * - R15
      - Start-up timed from a fixed 2.97 V.
      - low

@@ -124,14 +124,15 @@ trim and top benches. The drawn core alone passes DRC and LVS in the same run, w
 
 These items are missed or only partly met; each stays in `signoff/pending` with its figure. The
 saturation margins come from the headroom review bench (`signoff sim tests/review/review.toml
-headroom --corner C --schematic`) on the circuits of commit de52fc0; none of them moves a row of
-the specification out of its limit.
+headroom --corner C --schematic`, schematic core) on the circuits of commit d71cdfc, and the
+figures between its points from a hand run of its deck over 30 common-mode points at tt. None of
+them moves a row of the specification out of its limit.
 
 | item | figure | cause |
 |---|---|---|
 | offset change over the common-mode range after trim (stretch, 2 mV) | 4.03 mV worst of 48 samples | the n and p pairs' offsets differ at random, and one mid-supply trim cannot cancel both (sigma about 1.5 mV from the pairs alone) |
-| reversal mirrors of the current processor in saturation (design review R14) | M18 20.8 mV into triode at ss and 106.7 mV at ss, 3.0 V, 105 C; M16, M15, M7/M9 41 to 75 mV at the fast ends | the wide-swing window over 0 to 4 I0 closes at the slow, hot and fast ends |
-| summing-stage devices in saturation (design review R13) | MB1/MB2 up to 36 mV into triode at ff, 3.6 V, -40 C; MC2 65 mV and MD1 45 mV at ff, 3.0 V, 105 C | the folded cascode's headroom at the ends of the common-mode range |
+| reversal mirrors of the current processor in saturation (design review R14) | M18 20.8 mV into triode at ss and 106.7 mV at ss, 3.0 V, 105 C; M16, M15, M7/M9 41 to 75 mV at the fast ends; between the bench's points at tt, M18 up to 287 mV (Vcm 0.85-1.38 V, at 0.5-4.4 uA) | the cascode biases come from IREF/2 while the mirrors carry 0 to 4 I0, and the tail node follows the input while a pair turns on |
+| summing-stage devices in saturation (design review R13) | MC2 65 mV and MD1 45 mV into triode at ff, 3.0 V, 105 C; MB1/MB2 up to 36 mV at ff, 3.6 V, -40 C | the folded cascode's headroom at the fast ends of the range |
 
 ## Typical curves
 

@@ -23,10 +23,10 @@ mun/mup = 91.5/26.4 = 3.47 at tt (3.4-3.5 at every corner).
   equation, so Imax = 4 I0 follows supply and process: the sum of square roots of the tails is
   flat within 2.4-3.6 % over common mode at all three corners (gm bench, sqrt_sum_spread_pct).
 - Tails: k = 2, by repeated output devices of the wide-swing mirrors M9/M10 and M17/M18. Their
-  cascode biases VCP and VCN are diode voltages (MCP 9/4 um, MCN 2.5/4 um) at IREF/2 plus a copy
-  of I0, so they follow the mirror current over supply and temperature. They lie inside the
-  window that keeps both devices of each mirror saturated over 0 to 4 I0 at every corner and
-  crossing. The window is narrowest at ff (36 mV), where M16 keeps 0.9 mV.
+  cascode biases VCP and VCN keep the bottom devices saturated at 4 I0 at every corner. With the
+  core's sizes the window that keeps both devices of the nMOS mirror saturated over 0 to 4 I0
+  closes at the slow and hot ends, so there M16/M18 sit in triode at mid-supply (doc/failures.md
+  30).
 - Keep-alive devices MK1 and MK2 (tens of nA, gates VB3 and VB1) keep each side of the processor
   conducting when M1 or M2 is off near a rail, so the operating point is well defined there.
 - Pairs: n 16/4 um, p 28/2 um (W/L x 3.47 for equal beta at the n pair's density), Vov ~0.2 V at
@@ -42,12 +42,6 @@ mun/mup = 91.5/26.4 = 3.47 at tt (3.4-3.5 at every corner).
   cascodes stay saturated down to GP = VDD - Vsg(MOP) and GN = Vgs(MON) (doc/failures.md 1-2).
   The cascodes are 96/0.4 um, short and wide, because the folding node carries the compensation
   current and its pole sets the gain margin at the fast, cold end.
-- VCPF comes from a pMOS diode at IREF/2, 5.6/4 um (Vsg ~1.17 V at tt). At 105 C GP comes
-  nearest VDD, and the diode's modest overdrive lets its Vsg fall there, so MC2 sits 4 mV
-  short of saturation at ff, 3.0 V, 105 C (65 mV with a 4.2 um diode) while MT2 keeps 28 mV
-  of Vds - Vdsat at ff, 3.6 V, -40 C. VCNF is still a single diode at IREF/2, and the bottom
-  stack leaves saturation at the fast ends: MD1 by 45 mV at 3.0 V, 105 C (Vcm 2.9 V) and MB2
-  by 34 mV at 3.6 V, -40 C (doc/failures.md 39).
 - The left branch's floating source is one pMOS at twice MAP's width. A copy of the class-AB pair
   there notched the UGF at the slow, hot end (doc/failures.md 26).
 - Output pair 200/0.5 um (p) and 60/0.5 um (n), Iq ~27 I0 (200 uA at tt) from references at I0

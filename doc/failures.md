@@ -330,6 +330,13 @@ passives (ss: wcs, ff: bcs).
     12.9 dB (14.9 MHz and 64.1 deg; 32.0 MHz and 58.4 deg). The two copies of I0 add 14.6 uA
     at tt: the supply current is 477 uA at tt (iq bench, schematic), against a limit of 500 uA.
 
+    Not kept. The clean-clone CI of commit 7663f12, with this change and item 39's, failed
+    thd_mismatch at ss sample 4 (-65.04 dBc against -66; the two new devices draw their own
+    mismatch, so every later device draws another sample, and THD over mismatch at ss had only
+    0.4 dB of margin), and four ac operating points at ff, 3.6 V, -40 C took ngspice's transient
+    fallback. The bias cell went back to the circuit of commit d71cdfc. In that run vos_cm_delta
+    was 2.92 mV at worst (48 samples), against 4.03 mV with the old samples.
+
 ## Summing stage headroom (design review R13)
 
 39. **fc_sum's devices left saturation at the fast corners** (headroom review bench on the
@@ -378,3 +385,6 @@ passives (ss: wcs, ff: bcs).
     In the hand runs the VCPF that balances MT2 against MC2 sat 0.49 to 0.57 V below GP's
     highest level at every one of the seven corners, which favours a VCPF from a replica of
     MOP at its least current (the review's suggestion) over any diode at IREF/2 or I0.
+
+    Not kept either: it went into the same CI as item 38 (commit 7663f12), which failed, and the
+    bias cell went back to the circuit of commit d71cdfc, with MCPF at 4.2/4 um.
