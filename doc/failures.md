@@ -388,3 +388,11 @@ passives (ss: wcs, ff: bcs).
 
     Not kept either: it went into the same CI as item 38 (commit 7663f12), which failed, and the
     bias cell went back to the circuit of commit d71cdfc, with MCPF at 4.2/4 um.
+
+    Attempt c: the bottom cascodes MD1/MD2 alone at 48/0.5 um (from 24/0.5 um), with the
+    biases of commit d71cdfc (headroom review bench with --schematic at ff_hot_3v0 and
+    ff_cold_3v6). The wider cascodes take less Vgs, which lifts the bottom mirror at the cold
+    end (MB2 from -35.6 to +9.2 mV, MB1 +12.7 mV at ff, 3.6 V, -40 C) but lowers their own Vds
+    at the hot end (MD1 from -44.7 to -64.1 mV, MD2 -33.1 mV at ff, 3.0 V, 105 C, Vcm 2.9 V);
+    MC2 stays at -65.1 mV. Not kept: it trades one end for the other, and VCNF from IREF/2 is
+    what cannot serve both.
