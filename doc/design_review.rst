@@ -134,10 +134,11 @@ extreme, passives at the other).
    * - R13
      - MC2 in triode at OUT = 0.15 V at 105 C; MB1/MB2 in triode at ff, Vcm 0.1 V.
      - medium
-     - VCNF and VCPF re-set; bottom mirror 80/2 um with 0.6 kOhm degeneration. Two later
+     - VCNF and VCPF re-set; bottom mirror 80/2 um with 0.6 kOhm degeneration. Three later
        attempts were not kept (doc/failures.md 39): VCPF's diode at 5.6/4 um went into a CI that
        failed with item 38's change; VCNF from I0 broke the ac bench's operating point at ss,
-       3.6 V, -40 C. Open in part (listed as summing_headroom).
+       3.6 V, -40 C; wider bottom cascodes alone moved the miss from the cold to the hot end.
+       Open in part (listed as summing_headroom).
      - headroom bench (review), least Vds - Vdsat of the devices that must be saturated.
      - sim (review headroom bench, --schematic, commit d71cdfc): MC2 -65.1 mV and MD1 -44.7 mV
        at ff_hot_3v0; MB2 -35.6 mV at ff_cold_3v6.
