@@ -6,7 +6,7 @@ review before any circuit (R1 to R8), the second review of the plan (cases 1 to 
 of the first cut (R9 to R23). Each row gives the failing case, its severity, the fix or the reason
 for none, the test or run that covers it, and its latest result with the run that made it.
 
-Figures marked CI come from ``signoff run`` in the clean-clone ``.ci/run`` of commit d71cdfc,
+Figures marked CI come from ``signoff run`` in the clean-clone ``.ci/run`` of commit 75bbe7c,
 with cgm_core extracted from its layout and the other cells as schematics. Figures marked sim
 come from single runs of ``signoff sim`` on the same design in this session (command given).
 Review benches run with ``signoff sim tests/review/review.toml BENCH --corner C``; that file also
@@ -121,7 +121,7 @@ extreme, passives at the other).
      - CI of de52fc0: two points took the transient fallback (tt at VDD - 0.25 V; ss, 3.6 V, -40 C at
        VDD - 0.15 V) while the deck stepped the common mode with alter from the last point's
        solution; the deck is back to alterparam and reset for each point, with which no run of
-       the CI of bf94836 took it. In the CI of d71cdfc no ac run took it (logs of the seven runs).
+       the CI of bf94836 took it. In the CIs of d71cdfc and 75bbe7c no ac run took it (logs of the seven runs).
    * - R12
      - Class-AB idle current 49 to 180 uA over the corners; the idle device at 203 uA at the top.
      - medium
@@ -183,8 +183,8 @@ extreme, passives at the other).
        thd and ac decks step with alter instead of alterparam and reset; the ac sweep starts at
        1 MHz; saved nodes and step limits as before.
      - /usr/bin/time around the clean-clone .ci/run.
-     - CI: 2.36 core-hours, 25 min on 8 cores (commit de52fc0); 2.52 core-hours, 37 min with other
-       jobs on the machine (d71cdfc); within 3.
+     - CI: 2.02 core-hours, 22 min on 8 cores (commit 75bbe7c); 2.36 for de52fc0, 2.52 for d71cdfc
+       with other jobs on the machine; within 3.
    * - R19
      - The SAR bench does not report code against injected offset.
      - low

@@ -34,8 +34,8 @@ by `tools/gen_trim_dac.py` and `tools/spice2sch.py`. cgm_core is laid out by
 ## Results
 
 Every figure below comes from `signoff run signoff/buffer.toml` in the clean-clone `.ci/run` of
-commit d71cdfc (8 cores), which ended SIGNOFF PASS for `signoff/buffer.toml` and
-`signoff/core.toml`; the run of its parent de52fc0 gave the same figures. cgm_core is simulated from its extracted layout (capacitance only), the
+commit 75bbe7c (8 cores), which ended SIGNOFF PASS for `signoff/buffer.toml` and
+`signoff/core.toml`; the runs of d71cdfc and de52fc0 gave the same figures. cgm_core is simulated from its extracted layout (capacitance only), the
 other leaf cells as schematics with estimated wire loads (signoff's table calls such a run
 "schematic", since not every cell is drawn). Mismatch rows draw 16 fixed seeds a corner. Corners:
 tt 3.3 V 27 C; ss 3.0 V -40 C (wcs passives); ff 3.6 V 105 C (bcs passives). The rows at 3.0 V,
@@ -94,10 +94,9 @@ the IHP SG13G2 kit under `$PDK_ROOT`, as this machine kind has them, and tclsh w
   fails on SIGNOFF FAIL or ERROR.
 - `make plots` remakes the datasheet's plots (`doc/plots/`, gnuplot) from bench runs.
 
-The clean-clone `.ci/run` of commit de52fc0 took 25 minutes on 8 cores and 2.36 core-hours of
+The clean-clone `.ci/run` of commit 75bbe7c took 22 minutes on 8 cores and 2.02 core-hours of
 CPU (user + sys from /usr/bin/time), inside the 3 core-hours that fit a 2-core machine in CI's
-120 minutes. That of d71cdfc, with other jobs sharing the machine, took 37 minutes and 2.52
-core-hours.
+120 minutes (2.36 for de52fc0, and 2.52 for d71cdfc with other jobs sharing the machine).
 
 Design notes are in `doc/design.md`, the failures met and their fixes in `doc/failures.md`, and
 the review findings with their tests in `doc/design_review.rst`.

@@ -84,7 +84,7 @@ is high, so keep the ADC from sampling until DONE.
 
 The table gives every row of the specification and the project's own rows at the three corners:
 tt (3.3 V, 27 C), ss (3.0 V, -40 C, worst-case passives) and ff (3.6 V, 105 C, best-case
-passives). All figures come from `signoff run` in the clean-clone CI of commit d71cdfc. "Extracted
+passives). All figures come from `signoff run` in the clean-clone CI of commit 75bbe7c. "Extracted
 core" means the transistor circuit with cgm_core simulated from its extracted layout
 (capacitance only) and the other cells from their schematics with estimated wire loads. Rows
 over mismatch give the worst of 16 fixed-seed samples a corner. The rows at 3.0 V, 105 C and
