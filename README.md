@@ -35,9 +35,10 @@ by `tools/gen_trim_dac.py` and `tools/spice2sch.py`. cgm_core is laid out by
 
 Every figure below comes from `signoff run signoff/buffer.toml` in the clean-clone `.ci/run` of
 commit 75bbe7c (8 cores), which ended SIGNOFF PASS for `signoff/buffer.toml` and
-`signoff/core.toml`; the runs of d71cdfc and de52fc0 gave the same figures. cgm_core is simulated from its extracted layout (capacitance only), the
-other leaf cells as schematics with estimated wire loads (signoff's table calls such a run
-"schematic", since not every cell is drawn). Mismatch rows draw 16 fixed seeds a corner. Corners:
+`signoff/core.toml`; the runs of d71cdfc and de52fc0 gave the same figures. cgm_core is
+simulated from its extracted layout (capacitance only), the other leaf cells as schematics with
+estimated wire loads (signoff's table calls such a run "schematic", since not every cell is
+drawn). Mismatch rows draw 16 fixed seeds a corner. Corners:
 tt 3.3 V 27 C; ss 3.0 V -40 C (wcs passives); ff 3.6 V 105 C (bcs passives). The rows at 3.0 V,
 105 C and 3.6 V, -40 C take the ss and ff process with that corner's passives.
 
