@@ -153,15 +153,8 @@ proc ::settle_post::main {argv} {
     if {$tol >= 0.5} {
         error "-tol $tol: a band of half the step or more is no settling"
     }
-    if {$path eq ""} {
-        if {![info exists ::env(SIGNOFF_DIR)] || $::env(SIGNOFF_DIR) eq ""} {
-            error "no data file: SIGNOFF_DIR is not set and no FILE given"
-        }
-        set path [file join $::env(SIGNOFF_DIR) settle.dat]
-    }
-    set rows [dict get [wrdata::load $path 3] rows]
-    set fig [figures [lmap r $rows {lindex $r 0}] [lmap r $rows {lindex $r 1}] \
-                 [lmap r $rows {lindex $r 2}] $tol $window]
+    lassign [wrdata::columns [wrdata::load [wrdata::data_path $path settle.dat] 3]] times vin vout
+    set fig [figures $times $vin $vout $tol $window]
     # Everything is computed before the first line is printed: a failure prints no figure.
     foreach name {rise_ns fall_ns time_ns} {
         puts [format "%s = %.4f" $name [dict get $fig $name]]

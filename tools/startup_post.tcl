@@ -135,25 +135,8 @@ proc ::startup_post::main {argv} {
             }
         }
     }
-    if {$path eq ""} {
-        if {![info exists ::env(SIGNOFF_DIR)]} {
-            error "no file named and SIGNOFF_DIR not set"
-        }
-        set path [file join $::env(SIGNOFF_DIR) top.dat]
-    }
-    set data [::wrdata::load $path 6]
-    foreach c {times vdd vout vin en done} {
-        set $c {}
-    }
-    foreach row [dict get $data rows] {
-        lassign $row t a b c d e
-        lappend times $t
-        lappend vdd $a
-        lappend vout $b
-        lappend vin $c
-        lappend en $d
-        lappend done $e
-    }
+    set data [::wrdata::load [::wrdata::data_path $path top.dat] 6]
+    lassign [::wrdata::columns $data] times vdd vout vin en done
     return [figures $times $vdd $vout $vin $en $done $powerups $points $level $hold $period]
 }
 

@@ -91,27 +91,8 @@ proc ::trim_post::main {argv} {
             }
         }
     }
-    if {$path eq ""} {
-        if {![info exists ::env(SIGNOFF_DIR)]} {
-            error "no file named and SIGNOFF_DIR not set"
-        }
-        set path [file join $::env(SIGNOFF_DIR) trim.dat]
-    }
-    set data [::wrdata::load $path 10]
-    set times {}
-    set d {}
-    set en {}
-    set done {}
-    foreach row [dict get $data rows] {
-        lassign $row t v e n b0 b1 b2 b3 b4 b5
-        lappend times $t
-        lappend d $v
-        lappend en $e
-        lappend done $n
-        foreach k {0 1 2 3 4 5} {
-            lappend bit$k [set b$k]
-        }
-    }
+    set data [::wrdata::load [::wrdata::data_path $path trim.dat] 10]
+    lassign [::wrdata::columns $data] times d en done bit0 bit1 bit2 bit3 bit4 bit5
     return [figures $times $d $en $done [list $bit0 $bit1 $bit2 $bit3 $bit4 $bit5] $windows $period]
 }
 

@@ -105,3 +105,29 @@ proc ::wrdata::load {path ncols} {
     }
     return [dict create names $names rows $rows]
 }
+
+# The data file of a post script: FILE when given, else NAME in $SIGNOFF_DIR, or an error.
+proc ::wrdata::data_path {file name} {
+    if {$file ne ""} {
+        return $file
+    }
+    if {![info exists ::env(SIGNOFF_DIR)] || $::env(SIGNOFF_DIR) eq ""} {
+        error "no data file: SIGNOFF_DIR is not set and no FILE given"
+    }
+    return [file join $::env(SIGNOFF_DIR) $name]
+}
+
+# The rows of a loaded file as one list per column, in column order.
+proc ::wrdata::columns {data} {
+    set rows [dict get $data rows]
+    set ncols [llength [dict get $data names]]
+    set out {}
+    for {set c 0} {$c < $ncols} {incr c} {
+        set column {}
+        foreach row $rows {
+            lappend column [lindex $row $c]
+        }
+        lappend out $column
+    }
+    return $out
+}
