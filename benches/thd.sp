@@ -5,8 +5,8 @@
 * for the SAR (whose run is the trim bench) so that each mismatch sample is judged trimmed
 * (second review, case 2; a constant offset adds no harmonic, the trim current does bias the
 * summing stage).  The bits are set with alter, not alterparam and reset, which would read the
-* models again for each operating point.  Then 1.1 periods of the sine: 10 us to let the start pass, and
-* tools/thd_post.tcl -periods 1 takes the last whole period (coherent) from thd.dat and prints
+* models again for each operating point.  Then 1.1 periods of the sine: 10 us to let the start
+* pass, and tools/thd_post.tcl -periods 1 takes the last whole period (coherent) from thd.dat and prints
 * thd_dbc (harmonics 2 to 9).  Max step 100 ns = T/1000, the step thd_post.tcl asks for.
 .include ../netlist/cgm_amp.spice
 .include ../netlist/cgm_buffer.spice
