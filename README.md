@@ -38,35 +38,37 @@ commit 75bbe7c (8 cores), which ended SIGNOFF PASS for `signoff/buffer.toml` and
 `signoff/core.toml`; the runs of d71cdfc and de52fc0 gave the same figures. cgm_core is
 simulated from its extracted layout (capacitance only), the other leaf cells as schematics with
 estimated wire loads (signoff's table calls such a run "schematic", since not every cell is
-drawn). Mismatch rows draw 16 fixed seeds a corner. Corners:
+drawn); the source column says which view made each figure ("extracted": that circuit; "model
+vs extracted": the Verilog-A model fitted at the corner against it; RTL and gate level for the
+logic). Mismatch rows draw 16 fixed seeds a corner. Corners:
 tt 3.3 V 27 C; ss 3.0 V -40 C (wcs passives); ff 3.6 V 105 C (bcs passives). The rows at 3.0 V,
 105 C and 3.6 V, -40 C take the ss and ff process with that corner's passives.
 
-| row | limit | tt | ss | ff |
-|---|---|---|---|---|
-| gm spread over Vcm 0.1 V .. VDD-0.1 V (%) | 15 tt, 20 | 5.92 | 6.66 | 6.21 |
-| sqrt(I_n) + sqrt(I_p) spread (%, reported) | - | 3.79 | 4.02 | 2.95 |
-| UGF, lowest over Vcm (MHz) | >= 10 | 18.6 | 16.4 | 17.3 |
-| phase margin, lowest over Vcm (deg) | >= 55 | 65.9 | 68.1 | 63.0 |
-| gain margin, lowest over Vcm (dB) | >= 10 | 13.3 | 13.6 | 12.5 |
-| THD, 10 kHz, 0.15 V .. VDD-0.15 V, nominal (dBc) | <= -66 | -94.6 | -93.2 | -91.4 |
-| THD after the trim, worst of 16 samples (dBc) | <= -66 | -69.5 | -66.4 | -73.5 |
-| settling to 0.1 % of 1 V (ns) | <= 1000 | 47.8 | 59.2 | 59.3 |
-| supply current, no signal (uA) | <= 500 | 462 | - | - |
-| abs(Vos) after trim, 16 samples (mV) | <= 0.6 | 0.275 | 0.23 | 0.294 |
-| clocks from EN to DONE | <= 128 | 115 | 115 | 115 |
-| offset before trim, 16 samples (mV, reported) | - | -7.3 .. 3.3 | -6.9 .. 3.0 | -7.7 .. 3.7 |
-| offset change over Vcm after trim (mV, stretch) | 2 | 3.72 | 3.55 | 4.03 |
-| whole circuit: worst abs(OUT - IN) (mV) | <= 2 | 0.176 | 0.213 | 0.212 |
-| start-up with EN low, slower power-up (us) | <= 10 | 0 | 0.105 | 0 |
-| model UGF against transistors, worst of 7 Vcm points (%) | <= 10 | 3.6 | 3.14 | 2.54 |
-| model SFDR, 16k-point full-swing record (dB, stretch) | >= 80 | 99.1 | 95.1 | 103 |
-| UGF at 3.0 V, 105 C (MHz) | >= 10 | | 10.5 | 14.7 |
-| phase margin at 3.0 V, 105 C (deg) | >= 55 | | 70.5 | 63.6 |
-| UGF at 3.6 V, -40 C (MHz) | >= 10 | | 22.6 | 31.8 |
-| phase margin at 3.6 V, -40 C (deg) | >= 55 | | 66.9 | 58.1 |
-| SAR bench failures / reset unknown outputs | 0 / 0 | 0 / 0 | | |
-| flow: routing violations, setup / hold slack (ns) | 0, >= 0 | 0, 78.5 / 0.108 | | |
+| row | limit | tt | ss | ff | source |
+|---|---|---|---|---|---|
+| gm spread over Vcm 0.1 V .. VDD-0.1 V (%) | 15 tt, 20 | 5.92 | 6.66 | 6.21 | extracted |
+| sqrt(I_n) + sqrt(I_p) spread (%, reported) | - | 3.79 | 4.02 | 2.95 | extracted |
+| UGF, lowest over Vcm (MHz) | >= 10 | 18.6 | 16.4 | 17.3 | extracted |
+| phase margin, lowest over Vcm (deg) | >= 55 | 65.9 | 68.1 | 63.0 | extracted |
+| gain margin, lowest over Vcm (dB) | >= 10 | 13.3 | 13.6 | 12.5 | extracted |
+| THD, 10 kHz, 0.15 V .. VDD-0.15 V, nominal (dBc) | <= -66 | -94.6 | -93.2 | -91.4 | extracted |
+| THD after the trim, worst of 16 samples (dBc) | <= -66 | -69.5 | -66.4 | -73.5 | extracted |
+| settling to 0.1 % of 1 V (ns) | <= 1000 | 47.8 | 59.2 | 59.3 | extracted |
+| supply current, no signal (uA) | <= 500 | 462 | - | - | extracted |
+| abs(Vos) after trim, 16 samples (mV) | <= 0.6 | 0.275 | 0.23 | 0.294 | extracted |
+| clocks from EN to DONE | <= 128 | 115 | 115 | 115 | extracted |
+| offset before trim, 16 samples (mV, reported) | - | -7.3 .. 3.3 | -6.9 .. 3.0 | -7.7 .. 3.7 | extracted |
+| offset change over Vcm after trim (mV, stretch) | 2 | 3.72 | 3.55 | 4.03 | extracted |
+| whole circuit: worst abs(OUT - IN) (mV) | <= 2 | 0.176 | 0.213 | 0.212 | extracted |
+| start-up with EN low, slower power-up (us) | <= 10 | 0 | 0.105 | 0 | extracted |
+| model UGF against transistors, worst of 7 Vcm points (%) | <= 10 | 3.6 | 3.14 | 2.54 | model vs extracted |
+| model SFDR, 16k-point full-swing record (dB, stretch) | >= 80 | 99.1 | 95.1 | 103 | model vs extracted |
+| UGF at 3.0 V, 105 C (MHz) | >= 10 | | 10.5 | 14.7 | extracted |
+| phase margin at 3.0 V, 105 C (deg) | >= 55 | | 70.5 | 63.6 | extracted |
+| UGF at 3.6 V, -40 C (MHz) | >= 10 | | 22.6 | 31.8 | extracted |
+| phase margin at 3.6 V, -40 C (deg) | >= 55 | | 66.9 | 58.1 | extracted |
+| SAR bench failures / reset unknown outputs | 0 / 0 | 0 / 0 | | | RTL (Icarus) |
+| flow: routing violations, setup / hold slack (ns) | 0, >= 0 | 0, 78.5 / 0.108 | | | gate level |
 
 The THD-after-trim row trims each sample by a bisection of operating points in the thd deck, a
 stand-in for the SAR, which runs in the trim and top benches. The offset's change over common

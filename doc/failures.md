@@ -396,3 +396,19 @@ passives (ss: wcs, ff: bcs).
     at the hot end (MD1 from -44.7 to -64.1 mV, MD2 -33.1 mV at ff, 3.0 V, 105 C, Vcm 2.9 V);
     MC2 stays at -65.1 mV. Not kept: it trades one end for the other, and VCNF from IREF/2 is
     what cannot serve both.
+
+## Benches
+
+40. **Four ac operating points took ngspice's transient fallback after the common mode was
+    stepped with alter** (clean-clone CI of commit de52fc0: tt at VDD - 0.25 V, and ss, 3.6 V,
+    -40 C at VDD - 0.15 V). Cause: with alter and no reset, each point's operating point starts
+    from the previous point's solution; near the top rail that start is worse than a fresh one,
+    and gmin and source stepping both gave up. Fix: the deck is back to alterparam and reset for
+    each point (about 20 % more time for the ac bench); no ac run of the CIs of d71cdfc and
+    75bbe7c took the fallback. The thd deck keeps alter for its trim bits, whose operating points
+    all converge directly.
+41. **The ac bench understated the gain margin by up to 1 dB** (found when its measure moved to
+    tools/loop_post.tcl). Cause: the deck's control code took |T| at the last sample before the
+    -180 deg crossing instead of interpolating to it. Fix: loop_post.tcl interpolates in log f;
+    the lowest gain margin at tt went from 12.45 to 13.26 dB on the same simulation, and the
+    three-equal-pole test case checks it against its analytic value.
