@@ -399,7 +399,7 @@ passives (ss: wcs, ff: bcs).
 
 ## Benches
 
-40. **Four ac operating points took ngspice's transient fallback after the common mode was
+40. **Two ac operating points took ngspice's transient fallback after the common mode was
     stepped with alter** (clean-clone CI of commit de52fc0: tt at VDD - 0.25 V, and ss, 3.6 V,
     -40 C at VDD - 0.15 V). Cause: with alter and no reset, each point's operating point starts
     from the previous point's solution; near the top rail that start is worse than a fresh one,
