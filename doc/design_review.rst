@@ -183,8 +183,8 @@ extreme, passives at the other).
        thd and ac decks step with alter instead of alterparam and reset; the ac sweep starts at
        1 MHz; saved nodes and step limits as before.
      - /usr/bin/time around the clean-clone .ci/run.
-     - CI: 2.02 core-hours, 22 min on 8 cores (commit 75bbe7c); 2.36 for de52fc0, 2.52 for d71cdfc
-       with other jobs on the machine; within 3.
+     - CI: 2.02 core-hours, 22 min on 8 cores (commit 75bbe7c); 2.05 for d3db1ef, 2.36 for de52fc0,
+       2.52 for d71cdfc with other jobs on the machine; within 3.
    * - R19
      - The SAR bench does not report code against injected offset.
      - low

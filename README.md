@@ -99,7 +99,9 @@ the IHP SG13G2 kit under `$PDK_ROOT`, as this machine kind has them, and tclsh w
 
 The clean-clone `.ci/run` of commit 75bbe7c took 22 minutes on 8 cores and 2.02 core-hours of
 CPU (user + sys from /usr/bin/time), inside the 3 core-hours that fit a 2-core machine in CI's
-120 minutes (2.36 for de52fc0, and 2.52 for d71cdfc with other jobs sharing the machine).
+120 minutes (2.36 for de52fc0, and 2.52 for d71cdfc with other jobs sharing the machine). The
+run of d3db1ef, whose post scripts share their file handling, gave the same figures in 22 minutes
+and 2.05 core-hours.
 
 Design notes are in `doc/design.md`, the failures met and their fixes in `doc/failures.md`, and
 the review findings with their tests in `doc/design_review.rst`.
