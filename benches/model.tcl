@@ -138,8 +138,8 @@ proc main {} {
 
     # Compare the UGF at all seven points of model_loop, and take the spectrum
     progress "measure"
-    set transistor_loop [figures [tclsh_run [file join $root tools loop_post.tcl] $transistors]]
-    set model_loop [figures [tclsh_run [file join $root tools loop_post.tcl] $model]]
+    set transistor_loop [figures [tclsh_run [file join $root tools loop_post.tcl] -log [file join $transistors model_loop.log] $transistors]]
+    set model_loop [figures [tclsh_run [file join $root tools loop_post.tcl] -log [file join $model model_va_loop.log] $model]]
     set compare [model_fit::ugf_errors $transistor_loop $model_loop]
     set sfdr [tclsh_run [file join $root tools sfdr.tcl] -fs 1e6 -n 16384 -cycles 163 \
                   -start 20e-6 [file join $model sfdr.dat]]

@@ -24,7 +24,7 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 200 0 0 0 {name=MAP l=0.5u w=20u ng=2 m=1 model=s
 T {MAP, MAN: low Vov,
 ~4 I0 each at balance} 160 160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 480 0 0 1 {name=MAN l=0.5u w=6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 700 -300 0 0 {name=MOP l=0.5u w=200u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 700 -300 0 0 {name=MOP l=0.4u w=200u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {Iq ~27 I0 (200 uA tt).
 L 0.5 um: at 1 um the GP capacitance
 cost 12 deg of phase margin.

@@ -107,7 +107,7 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 4200 200 0 0 {name=MA5 l=10u w=1.5u ng=1 m=1 mode
 T {copy of MR2: I0} 4260 180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 4200 -100 0 0 {name=MA7 l=0.5u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {MAP/4} 4360 -115 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 4200 -220 0 0 {name=MA8 l=0.5u w=6.67u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4200 -220 0 0 {name=MA8 l=0.4u w=6.67u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {MOP/30} 4260 -250 0 0 0.2 0.2 {}
 N 100 -300 580 -300 {lab=VDD}
 N 580 -300 940 -300 {lab=VDD}

@@ -2,7 +2,8 @@
 * bias -> cgm_core (processor and pairs) -> fc_sum (summing) -> ab_out (class AB, Miller);
 * trim_dac injects into fc_sum's top summing nodes DN1/DN2.
 * Wire loads: estimated from the floorplan (core ~150 x 120 um, blocks abutting): 0.2 fF/um
-* of Metal2 over 50-150 um per inter-block net; a drawn cell's nets will drop theirs.
+* of Metal2 over 50-150 um per inter-block net; the drawn core's own routes are in its
+* extraction, so only the share between the blocks stays here.
 * DN2/DP2 (the folding nodes) and CCP/CCN are separate ports: S_cc (in trim_sw) joins them in
 * normal operation (cascoded Miller compensation).
 .subckt cgm_amp VDD VSS IREF VX INP INN OUT DN2 DP2 CCP CCN B0 B1 B2 B3 B4 B5 BB0 BB1 BB2 BB3 BB4 BB5 TM TMB
@@ -12,7 +13,16 @@ xsum VDD VSS DN1 DN2 DP1 DP2 VPS VCPF VCNF VABP VABN GP GN fc_sum
 xout VDD VSS GP GN OUT VABP VABN CCP CCN ab_out
 xdac VDD VSS IREF VX DN1 DN2 B0 B1 B2 B3 B4 B5 BB0 BB1 BB2 BB3 BB4 BB5 TM TMB trim_dac
 * estimated wire loads (Metal2, 0.2 fF/um)
-* none on VB1, VB3, VCN, VCP, DN1, DN2, DP1, DP2: the drawn core carries its own
+* VB1 .. DP2: the routes between the drawn core and bias and fc_sum (100-150 um), which the
+* core's extraction does not hold; they stay here until this level is drawn
+cw_vb1 VB1 VSS 20f
+cw_vb3 VB3 VSS 20f
+cw_vcn VCN VSS 30f
+cw_vcp VCP VSS 30f
+cw_dn1 DN1 VSS 20f
+cw_dn2 DN2 VSS 20f
+cw_dp1 DP1 VSS 20f
+cw_dp2 DP2 VSS 20f
 cw_vcnf VCNF VSS 20f
 cw_vcpf VCPF VSS 20f
 cw_vps VPS VSS 20f

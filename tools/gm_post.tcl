@@ -16,9 +16,11 @@
 # rows lie in it, or when a gm in it is <= 0 (a dead or sign-swapped stage).
 #
 # Use:  tclsh tools/gm_post.tcl                    (signoff: SIGNOFF_DIR, SIGNOFF_VDD)
-#       tclsh tools/gm_post.tcl [-vdd 3.3] FILE    (hand run; -vdd overrides SIGNOFF_VDD)
+#       tclsh tools/gm_post.tcl [-vdd 3.3] [-log LOG] FILE    (hand run; -vdd overrides SIGNOFF_VDD)
+#       LOG defaults to run.log beside FILE (ngspice's log: a fallback operating point fails)
 
 source [file join [file dirname [file normalize [info script]]] wrdata.tcl]
+source [file join [file dirname [file normalize [info script]]] oplog.tcl]
 
 namespace eval ::gm_post {
     variable edge     0.1     ;# window: edge .. VDD - edge (V), from the specification
@@ -99,17 +101,22 @@ proc ::gm_post::main {argv} {
     if {[info exists ::env(SIGNOFF_VDD)]} {
         set vdd $::env(SIGNOFF_VDD)
     }
+    set log ""
     set path ""
     while {[llength $argv] > 0} {
         set argv [lassign $argv a]
         switch -- $a {
+            -log {
+                if {[llength $argv] == 0} {error "-log needs a value"}
+                set argv [lassign $argv log]
+            }
             -vdd {
                 if {[llength $argv] == 0} {error "-vdd needs a value"}
                 set argv [lassign $argv vdd]
             }
             default {
                 if {[string index $a 0] eq "-" || $path ne ""} {
-                    error "usage: tclsh tools/gm_post.tcl \[-vdd VOLTS\] \[FILE\]"
+                    error "usage: tclsh tools/gm_post.tcl \[-vdd VOLTS\] \[-log LOG\] \[FILE\]"
                 }
                 set path $a
             }
@@ -125,7 +132,14 @@ proc ::gm_post::main {argv} {
         }
         set path [file join $::env(SIGNOFF_DIR) gm.dat]
     }
+
     set data [wrdata::load $path 4]
+    # Refuse a sweep whose points took a fallback operating point
+    if {$log eq ""} {
+        set log [file join [file dirname $path] run.log]
+    }
+    oplog::check $log
+
     set fig [figures [dict get $data rows] $vdd]
     # Everything is computed before the first line is printed: a failure prints no figure.
     foreach name {spread_pct sqrt_sum_spread_pct gm_min_us gm_max_us vcm_at_min_v vcm_at_max_v} {

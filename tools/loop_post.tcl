@@ -1,8 +1,10 @@
 # Loop gain and margins over common mode
 #
-# Use:  tclsh tools/loop_post.tcl [DIR]     (DIR defaults to $SIGNOFF_DIR)
+# Use:  tclsh tools/loop_post.tcl [-bode VCM FILE] [-log LOG] [DIR]
+#       DIR defaults to $SIGNOFF_DIR, LOG to DIR/run.log (ngspice's log: a fallback operating point fails)
 
 source [file join [file dirname [file normalize [info script]]] wrdata.tcl]
+source [file join [file dirname [file normalize [info script]]] oplog.tcl]
 
 namespace eval ::loop_post {
     variable pi [expr {acos(-1.0)}]
@@ -230,24 +232,41 @@ proc ::loop_post::write_bode {dir vcm path} {
 }
 
 proc ::loop_post::main {argv} {
+    set usage "usage: tclsh tools/loop_post.tcl \[-bode VCM FILE\] \[-log LOG\] \[DIR\]"
     set bode ""
-    if {[lindex $argv 0] eq "-bode"} {
-        if {[llength $argv] < 3} {
-            error "usage: tclsh tools/loop_post.tcl \[-bode VCM FILE\] \[DIR\]"
+    set log ""
+    set dir ""
+    while {[llength $argv] > 0} {
+        set argv [lassign $argv a]
+        switch -- $a {
+            -bode {
+                if {[llength $argv] < 2} {error $usage}
+                set bode [lrange $argv 0 1]
+                set argv [lrange $argv 2 end]
+            }
+            -log {
+                if {[llength $argv] == 0} {error $usage}
+                set argv [lassign $argv log]
+            }
+            default {
+                if {[string index $a 0] eq "-" || $dir ne ""} {error $usage}
+                set dir $a
+            }
         }
-        set bode [lrange $argv 1 2]
-        set argv [lrange $argv 3 end]
     }
-    if {[llength $argv] > 1 || [string index [lindex $argv 0] 0] eq "-"} {
-        error "usage: tclsh tools/loop_post.tcl \[-bode VCM FILE\] \[DIR\]"
-    }
-    set dir [lindex $argv 0]
     if {$dir eq ""} {
         if {![info exists ::env(SIGNOFF_DIR)] || $::env(SIGNOFF_DIR) eq ""} {
             error "no data folder: SIGNOFF_DIR is not set and no DIR given"
         }
         set dir $::env(SIGNOFF_DIR)
     }
+
+    # Refuse loop gains taken about a fallback operating point
+    if {$log eq ""} {
+        set log [file join $dir run.log]
+    }
+    oplog::check $log
+
     # Everything is computed before the first line is printed: a failure prints no figure.
     set lines [report $dir]
     if {$bode ne ""} {

@@ -25,11 +25,13 @@
 # line and one row a harmonic:
 #     harmonic  frequency_hz  dbc           dbc = 20 log10(|X_k| / |X_1|), 0 for k = 1
 #
-# Use:  tclsh tools/thd_post.tcl [-f0 HZ] [-periods P] [-harmonics H] [-spectrum PATH] [FILE]
-#       defaults 10e3, 2, 9; FILE defaults to $SIGNOFF_DIR/thd.dat.
+# Use:  tclsh tools/thd_post.tcl [-f0 HZ] [-periods P] [-harmonics H] [-spectrum PATH] [-log LOG] [FILE]
+#       defaults 10e3, 2, 9; FILE defaults to $SIGNOFF_DIR/thd.dat, LOG to run.log beside FILE
+#       (ngspice's log: an operating point that took the source-stepping or transient fallback fails).
 
 source [file join [file dirname [file normalize [info script]]] wrdata.tcl]
 source [file join [file dirname [file normalize [info script]]] wave.tcl]
+source [file join [file dirname [file normalize [info script]]] oplog.tcl]
 
 namespace eval ::thd_post {
     variable per_period 4096    ;# grid points a period (see the head of the file)
@@ -171,10 +173,11 @@ proc ::thd_post::main {argv} {
     set periods 2
     set harmonics 9
     set spectrum ""
+    set log ""
     set path ""
     while {[llength $argv] > 0} {
         set argv [lassign $argv a]
-        if {$a in {-f0 -periods -harmonics -spectrum}} {
+        if {$a in {-f0 -periods -harmonics -spectrum -log}} {
             if {[llength $argv] == 0} {error "$a needs a value"}
             set argv [lassign $argv val]
             switch -- $a {
@@ -187,9 +190,10 @@ proc ::thd_post::main {argv} {
                     }
                     set spectrum $val
                 }
+                -log       {set log $val}
             }
         } elseif {[string index $a 0] eq "-" || $path ne ""} {
-            error "usage: tclsh tools/thd_post.tcl \[-f0 HZ\] \[-periods P\] \[-harmonics H\] \[-spectrum PATH\] \[FILE\]"
+            error "usage: tclsh tools/thd_post.tcl \[-f0 HZ\] \[-periods P\] \[-harmonics H\] \[-spectrum PATH\] \[-log LOG\] \[FILE\]"
         } else {
             set path $a
         }
@@ -203,7 +207,14 @@ proc ::thd_post::main {argv} {
         }
         set path [file join $::env(SIGNOFF_DIR) thd.dat]
     }
+
     set rows [dict get [wrdata::load $path 2] rows]
+    # Refuse a trim bisection or a start taken from a fallback operating point
+    if {$log eq ""} {
+        set log [file join [file dirname $path] run.log]
+    }
+    oplog::check $log
+
     set fig [figures [lmap r $rows {lindex $r 0}] [lmap r $rows {lindex $r 1}] \
                  $f0 $periods $harmonics]
     if {$spectrum ne ""} {

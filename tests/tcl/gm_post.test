@@ -13,7 +13,7 @@ file mkdir $tmp
 foreach v {SIGNOFF_DIR SIGNOFF_VDD SIGNOFF_CORNER} {unset -nocomplain env($v)}
 
 # Run the script; -> dict rc, out (stdout), err (stderr), fig (name -> value).
-proc run {args} {
+proc run_bare {args} {
     global script tmp
     set outfile [file join $tmp stdout.txt]
     set errfile [file join $tmp stderr.txt]
@@ -38,6 +38,15 @@ proc run {args} {
         }
     }
     return [dict create rc $rc out $out err $err fig $fig]
+}
+
+# Run with ngspice's clean example log, unless the case names its own log
+set clean_log [file join $root tests cases oplog_clean.log]
+proc run {args} {
+    if {"-log" in $args} {
+        return [run_bare {*}$args]
+    }
+    run_bare -log $::clean_log {*}$args
 }
 
 # A failure: exit 1, a message on stderr matching pat, and no figure on stdout.
@@ -297,6 +306,24 @@ test gm-6.13 {a blank line inside the data (nested sweep blocks)} -body {
 test gm-7.1 {ngspice example: 11.11 % and 31.31 %} -body {
     figs [run -vdd 3.3 [file join $root tests cases gm_example.dat]]
 } -result {spread_pct 11.1111 sqrt_sum_spread_pct 31.3131 gm_min_us 80.0000 gm_max_us 100.0000 vcm_at_min_v 1.6500 vcm_at_max_v 0.1000}
+
+# The ngspice log: beside the sweep unless -log names it; a fallback operating point fails.
+test gm-8.1 {the log beside the sweep is read: clean passes, source stepping fails, none fails} -body {
+    set dir [file join $tmp logcase]
+    file mkdir $dir
+    set path [file join $dir gm.dat]
+    file copy -force [file join $root tests cases gm_example.dat] $path
+    set missing [run_bare -vdd 3.3 $path]
+    file copy -force $clean_log [file join $dir run.log]
+    set good [run_bare -vdd 3.3 $path]
+    file copy -force [file join $root tests cases oplog_source_stepping.log] [file join $dir run.log]
+    set bad [run_bare -vdd 3.3 $path]
+    list [fails $missing {no readable ngspice log}] [expr {[dict get $good rc] == 0 && [dict get $good fig spread_pct] > 0}] [fails $bad {source-stepping fallback}]
+} -result {1 1 1}
+
+test gm-8.2 {-log naming a transient-fallback log fails} -body {
+    fails [run -vdd 3.3 -log [file join $root tests cases oplog_transient.log] [file join $root tests cases gm_example.dat]] {fallback}
+} -result 1
 
 file delete -force $tmp
 cleanupTests

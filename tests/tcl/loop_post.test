@@ -13,7 +13,7 @@ set pi [expr {acos(-1.0)}]
 source [file join $root tools wrdata.tcl]
 
 # Run the script on a folder; -> dict rc, out, err, fig
-proc run {args} {
+proc run_bare {args} {
     global script tmp
     set outfile [file join $tmp stdout.txt]
     set errfile [file join $tmp stderr.txt]
@@ -38,6 +38,15 @@ proc run {args} {
         }
     }
     return [dict create rc $rc out $out err $err fig $fig]
+}
+
+# Run with ngspice's clean example log, unless the case names its own log
+set clean_log [file join $root tests cases oplog_clean.log]
+proc run {args} {
+    if {"-log" in $args} {
+        return [run_bare {*}$args]
+    }
+    run_bare -log $::clean_log {*}$args
 }
 
 # A failure: exit 1, a message matching pat, no figure
@@ -262,6 +271,21 @@ test bode-2 {-bode without its file name fails} -body {
 
 test no-folder {no SIGNOFF_DIR and no folder fails} -body {
     fails [run] {SIGNOFF_DIR}
+} -result 1
+
+# The ngspice log: DIR/run.log unless -log names it; a fallback operating point fails.
+test log-1 {the folder's run.log is read: clean passes, transient fallback fails, none fails} -body {
+    set dir [write_case logcase {{1.65 1e4 {2e3 40e6}}}]
+    set missing [run_bare $dir]
+    file copy -force $clean_log [file join $dir run.log]
+    set good [run_bare $dir]
+    file copy -force [file join $root tests cases oplog_transient.log] [file join $dir run.log]
+    set bad [run_bare $dir]
+    list [fails $missing {no readable ngspice log}] [expr {[fig $good ugf_mhz] > 0}] [fails $bad {fallback}]
+} -result {1 1 1}
+
+test log-2 {-log naming a source-stepping log fails} -body {
+    fails [run -log [file join $root tests cases oplog_source_stepping.log] [write_case logcase2 {{1.65 1e4 {2e3 40e6}}}]] {source-stepping fallback}
 } -result 1
 
 file delete -force $tmp

@@ -14,7 +14,7 @@ foreach v {SIGNOFF_DIR SIGNOFF_VDD SIGNOFF_CORNER} {unset -nocomplain env($v)}
 set pi [expr {acos(-1.0)}]
 
 # Run the script; -> dict rc, out (stdout), err (stderr), fig (name -> value).
-proc run {args} {
+proc run_bare {args} {
     global script tmp
     set outfile [file join $tmp stdout.txt]
     set errfile [file join $tmp stderr.txt]
@@ -39,6 +39,15 @@ proc run {args} {
         }
     }
     return [dict create rc $rc out $out err $err fig $fig]
+}
+
+# Run with ngspice's clean example log, unless the case names its own log
+set clean_log [file join $root tests cases oplog_clean.log]
+proc run {args} {
+    if {"-log" in $args} {
+        return [run_bare {*}$args]
+    }
+    run_bare -log $::clean_log {*}$args
 }
 
 # A failure: exit 1, a message on stderr matching pat, and no figure on stdout.
@@ -405,6 +414,27 @@ test thd-9.7 {-spectrum with no file name} -body {
     set path [write_rec h2.dat $t3 [signal 10e3 {2 -60 0}]]
     list [fails [run $path -spectrum] {needs a value}] \
          [fails [run -spectrum -periods 1 $path] {wants a file name}]
+} -result {1 1}
+
+# The ngspice log: beside the record unless -log names it; a fallback operating point fails.
+test thd-10.1 {the log beside the record is read: clean passes, transient fallback fails} -body {
+    set dir [file join $tmp logcase]
+    file mkdir $dir
+    set path [file join $dir thd.dat]
+    file copy -force [write_rec h2log.dat $t3 [signal 10e3 {2 -60 0}]] $path
+    file copy -force $clean_log [file join $dir run.log]
+    set good [run_bare $path]
+    file copy -force [file join $root tests cases oplog_transient.log] [file join $dir run.log]
+    list [near [fig $good h2_dbc] -60 0.05] [fails [run_bare $path] {fallback}]
+} -result {1 1}
+
+test thd-10.2 {-log naming a source-stepping log fails; no log beside the record fails} -body {
+    set dir [file join $tmp nolog]
+    file mkdir $dir
+    set path [file join $dir thd.dat]
+    file copy -force [write_rec h2nolog.dat $t3 [signal 10e3 {2 -60 0}]] $path
+    list [fails [run -log [file join $root tests cases oplog_source_stepping.log] $path] {source-stepping fallback}] \
+         [fails [run_bare $path] {no readable ngspice log}]
 } -result {1 1}
 
 file delete -force $tmp
