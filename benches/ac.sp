@@ -32,9 +32,6 @@ rfb x fb 1m
 rl out mid 10k
 cl out mid 5p
 vmid mid 0 {vdd/2}
-* Go straight to gmin stepping: the direct Newton iteration fails at every point of this circuit
-* and took a third of the run; the loop gains agree with it to 1e-7 (ff, 3.6 V, -40 C, two points)
-.options noopiter
 .control
 * common-mode points: every other 0.05 V step, and every step in the handovers
 let nstep = floor((vddc - 0.3)/0.05 + 0.5)
