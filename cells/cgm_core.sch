@@ -75,18 +75,20 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 2100 600 0 0 {name=M17b l=2u w=12u ng=2 m=1 model
 T {half 2} 2240 580 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2100 460 0 0 {name=M18b l=1u w=12u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {= M16} 2240 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2500 200 0 0 {name=M19 l=4u w=16u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2800 200 0 1 {name=M20 l=4u w=16u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {n pair 16/4 um, 64 um2: sigma dVt 1.24 mV a pair.
-8/2 um gave THD -64.8 dBc on a sample after trim;
-24/6 um cost 6 deg of phase margin in tail capacitance.} 2440 320 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2500 -200 0 0 {name=M21 l=2u w=28u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2800 -200 0 1 {name=M22 l=2u w=28u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {p pair 28/2 um, 56 um2: sigma dVt 0.85 mV a pair;
-own well, no body effect.
+C {sg13g2_pr/sg13_hv_nmos.sym} 2500 200 0 0 {name=M19 l=8u w=32u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2800 200 0 1 {name=M20 l=8u w=32u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {n pair 32/8 um, 256 um2: sigma dVt 0.62 mV a pair.
+ng=4 as drawn: four 8/8 um units in the quad.
+16/4 um left the THD after trim and the offset
+change over common mode without margin.} 2440 320 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2500 -200 0 0 {name=M21 l=4u w=56u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2800 -200 0 1 {name=M22 l=4u w=56u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {p pair 56/4 um, 224 um2: sigma dVt 0.43 mV a pair;
+ng=4 as drawn: four 14/4 um units in the quad;
+own well on TP, no body effect.
 Pair areas are set by the n-to-p offset difference,
-which the mid-supply trim leaves (kit mismatch
-7 mV um n, 4.5 mV um p)} 2440 -420 0 0 0.2 0.2 {}
+which the mid-supply trim leaves: sigma 0.75 mV
+(kit mismatch 7 mV um n, 4.5 mV um p)} 2440 -440 0 0 0.2 0.2 {}
 N -200 -720 120 -720 {lab=VDD}
 N 120 -720 360 -720 {lab=VDD}
 N 360 -720 520 -720 {lab=VDD}
