@@ -1,7 +1,7 @@
 # cgm_core layout
 
 # Devices of the schematic: type, drain gate source body, finger width and length (um),
-# fingers. Each finger is drawn as its own unit; the pairs are split into four units.
+# fingers. Each finger is drawn as its own unit.
 set devices {
     M1   {p n1   INP VDD  VDD 5.2 10 1}
     M2   {n n2   INP VSS  VSS 1.5 10 1}
@@ -27,10 +27,10 @@ set devices {
     M16  {n r2   VCN r2b  VSS 6   1  2}
     M18a {n TN   VCN t2a  VSS 6   1  2}
     M18b {n TN   VCN t2b  VSS 6   1  2}
-    M19  {n DN1  INN TN   VSS 4   4  4}
-    M20  {n DN2  INP TN   VSS 4   4  4}
-    M21  {p DP1  INN TP   TP  7   2  4}
-    M22  {p DP2  INP TP   TP  7   2  4}
+    M19  {n DN1  INN TN   VSS 8   8  4}
+    M20  {n DN2  INP TN   VSS 8   8  4}
+    M21  {p DP1  INN TP   TP  14  4  4}
+    M22  {p DP2  INP TP   TP  14  4  4}
 }
 
 # Geometry (um)
@@ -125,21 +125,26 @@ proc row_tracks {units dummy_net} {
     return $nets
 }
 
-# Give every net its M4 trunk x: the pairs' nets at mirror positions about x = 0
+# Give every net its M4 trunk columns: the pairs' nets at mirror positions about x = 0, and
+# a trunk on each side for each tail, so that both sides of a pair see the same neighbours
 proc trunk_columns {nets pitch} {
-    set mirrored {{INN INP} {DN1 DN2} {DP1 DP2} {TN TP}}
     set columns [dict create]
     set k 0
-    foreach pair $mirrored {
+    foreach pair {{INN INP} {DN1 DN2} {DP1 DP2}} {
         lassign $pair left right
-        dict set columns $left  [expr {-($k + 0.5) * $pitch}]
-        dict set columns $right [expr {($k + 0.5) * $pitch}]
+        dict set columns $left  [list [expr {-($k + 0.5) * $pitch}]]
+        dict set columns $right [list [expr {($k + 0.5) * $pitch}]]
+        incr k
+    }
+    foreach tail {TP TN} {
+        set x [expr {($k + 0.5) * $pitch}]
+        dict set columns $tail [list [expr {-$x}] $x]
         incr k
     }
     set side -1
     foreach net $nets {
         if {[dict exists $columns $net] || $net in {VDD VSS}} {continue}
-        dict set columns $net [expr {$side * ($k + 0.5) * $pitch}]
+        dict set columns $net [list [expr {$side * ($k + 0.5) * $pitch}]]
         if {$side > 0} {incr k}
         set side [expr {-$side}]
     }
@@ -395,7 +400,6 @@ proc cgm_core_draw {gds} {
     }
     set xmin [expr {$xmin - 2.0}]
     set xmax [expr {$xmax + 2.0}]
-    dict for {net x} $columns {dict set columns $net [list $x]}
     dict set columns VDD [list [expr {$xmin + 0.5}] [expr {$xmax - 0.5}]]
     dict set columns VSS [list [expr {$xmin + 1.3}] [expr {$xmax - 1.3}]]
 

@@ -169,8 +169,20 @@ test mirror-2 {the pairs' trunks lie at mirror positions} {
 
 test mirror-3 {no two trunks share a column} {
     lassign [trunk_columns {INP INN DN1 DN2 DP1 DP2 TN TP n1 n2 n3 n4 r1 r2} 0.8] columns
-    expr {[llength [lsort -unique -real [dict values $columns]]] == [dict size $columns]}
+    set xs [concat {*}[dict values $columns]]
+    expr {[llength [lsort -unique -real $xs]] == [llength $xs]}
 } 1
+
+test mirror-4 {each tail has a trunk on each side, next to its pair's drain trunks} {
+    lassign [trunk_columns {INP INN DN1 DN2 DP1 DP2 TN TP n1 n2} 0.8] columns
+    set result {}
+    foreach net {DP2 TP TN n1} {
+        set xs {}
+        foreach x [dict get $columns $net] {lappend xs [format %.1f $x]}
+        lappend result $xs
+    }
+    set result
+} {2.0 {-2.8 2.8} {-3.6 3.6} -4.4}
 
 test netlist-1 {the script's device table equals the schematic's devices, nets and sizes} {
     set schematic [read_devices $netlist]
@@ -190,13 +202,13 @@ test netlist-1 {the script's device table equals the schematic's devices, nets a
     set diffs
 } {}
 
-test netlist-2 {each device is drawn in its table's unit count: its fingers, or four units for a pair device} {
+test netlist-2 {each device is drawn in its table's unit count, its schematic fingers} {
     set schematic [read_devices $netlist]
     set counts [unit_counts [core_rows]]
     set diffs {}
     dict for {name spec} $schematic {
         set ng [lindex $spec 7]
-        set want [expr {$name in {M19 M20 M21 M22} ? 4 : $ng}]
+        set want $ng
         set drawn [expr {[dict exists $counts $name] ? [dict get $counts $name] : 0}]
         if {$drawn != $want || $drawn != [lindex [dict get $devices $name] 7]} {
             lappend diffs "$name $drawn/$want"
