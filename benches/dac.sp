@@ -12,7 +12,7 @@ xbias vdd 0 iref VB1 VB3 VCN VCP VCNF VCPF VPS VABN VABP VX bias
 vcm cm 0 {vdd/2}
 vdp inp cm {vid/2}
 vdn cm inn {vid/2}
-xcore vdd 0 inp inn VB1 VB3 VCN VCP dn1 dn2 dp1 dp2 cgm_core
+xcore vdd 0 inp inn VB1 VB3 VCN VCP dn1 dn2 dp1 dp2 tp cgm_core
 xsum vdd 0 sn1 sn2 dp1 dp2 VPS VCPF VCNF VABP VABN gp gn fc_sum
 vs1 sn1 dn1 0
 vs2 sn2 dn2 0

@@ -241,7 +241,7 @@ N 2520 -260 2650 -260 {lab=TP}
 N 2650 -260 2780 -260 {lab=TP}
 N 2520 -200 2520 -230 {lab=TP}
 N 2780 -200 2780 -230 {lab=TP}
-C {lab_wire.sym} 2400 -300 0 0 {name=l15 lab=TP}
+C {iopin.sym} 2400 -300 0 0 {name=p13 lab=TP}
 N 1720 430 1720 300 {lab=TN}
 N 2120 430 2120 300 {lab=TN}
 N 1720 300 2120 300 {lab=TN}

@@ -485,7 +485,7 @@ proc cgm_core_draw {gds} {
         dict set spans $a $span
         dict set spans $b $span
     }
-    set ports {VDD VSS INP INN VB1 VB3 VCN VCP DN1 DN2 DP1 DP2}
+    set ports {VDD VSS INP INN VB1 VB3 VCN VCP DN1 DN2 DP1 DP2 TP}
     dict for {net xs} $columns {
         lassign [dict get $spans $net] y0 y1
         foreach x $xs {

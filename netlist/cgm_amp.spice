@@ -7,7 +7,12 @@
 * normal operation (cascoded Miller compensation).
 .subckt cgm_amp VDD VSS IREF VX INP INN OUT DN2 DP2 CCP CCN B0 B1 B2 B3 B4 B5 BB0 BB1 BB2 BB3 BB4 BB5 TM TMB
 xbias VDD VSS IREF VB1 VB3 VCN VCP VCNF VCPF VPS VABN VABP VX bias
-xcore VDD VSS INP INN VB1 VB3 VCN VCP DN1 DN2 DP1 DP2 cgm_core
+xcore VDD VSS INP INN VB1 VB3 VCN VCP DN1 DN2 DP1 DP2 TP cgm_core
+* p pair's n-well (on TP) to the substrate, which the extraction leaves out: the drawn well,
+* 34.62 x 33.74 um (1168.1 um2, 136.72 um), at the kit's NWell-to-substrate junction at zero
+* bias (diodes.lib, isolbox section, ddnwpsub: doutcaparea_mod cj 70.13 aF/um2, cjsw 471.3 aF/um
+* at xd = 0): 1168.1 x 70.13 aF + 136.72 x 471.3 aF = 81.9 fF + 64.4 fF = 146 fF
+cwell_tp TP VSS 146f
 xsum VDD VSS DN1 DN2 DP1 DP2 VPS VCPF VCNF VABP VABN GP GN fc_sum
 xout VDD VSS GP GN OUT VABP VABN CCP CCN ab_out
 xdac VDD VSS IREF VX DN1 DN2 B0 B1 B2 B3 B4 B5 BB0 BB1 BB2 BB3 BB4 BB5 TM TMB trim_dac
