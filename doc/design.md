@@ -29,8 +29,11 @@ mun/mup = 91.5/26.4 = 3.47 at tt (3.4-3.5 at every corner).
   30).
 - Keep-alive devices MK1 and MK2 (tens of nA, gates VB3 and VB1) keep each side of the processor
   conducting when M1 or M2 is off near a rail, so the operating point is well defined there.
-- Pairs: n 16/4 um, p 28/2 um (W/L x 3.47 for equal beta at the n pair's density), Vov ~0.2 V at
-  I0 per device. The n pair's area sets the n-to-p offset difference (THD over mismatch).
+- Pairs: n 32/8 um, p 56/4 um (W/L x 3.47 for equal beta at the n pair's density), Vov ~0.2 V at
+  I0 per device, each drawn as four units (ng=4 in the schematic). Their areas set the n-to-p
+  offset difference that the trim leaves (sigma 0.62 mV n, 0.43 mV p, 0.75 mV together from the
+  kit's mismatch figures). The p pair's well on TP carries 146 fF to the substrate, which
+  cgm_amp adds because the extraction leaves it out.
 - VB1 and VB3 come from quarter-width replicas of M5 and M13 carrying I0, which is the density
   of M5 and M13 at 4 I0.
 
