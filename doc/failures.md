@@ -412,3 +412,30 @@ passives (ss: wcs, ff: bcs).
     -180 deg crossing instead of interpolating to it. Fix: loop_post.tcl interpolates in log f;
     the lowest gain margin at tt went from 12.45 to 13.26 dB on the same simulation, and the
     three-equal-pole test case checks it against its analytic value.
+
+## Input pairs at four times their area (design review R25, R33-R35, P1)
+
+42. **Phase margin 27.08 deg at ff, 3.6 V, -40 C with the pairs at 32/8 um (n) and 56/4 um (p)**
+    (limit 55; gain margin 2.86 dB, limit 10; schematic core, `signoff sim signoff/buffer.toml ac
+    --corner ff --at vdd=3.6 --at temp=-40 --schematic`, worst at Vcm 2.15 V). The old pairs gave
+    58.48 deg and 11.72 dB in the same run. The review's estimate (P1) was about 5 deg from the
+    gate capacitance on INN through S_fb; the loss is about 31 deg and spreads over the whole
+    common-mode range (55.1 deg at Vcm 0.15 V, where the p pair alone conducts, against 68.9).
+    Other crossings with the schematic core: tt 42.65 deg (4.87 dB), ss, 3.0 V, 105 C 54.19 deg
+    (7.06 dB). With the extracted core and the well's capacitance (item 44) ff, 3.6 V, -40 C gives
+    25.42 deg and 2.57 dB. Each pair alone at its new size, the other at its old one (same run,
+    schematic): n pair 40.09 deg, p pair 46.21 deg, so both share the loss. Cause, estimated and
+    not simulated separately: at the same W/L the doubled L quarters each pair's transit
+    frequency, which for the n pair at L 8 um falls to the order of the 30-45 MHz UGF. Not
+    re-compensated in this change; the recovery is open (item P1 of the review asks for it at
+    S_fb and the output pole, which covers only a part of this loss).
+43. **The p pair's drains saw different tail capacitances** (design review R35: DP2-TP 7.16 fF,
+    DP1-TP 6.01 fF). Cause: the one TP trunk ran beside DP2's trunk only (TN's mirror column
+    lies below the p pair). Fix: each tail has a trunk on each side, TP at +-2.8 um and TN at
+    +-3.6 um. Extracted (Magic, capacitance only): DP1-TP 13.49 fF, DP2-TP 13.46 fF, DN1-TN
+    6.64 fF, DN2-TN 6.67 fF.
+44. **The p pair's well had no capacitance in the extracted netlist** (design review R34; the
+    kit's Magic rules leave well capacitance unset). Fix: TP is a port of cgm_core and cgm_amp
+    carries 146 fF from TP to VSS, from the drawn well (1168.1 um2, 136.72 um) and the kit's
+    NWell-to-substrate junction at zero bias. It costs 0.44 deg at ff, 3.6 V, -40 C (schematic
+    core, 27.08 to 26.64 deg).
