@@ -33,6 +33,15 @@ set devices {
     M22  {p DP2  INP TP   TP  14  4  4}
 }
 
+# Neutralization capacitors of the schematic (cap_cmim): top plate, bottom plate, side (um),
+# from the top of the pairs down
+set capacitors {
+    CP1 {INN DP2 16}
+    CP2 {INP DP1 16}
+    CN1 {INN DN2 18}
+    CN2 {INP DN1 18}
+}
+
 # Geometry (um)
 set grid      0.005
 set pitch     0.7   ;# M3 track pitch
@@ -338,6 +347,37 @@ proc draw_row {row ytop} {
         $track_y $vias]
 }
 
+# Draw a MIM capacitor centred on x = 0 below ytop; return the heights where its nets meet their
+# trunks and its bottom edge. The bottom plate (Metal5) drops onto its net's trunk under the
+# plate; the top plate's TopMetal1 tab runs down to a Metal5 strip in the gap below, which drops
+# onto the top net's trunk. The tab goes to the left for a left-hand top net, else to the right.
+proc draw_capacitor {name top bottom side ytop columns gap} {
+    set half [expr {$side / 2.0 + 0.6}]
+    set yc [expr {$ytop - $half}]
+    box values [snap [expr {-$half}]] [snap [expr {$yc - $half}]] [snap [expr {-$half}]] \
+        [snap [expr {$yc - $half}]]
+    magic::gencell sg13g2::cap_cmim $name w $side l $side nx 1 ny 1 doports 0
+
+    # Drop the bottom plate onto its trunk
+    set xb [lindex [dict get $columns $bottom] 0]
+    set bottom_ys {}
+    for {set y [expr {$yc - $side / 2.0 + 1.0}]} {$y <= $yc + $side / 2.0 - 1.0} {set y [expr {$y + 2.0}]} {
+        via via4 $xb $y
+        lappend bottom_ys $y
+    }
+
+    # Run the top plate's tab to a strip in the gap below and drop it onto its trunk
+    set xt [lindex [dict get $columns $top] 0]
+    set sign [expr {$xt < 0 ? -1 : 1}]
+    set xv [expr {$sign * 3.0}]
+    set ys [expr {$yc - $half - $gap / 2.0}]
+    rect m6 [expr {$xv - 0.82}] [expr {$yc - $side / 2.0 + 1.0}] [expr {$xv + 0.82}] [expr {$ys - 0.82}]
+    rect via5 [expr {$xv - 0.31}] [expr {$ys - 0.31}] [expr {$xv + 0.31}] [expr {$ys + 0.31}]
+    rect m5 [expr {$xt - $sign * 0.25}] [expr {$ys - 0.4}] [expr {$xv + $sign * 0.4}] [expr {$ys + 0.4}]
+    via via4 $xt $ys
+    return [list [dict create $bottom $bottom_ys $top [list $ys]] [expr {$yc - $half}]]
+}
+
 # Run M3 tracks of a row to its nets' trunks; return the heights where each net meets its trunk
 proc draw_tracks {placed columns} {
     lassign $placed name group flip ybottom ytop xl xr track_y vias
@@ -356,7 +396,7 @@ proc draw_tracks {placed columns} {
 }
 
 proc cgm_core_draw {gds} {
-    global trunk_pitch tap_gap group_gap
+    global trunk_pitch tap_gap group_gap capacitors
     drc off
     load cgm_core
     box values 0 0 0 0
@@ -470,6 +510,18 @@ proc cgm_core_draw {gds} {
     rect nwell [expr {$xmin - 0.5}] [expr {[lindex $vdd_ties end] - 1.0}] [expr {$xmax + 0.5}] $top
     lassign [dict get $rings tp] x0 y0 x1 y1
     rect nwell [expr {$x0 - 0.8}] [expr {$y0 - 0.8}] [expr {$x1 + 0.8}] [expr {$y1 + 0.8}]
+
+    # Draw the neutralization capacitors in a column over the pairs, each with the gap below it
+    # that holds its top plate's strip
+    foreach part $placed {
+        if {[lindex $part 0] eq "pp1"} {set y [lindex $part 4]}
+    }
+    foreach {name spec} $capacitors {
+        lassign $spec top bottom side
+        lassign [draw_capacitor $name $top $bottom $side $y $columns 4.0] ys ybottom
+        dict for {net heights} $ys {dict lappend reached $net {*}$heights}
+        set y [expr {$ybottom - 4.0}]
+    }
 
     # Run the M4 trunks from the first to the last track of a net, the pairs' nets over equal
     # spans, and label the ports at their tops

@@ -14,6 +14,7 @@ proc read_devices {file} {
     set text [read $f]
     close $f
     foreach line [split $text \n] {
+        if {[regexp -nocase {^x\S+\s+\S+\s+\S+\s+cap_cmim\s} $line]} {continue}
         if {![regexp -nocase {^x(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+sg13_hv_([np])mos\s+(.*)$} \
                 $line - name drain gate source body type params]} {
             if {[regexp -nocase {^x} $line]} {error "read_devices: cannot read '$line'"}
@@ -31,6 +32,24 @@ proc read_devices {file} {
     }
     if {[dict size $devices] == 0} {error "read_devices: no device in $file"}
     return $devices
+}
+
+# Read the schematic's MIM capacitors: name -> top bottom side (square plates only)
+proc read_capacitors {file} {
+    set capacitors [dict create]
+    set f [open $file]
+    set text [read $f]
+    close $f
+    foreach line [split $text \n] {
+        if {![regexp -nocase {^x\S+\s+\S+\s+\S+\s+cap_cmim\s} $line]} {continue}
+        if {![regexp -nocase {^x(\S+)\s+(\S+)\s+(\S+)\s+cap_cmim\s+w=([0-9.]+)u\s+l=([0-9.]+)u} \
+                $line - name top bottom w l]} {
+            error "read_capacitors: cannot read '$line'"
+        }
+        if {$w != $l} {error "read_capacitors: $name is not square"}
+        dict set capacitors $name [list $top $bottom $w]
+    }
+    return $capacitors
 }
 
 # Mean position of each device in a list of units
@@ -216,6 +235,46 @@ test netlist-2 {each device is drawn in its table's unit count, its schematic fi
     }
     set diffs
 } {}
+
+test netlist-5 {the script's capacitor table equals the schematic's MIM capacitors} {
+    set schematic [read_capacitors $netlist]
+    set diffs {}
+    dict for {name spec} $schematic {
+        if {![dict exists $capacitors $name]} {lappend diffs "$name missing"; continue}
+        lassign $spec top bottom side
+        lassign [dict get $capacitors $name] dtop dbottom dside
+        if {[list $top $bottom] ne [list $dtop $dbottom]} {lappend diffs "$name nets"}
+        if {abs($side - $dside) > 1e-6} {lappend diffs "$name size"}
+    }
+    dict for {name spec} $capacitors {
+        if {![dict exists $schematic $name]} {lappend diffs "$name extra"}
+    }
+    list [dict size $schematic] $diffs
+} {4 {}}
+
+test netlist-6 {each capacitor joins a gate to the drain of the pair's other device} {
+    set result {}
+    dict for {name spec} $capacitors {
+        lassign $spec top bottom
+        set own 0
+        set other 0
+        dict for {device table} $devices {
+            lassign $table type drain gate
+            if {$drain ne $bottom} {continue}
+            if {$gate eq $top} {incr own} elseif {$gate in {INN INP}} {incr other}
+        }
+        lappend result $name $own $other
+    }
+    set result
+} {CP1 0 1 CP2 0 1 CN1 0 1 CN2 0 1}
+
+test netlist-7 {a capacitor of unequal sides fails} -setup {
+    set file [makeFile "XC1 INN DN2 cap_cmim w=18u l=16u m=1\n" oblong.spice]
+} -body {
+    read_capacitors $file
+} -cleanup {
+    removeFile oblong.spice
+} -returnCodes error -match glob -result {read_capacitors: C1 is not square}
 
 test netlist-3 {a garbled device line fails} -setup {
     set file [makeFile "XM1 n1 INP VDD VDD sg13_hv_pmos w=5.2u ng=1\n" garbled.spice]
