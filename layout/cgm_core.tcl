@@ -33,13 +33,13 @@ set devices {
     M22  {p DP2  INP TP   TP  14  4  4}
 }
 
-# Neutralization capacitors of the schematic (cap_cmim): top plate, bottom plate, side (um),
-# from the top of the pairs down
+# Neutralization capacitors of the schematic (cap_cmim): top plate, bottom plate, width and
+# length (um); each pair of them is stacked on the centre line of its input pair's quad
 set capacitors {
-    CP1 {INN DP2 16}
-    CP2 {INP DP1 16}
-    CN1 {INN DN2 18}
-    CN2 {INP DN1 18}
+    CP1 {INN DP2 24 10.67}
+    CP2 {INP DP1 24 10.67}
+    CN1 {INN DN2 30 10.8}
+    CN2 {INP DN1 30 10.8}
 }
 
 # Geometry (um)
@@ -347,35 +347,36 @@ proc draw_row {row ytop} {
         $track_y $vias]
 }
 
-# Draw a MIM capacitor centred on x = 0 below ytop; return the heights where its nets meet their
-# trunks and its bottom edge. The bottom plate (Metal5) drops onto its net's trunk under the
-# plate; the top plate's TopMetal1 tab runs down to a Metal5 strip in the gap below, which drops
-# onto the top net's trunk. The tab goes to the left for a left-hand top net, else to the right.
-proc draw_capacitor {name top bottom side ytop columns gap} {
-    set half [expr {$side / 2.0 + 0.6}]
-    set yc [expr {$ytop - $half}]
-    box values [snap [expr {-$half}]] [snap [expr {$yc - $half}]] [snap [expr {-$half}]] \
-        [snap [expr {$yc - $half}]]
-    magic::gencell sg13g2::cap_cmim $name w $side l $side nx 1 ny 1 doports 0
+# Draw a MIM capacitor centred on (0, yc); return the heights where its nets meet their trunks.
+# The bottom plate (Metal5) drops onto its net's trunk under the plate. The top plate's
+# TopMetal1 tab runs to a Metal5 strip at height ys, which drops onto the top net's trunk.
+proc draw_capacitor {name top bottom w l yc ys columns} {
+    set hw [expr {$w / 2.0 + 0.6}]
+    set hl [expr {$l / 2.0 + 0.6}]
+    box values [snap [expr {-$hw}]] [snap [expr {$yc - $hl}]] [snap [expr {-$hw}]] \
+        [snap [expr {$yc - $hl}]]
+    magic::gencell sg13g2::cap_cmim $name w $w l $l nx 1 ny 1 doports 0
 
     # Drop the bottom plate onto its trunk
     set xb [lindex [dict get $columns $bottom] 0]
     set bottom_ys {}
-    for {set y [expr {$yc - $side / 2.0 + 1.0}]} {$y <= $yc + $side / 2.0 - 1.0} {set y [expr {$y + 2.0}]} {
+    set count [expr {int(($l - 2.0) / 2.0) + 1}]
+    for {set i 0} {$i < $count} {incr i} {
+        set y [expr {$yc + ($i - ($count - 1) / 2.0) * 2.0}]
         via via4 $xb $y
         lappend bottom_ys $y
     }
 
-    # Run the top plate's tab to a strip in the gap below and drop it onto its trunk
+    # Run the top plate's tab to the strip and drop the strip onto its trunk
     set xt [lindex [dict get $columns $top] 0]
-    set sign [expr {$xt < 0 ? -1 : 1}]
-    set xv [expr {$sign * 3.0}]
-    set ys [expr {$yc - $half - $gap / 2.0}]
-    rect m6 [expr {$xv - 0.82}] [expr {$yc - $side / 2.0 + 1.0}] [expr {$xv + 0.82}] [expr {$ys - 0.82}]
+    set side [expr {$xt < 0 ? -1 : 1}]
+    set dir [expr {$ys > $yc ? 1 : -1}]
+    set xv [expr {$side * 3.0}]
+    rect m6 [expr {$xv - 0.82}] $yc [expr {$xv + 0.82}] [expr {$ys + $dir * 0.82}]
     rect via5 [expr {$xv - 0.31}] [expr {$ys - 0.31}] [expr {$xv + 0.31}] [expr {$ys + 0.31}]
-    rect m5 [expr {$xt - $sign * 0.25}] [expr {$ys - 0.4}] [expr {$xv + $sign * 0.4}] [expr {$ys + 0.4}]
+    rect m5 [expr {$xt - $side * 0.25}] [expr {$ys - 0.4}] [expr {$xv + $side * 0.4}] [expr {$ys + 0.4}]
     via via4 $xt $ys
-    return [list [dict create $bottom $bottom_ys $top [list $ys]] [expr {$yc - $half}]]
+    return [dict create $bottom $bottom_ys $top [list $ys]]
 }
 
 # Run M3 tracks of a row to its nets' trunks; return the heights where each net meets its trunk
@@ -511,16 +512,20 @@ proc cgm_core_draw {gds} {
     lassign [dict get $rings tp] x0 y0 x1 y1
     rect nwell [expr {$x0 - 0.8}] [expr {$y0 - 0.8}] [expr {$x1 + 0.8}] [expr {$y1 + 0.8}]
 
-    # Draw the neutralization capacitors in a column over the pairs, each with the gap below it
-    # that holds its top plate's strip
-    foreach part $placed {
-        if {[lindex $part 0] eq "pp1"} {set y [lindex $part 4]}
-    }
-    foreach {name spec} $capacitors {
-        lassign $spec top bottom side
-        lassign [draw_capacitor $name $top $bottom $side $y $columns 4.0] ys ybottom
-        dict for {net heights} $ys {dict lappend reached $net {*}$heights}
-        set y [expr {$ybottom - 4.0}]
+    # Draw the neutralization capacitors: each pair of them on the centre line of its quad,
+    # one above and one below the gap that holds both top plates' strips (the gap keeps each
+    # TopMetal1 tab 1.64 um from the other capacitor's top plate)
+    set gap 3.4
+    set bounds [dict create]
+    foreach part $placed {dict set bounds [lindex $part 0] [list [lindex $part 3] [lindex $part 4]]}
+    foreach {first second upper lower} {CP1 CP2 pp1 pp2 CN1 CN2 np1 np2} {
+        set axis [expr {([lindex [dict get $bounds $upper] 0] + [lindex [dict get $bounds $lower] 1]) / 2.0}]
+        foreach name [list $first $second] dir {1 -1} {
+            lassign [dict get $capacitors $name] top bottom w l
+            set yc [expr {$axis + $dir * ($l / 2.0 + 0.6 + $gap / 2.0)}]
+            set ys [draw_capacitor $name $top $bottom $w $l $yc $axis $columns]
+            dict for {net heights} $ys {dict lappend reached $net {*}$heights}
+        }
     }
 
     # Run the M4 trunks from the first to the last track of a net, the pairs' nets over equal

@@ -34,7 +34,7 @@ proc read_devices {file} {
     return $devices
 }
 
-# Read the schematic's MIM capacitors: name -> top bottom side (square plates only)
+# Read the schematic's MIM capacitors: name -> top bottom w l
 proc read_capacitors {file} {
     set capacitors [dict create]
     set f [open $file]
@@ -46,8 +46,7 @@ proc read_capacitors {file} {
                 $line - name top bottom w l]} {
             error "read_capacitors: cannot read '$line'"
         }
-        if {$w != $l} {error "read_capacitors: $name is not square"}
-        dict set capacitors $name [list $top $bottom $w]
+        dict set capacitors $name [list $top $bottom $w $l]
     }
     return $capacitors
 }
@@ -241,10 +240,10 @@ test netlist-5 {the script's capacitor table equals the schematic's MIM capacito
     set diffs {}
     dict for {name spec} $schematic {
         if {![dict exists $capacitors $name]} {lappend diffs "$name missing"; continue}
-        lassign $spec top bottom side
-        lassign [dict get $capacitors $name] dtop dbottom dside
+        lassign $spec top bottom w l
+        lassign [dict get $capacitors $name] dtop dbottom dw dl
         if {[list $top $bottom] ne [list $dtop $dbottom]} {lappend diffs "$name nets"}
-        if {abs($side - $dside) > 1e-6} {lappend diffs "$name size"}
+        if {abs($w - $dw) > 1e-6 || abs($l - $dl) > 1e-6} {lappend diffs "$name size"}
     }
     dict for {name spec} $capacitors {
         if {![dict exists $schematic $name]} {lappend diffs "$name extra"}
@@ -268,13 +267,13 @@ test netlist-6 {each capacitor joins a gate to the drain of the pair's other dev
     set result
 } {CP1 0 1 CP2 0 1 CN1 0 1 CN2 0 1}
 
-test netlist-7 {a capacitor of unequal sides fails} -setup {
-    set file [makeFile "XC1 INN DN2 cap_cmim w=18u l=16u m=1\n" oblong.spice]
+test netlist-7 {a garbled capacitor line fails} -setup {
+    set file [makeFile "XC1 INN DN2 cap_cmim l=16u m=1\n" garbled_cap.spice]
 } -body {
     read_capacitors $file
 } -cleanup {
-    removeFile oblong.spice
-} -returnCodes error -match glob -result {read_capacitors: C1 is not square}
+    removeFile garbled_cap.spice
+} -returnCodes error -match glob -result {read_capacitors: cannot read*}
 
 test netlist-3 {a garbled device line fails} -setup {
     set file [makeFile "XM1 n1 INP VDD VDD sg13_hv_pmos w=5.2u ng=1\n" garbled.spice]
