@@ -326,30 +326,30 @@ N 320 600 320 660 {lab=VB1}
 N 360 570 360 540 {lab=n2}
 N 280 540 360 540 {lab=n2}
 T {neutralization} 3140 -420 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 3200 -200 0 0 {name=CP1 model=cap_cmim w=24u l=10.67u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 3400 -200 0 0 {name=CP2 model=cap_cmim w=24u l=10.67u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 3200 200 0 0 {name=CN1 model=cap_cmim w=30u l=10.8u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 3400 200 0 0 {name=CN2 model=cap_cmim w=30u l=10.8u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3200 -200 0 0 {name=CP1 model=cap_cmim w=16u l=16u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3400 -200 0 0 {name=CP2 model=cap_cmim w=16u l=16u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3200 200 0 0 {name=CN1 model=cap_cmim w=18u l=18u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3400 200 0 0 {name=CN2 model=cap_cmim w=18u l=18u m=1 spiceprefix=X}
 T {Cross-coupled, each from a gate to the opposite drain: they cancel the pair's
 drain-to-gate transcapacitance (cdg 0.28 pF n, 0.25 pF p at ff, -40 C; 0.25 / 0.21 pF
 at ss, 105 C; cgd near zero), whose right-half-plane zero at 75-90 MHz took ~30 deg
 of phase margin at 32/8 and 56/4 um. Sized to 1.5-1.7 cdg: the excess leaves a
 left-half-plane zero that keeps the loop UGF at ss, 3.0 V, 105 C above 10.7 MHz.
-Bottom plates on the drains (folding nodes, low impedance).
-n 324 um2, p 256 um2: oblong so that each pair of them lies over its quad.} 3140 320 0 0 0.2 0.2 {}
-N 3200 -230 3200 -260 {lab=INN}
-C {lab_pin.sym} 3200 -260 3 0 {name=l30 lab=INN}
-N 3200 -170 3200 -140 {lab=DP2}
-C {lab_pin.sym} 3200 -140 1 0 {name=l31 lab=DP2}
-N 3400 -230 3400 -260 {lab=INP}
-C {lab_pin.sym} 3400 -260 3 0 {name=l32 lab=INP}
-N 3400 -170 3400 -140 {lab=DP1}
-C {lab_pin.sym} 3400 -140 1 0 {name=l33 lab=DP1}
-N 3200 170 3200 140 {lab=INN}
-C {lab_pin.sym} 3200 140 3 0 {name=l34 lab=INN}
-N 3200 230 3200 260 {lab=DN2}
-C {lab_pin.sym} 3200 260 1 0 {name=l35 lab=DN2}
-N 3400 170 3400 140 {lab=INP}
-C {lab_pin.sym} 3400 140 3 0 {name=l36 lab=INP}
-N 3400 230 3400 260 {lab=DN1}
-C {lab_pin.sym} 3400 260 1 0 {name=l37 lab=DN1}
+Bottom plates on the inputs: side by side over each quad, each plate then
+covers the same half of every track, so both drains see the same neighbours.} 3140 320 0 0 0.2 0.2 {}
+N 3200 -230 3200 -260 {lab=DP2}
+C {lab_pin.sym} 3200 -260 3 0 {name=l30 lab=DP2}
+N 3200 -170 3200 -140 {lab=INN}
+C {lab_pin.sym} 3200 -140 1 0 {name=l31 lab=INN}
+N 3400 -230 3400 -260 {lab=DP1}
+C {lab_pin.sym} 3400 -260 3 0 {name=l32 lab=DP1}
+N 3400 -170 3400 -140 {lab=INP}
+C {lab_pin.sym} 3400 -140 1 0 {name=l33 lab=INP}
+N 3200 170 3200 140 {lab=DN2}
+C {lab_pin.sym} 3200 140 3 0 {name=l34 lab=DN2}
+N 3200 230 3200 260 {lab=INN}
+C {lab_pin.sym} 3200 260 1 0 {name=l35 lab=INN}
+N 3400 170 3400 140 {lab=DN1}
+C {lab_pin.sym} 3400 140 3 0 {name=l36 lab=DN1}
+N 3400 230 3400 260 {lab=INP}
+C {lab_pin.sym} 3400 260 1 0 {name=l37 lab=INP}

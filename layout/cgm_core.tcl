@@ -34,12 +34,13 @@ set devices {
 }
 
 # Neutralization capacitors of the schematic (cap_cmim): top plate, bottom plate, width and
-# length (um); each pair of them is stacked on the centre line of its input pair's quad
+# length (um); each pair of them lies side by side over its input pair's quad, the one whose
+# bottom plate is INN on the left
 set capacitors {
-    CP1 {INN DP2 24 10.67}
-    CP2 {INP DP1 24 10.67}
-    CN1 {INN DN2 30 10.8}
-    CN2 {INP DN1 30 10.8}
+    CP1 {DP2 INN 16 16}
+    CP2 {DP1 INP 16 16}
+    CN1 {DN2 INN 18 18}
+    CN2 {DN1 INP 18 18}
 }
 
 # Geometry (um)
@@ -347,18 +348,20 @@ proc draw_row {row ytop} {
         $track_y $vias]
 }
 
-# Draw a MIM capacitor centred on (0, yc); return the heights where its nets meet their trunks.
+# Draw a MIM capacitor centred on (xc, yc); return the heights where its nets meet their trunks.
 # The bottom plate (Metal5) drops onto its net's trunk under the plate. The top plate's
-# TopMetal1 tab runs to a Metal5 strip at height ys, which drops onto the top net's trunk.
-proc draw_capacitor {name top bottom w l yc ys columns} {
+# TopMetal1 tab runs out of the plate (up, or down for dir -1) to a Metal5 strip, which runs
+# across to the top net's trunk.
+proc draw_capacitor {name top bottom w l xc yc dir columns} {
     set hw [expr {$w / 2.0 + 0.6}]
     set hl [expr {$l / 2.0 + 0.6}]
-    box values [snap [expr {-$hw}]] [snap [expr {$yc - $hl}]] [snap [expr {-$hw}]] \
+    box values [snap [expr {$xc - $hw}]] [snap [expr {$yc - $hl}]] [snap [expr {$xc - $hw}]] \
         [snap [expr {$yc - $hl}]]
     magic::gencell sg13g2::cap_cmim $name w $w l $l nx 1 ny 1 doports 0
 
     # Drop the bottom plate onto its trunk
     set xb [lindex [dict get $columns $bottom] 0]
+    if {abs($xb - $xc) > $hw - 0.15} {error "draw_capacitor: $name's plate misses the $bottom trunk"}
     set bottom_ys {}
     set count [expr {int(($l - 2.0) / 2.0) + 1}]
     for {set i 0} {$i < $count} {incr i} {
@@ -367,14 +370,13 @@ proc draw_capacitor {name top bottom w l yc ys columns} {
         lappend bottom_ys $y
     }
 
-    # Run the top plate's tab to the strip and drop the strip onto its trunk
+    # Run the top plate's tab out to the strip and the strip across to its trunk
     set xt [lindex [dict get $columns $top] 0]
-    set side [expr {$xt < 0 ? -1 : 1}]
-    set dir [expr {$ys > $yc ? 1 : -1}]
-    set xv [expr {$side * 3.0}]
-    rect m6 [expr {$xv - 0.82}] $yc [expr {$xv + 0.82}] [expr {$ys + $dir * 0.82}]
-    rect via5 [expr {$xv - 0.31}] [expr {$ys - 0.31}] [expr {$xv + 0.31}] [expr {$ys + 0.31}]
-    rect m5 [expr {$xt - $side * 0.25}] [expr {$ys - 0.4}] [expr {$xv + $side * 0.4}] [expr {$ys + 0.4}]
+    set side [expr {$xt < $xc ? -1 : 1}]
+    set ys [expr {$yc + $dir * ($hl + 2.5)}]
+    rect m6 [expr {$xc - 0.82}] $yc [expr {$xc + 0.82}] [expr {$ys + $dir * 0.82}]
+    rect via5 [expr {$xc - 0.31}] [expr {$ys - 0.31}] [expr {$xc + 0.31}] [expr {$ys + 0.31}]
+    rect m5 [expr {$xc - $side * 0.4}] [expr {$ys - 0.4}] [expr {$xt + $side * 0.25}] [expr {$ys + 0.4}]
     via via4 $xt $ys
     return [dict create $bottom $bottom_ys $top [list $ys]]
 }
@@ -512,18 +514,16 @@ proc cgm_core_draw {gds} {
     lassign [dict get $rings tp] x0 y0 x1 y1
     rect nwell [expr {$x0 - 0.8}] [expr {$y0 - 0.8}] [expr {$x1 + 0.8}] [expr {$y1 + 0.8}]
 
-    # Draw the neutralization capacitors: each pair of them on the centre line of its quad,
-    # one above and one below the gap that holds both top plates' strips (the gap keeps each
-    # TopMetal1 tab 1.64 um from the other capacitor's top plate)
-    set gap 3.4
+    # Draw the neutralization capacitors: each pair of them side by side on the centre line of
+    # its quad, 0.5 um apart, the left one with its tab up and the right one with its tab down
     set bounds [dict create]
     foreach part $placed {dict set bounds [lindex $part 0] [list [lindex $part 3] [lindex $part 4]]}
-    foreach {first second upper lower} {CP1 CP2 pp1 pp2 CN1 CN2 np1 np2} {
+    foreach {left right upper lower} {CP1 CP2 pp1 pp2 CN1 CN2 np1 np2} {
         set axis [expr {([lindex [dict get $bounds $upper] 0] + [lindex [dict get $bounds $lower] 1]) / 2.0}]
-        foreach name [list $first $second] dir {1 -1} {
+        foreach name [list $left $right] dir {1 -1} {
             lassign [dict get $capacitors $name] top bottom w l
-            set yc [expr {$axis + $dir * ($l / 2.0 + 0.6 + $gap / 2.0)}]
-            set ys [draw_capacitor $name $top $bottom $w $l $yc $axis $columns]
+            set xc [expr {-$dir * ($w / 2.0 + 0.6 + 0.25)}]
+            set ys [draw_capacitor $name $top $bottom $w $l $xc $axis $dir $columns]
             dict for {net heights} $ys {dict lappend reached $net {*}$heights}
         }
     }

@@ -251,16 +251,18 @@ test netlist-5 {the script's capacitor table equals the schematic's MIM capacito
     list [dict size $schematic] $diffs
 } {4 {}}
 
-test netlist-6 {each capacitor joins a gate to the drain of the pair's other device} {
+test netlist-6 {each capacitor joins an input to the drain of the pair's other device} {
     set result {}
     dict for {name spec} $capacitors {
         lassign $spec top bottom
+        set input [expr {$bottom in {INN INP} ? $bottom : $top}]
+        set drain [expr {$input eq $bottom ? $top : $bottom}]
         set own 0
         set other 0
         dict for {device table} $devices {
-            lassign $table type drain gate
-            if {$drain ne $bottom} {continue}
-            if {$gate eq $top} {incr own} elseif {$gate in {INN INP}} {incr other}
+            lassign $table type ddrain gate
+            if {$ddrain ne $drain} {continue}
+            if {$gate eq $input} {incr own} elseif {$gate in {INN INP}} {incr other}
         }
         lappend result $name $own $other
     }
