@@ -332,8 +332,8 @@ C {sg13g2_pr/cap_cmim.sym} 3200 200 0 0 {name=CN1 model=cap_cmim w=18u l=18u m=1
 C {sg13g2_pr/cap_cmim.sym} 3400 200 0 0 {name=CN2 model=cap_cmim w=18u l=18u m=1 spiceprefix=X}
 T {Cross-coupled, each from a gate to the opposite drain: they cancel the pair's
 drain-to-gate transcapacitance (cdg 0.28 pF n, 0.25 pF p at ff, -40 C; 0.25 / 0.21 pF
-at ss, 105 C; cgd near zero), whose right-half-plane zero at 75-90 MHz took ~30 deg
-of phase margin at 32/8 and 56/4 um. Sized to 1.5-1.7 cdg: the excess leaves a
+at ss, 105 C; cgd near zero), whose right-half-plane zero at 75-145 MHz took ~30 deg
+of phase margin at 32/8 and 56/4 um. Sized to 1.5-2 cdg: the excess leaves a
 left-half-plane zero that keeps the loop UGF at ss, 3.0 V, 105 C above 10.7 MHz.
 Bottom plates on the inputs: side by side over each quad, each plate then
 covers the same half of every track, so both drains see the same neighbours.} 3140 320 0 0 0.2 0.2 {}

@@ -34,6 +34,13 @@ mun/mup = 91.5/26.4 = 3.47 at tt (3.4-3.5 at every corner).
   offset difference that the trim leaves (sigma 0.62 mV n, 0.43 mV p, 0.75 mV together from the
   kit's mismatch figures). The p pair's well on TP carries 146 fF to the substrate, which
   cgm_amp adds because the extraction leaves it out.
+- Neutralization: a cap_cmim from each input to the drain of the pair's other device (INN to DN2
+  and DP2, INP to DN1 and DP1), 18 x 18 um for the n pair and 16 x 16 um for the p pair. They
+  cancel the pairs' drain-to-gate transcapacitance (cdg 0.2-0.3 pF at these lengths), whose
+  right-half-plane zero lay near the UGF, and their excess of 1.5 to 2 times cdg keeps the UGF
+  at 3.0 V, 105 C, ss above 10.7 MHz (doc/failures.md 45). Each pair of them lies side by side
+  over its quad in Metal5 and TopMetal1, with the bottom plates on INN and INP (doc/failures.md
+  46).
 - VB1 and VB3 come from quarter-width replicas of M5 and M13 carrying I0, which is the density
   of M5 and M13 at 4 I0.
 

@@ -428,7 +428,8 @@ passives (ss: wcs, ff: bcs).
     not simulated separately: at the same W/L the doubled L quarters each pair's transit
     frequency, which for the n pair at L 8 um falls to the order of the 30-45 MHz UGF. Not
     re-compensated in this change; the recovery is open (item P1 of the review asks for it at
-    S_fb and the output pole, which covers only a part of this loss).
+    S_fb and the output pole, which covers only a part of this loss). Item 45 measures the cause
+    and recovers the margins.
 43. **The p pair's drains saw different tail capacitances** (design review R35: DP2-TP 7.16 fF,
     DP1-TP 6.01 fF). Cause: the one TP trunk ran beside DP2's trunk only (TN's mirror column
     lies below the p pair). Fix: each tail has a trunk on each side, TP at +-2.8 um and TN at
@@ -439,3 +440,32 @@ passives (ss: wcs, ff: bcs).
     carries 146 fF from TP to VSS, from the drawn well (1168.1 um2, 136.72 um) and the kit's
     NWell-to-substrate junction at zero bias. It costs 0.44 deg at ff, 3.6 V, -40 C (schematic
     core, 27.08 to 26.64 deg).
+45. **The pairs' drain-to-gate transcapacitance put a right-half-plane zero near the UGF** (the
+    cause of item 42). In saturation the drain takes about 0.4 of the channel charge, so the drain
+    current gets a term -s cdg vg (with cgd near zero) that acts like a gate-to-drain capacitor.
+    At the same W/L it grows as L^2, which the review's estimate (gate load on INN only) left out.
+    Measured in an operating point of the hand-run ac deck (ff, 3.6 V, -40 C, schematic core, PSP
+    op values of XM19 and XM21): cdg 0.281 pF and gm 157 uS for the n device at Vcm 2.15 V,
+    0.252 pF and 229 uS for the p device at 0.15 V; at ss, 3.0 V, 105 C 0.245 pF (n) and
+    0.207 pF (p). The zero gm/(2 pi cdg) lies at 75-145 MHz against a 33-45 MHz UGF. Fix:
+    cross-coupled cap_cmim from each input to the other device's drain (INN to DN2 and DP2, INP
+    to DN1 and DP1). Sized to cdg (n 13.6 x 13.6 um, p 12.8 x 12.8 um), the hand-run deck gave 61.7 deg and 20.9 dB at ff, 3.6 V, -40 C but a UGF of
+    10.22 MHz at ss, 3.0 V, 105 C (10.71 MHz without the capacitors, whose right-half-plane zero
+    lifts the loop gain's magnitude). The capacitors are 18 x 18 um (n) and 16 x 16 um (p), 1.5
+    to 2 times cdg (typical MIM), so that the excess leaves a left-half-plane zero. Schematic core,
+    `signoff sim signoff/buffer.toml ac --corner ff --at vdd=3.6 --at temp=-40 --schematic`:
+    80.19 deg, 22.67 dB, UGF 30.54 MHz; `--corner ss --at vdd=3.0 --at temp=105`: UGF 10.94 MHz,
+    101.68 deg, 20.86 dB; `--corner tt`: 93.08 deg, 21.97 dB, UGF 18.62 MHz. The phase margin
+    now exceeds 90 deg over most of the common-mode range: the loop gain's phase at the UGF is
+    set by the left-half-plane zero, not by the Miller pole split.
+46. **The first drawings of the neutralization capacitors unbalanced the tails' capacitances**
+    (extracted, capacitance only). A column of the four from the top of the p pair down gave
+    DP1-TP 16.52 fF against DP2-TP 18.12 fF; stacked in pairs on each quad's centre line they
+    gave DN1-TN 9.66 fF against DN2-TN 8.36 fF. Cause: a plate on one drain reached over rows or
+    rings that the other drain's plate did not (the lower n capacitor's plate, DN1, over the next
+    row's TN track). Fix: each pair of capacitors lies side by side over its quad with the bottom plates
+    (Metal5) on INN and INP, so that each plate covers the same half of every track of the
+    quad. Extracted: DP1-TP 14.42 / DP2-TP 14.37 fF, DN1-TN 7.14 / DN2-TN 7.05 fF, DN1-INN
+    20.43 / DN2-INP 20.45 fF, DN1-INP 5.07 / DN2-INN 5.11 fF, DP1-INN 14.29 / DP2-INP 14.30 fF,
+    DP1-INP 6.36 / DP2-INN 6.27 fF, DN1-DN2 2.12 fF and DP1-DP2 2.09 fF; the drains' totals are
+    42.00 / 41.83 fF (n) and 39.58 / 39.59 fF (p).
