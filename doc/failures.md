@@ -457,7 +457,10 @@ passives (ss: wcs, ff: bcs).
     80.19 deg, 22.67 dB, UGF 30.54 MHz; `--corner ss --at vdd=3.0 --at temp=105`: UGF 10.94 MHz,
     101.68 deg, 20.86 dB; `--corner tt`: 93.08 deg, 21.97 dB, UGF 18.62 MHz. The phase margin
     now exceeds 90 deg over most of the common-mode range: the loop gain's phase at the UGF is
-    set by the left-half-plane zero, not by the Miller pole split.
+    set by the left-half-plane zero, not by the Miller pole split. Extracted core (item 46's
+    drawing, with the well's capacitance), the same commands without `--schematic`: ff, 3.6 V,
+    -40 C 79.25 deg, 21.65 dB, UGF 30.31 MHz; ss, 3.0 V, 105 C UGF 10.83 MHz (at VDD - 0.15 V),
+    100.68 deg, 20.17 dB; tt (`--corner tt`) 92.08 deg, 21.14 dB, UGF 18.46 MHz.
 46. **The first drawings of the neutralization capacitors unbalanced the tails' capacitances**
     (extracted, capacitance only). A column of the four from the top of the p pair down gave
     DP1-TP 16.52 fF against DP2-TP 18.12 fF; stacked in pairs on each quad's centre line they
