@@ -460,7 +460,11 @@ passives (ss: wcs, ff: bcs).
     set by the left-half-plane zero, not by the Miller pole split. Extracted core (item 46's
     drawing, with the well's capacitance), the same commands without `--schematic`: ff, 3.6 V,
     -40 C 79.25 deg, 21.65 dB, UGF 30.31 MHz; ss, 3.0 V, 105 C UGF 10.83 MHz (at VDD - 0.15 V),
-    100.68 deg, 20.17 dB; tt (`--corner tt`) 92.08 deg, 21.14 dB, UGF 18.46 MHz.
+    100.68 deg, 20.17 dB; tt (`--corner tt`) 92.08 deg, 21.14 dB, UGF 18.46 MHz. Settling
+    (`signoff sim signoff/buffer.toml settle --corner tt`, then `--corner ss,ff`, extracted):
+    78.1 ns tt, 96.4 ns ss, 73.9 ns ff, against 47.8, 59.2 and 59.3 ns with the old pairs and no
+    capacitors; how much of the increase comes from the pairs and how much from the capacitors'
+    zero was not separated.
 46. **The first drawings of the neutralization capacitors unbalanced the tails' capacitances**
     (extracted, capacitance only). A column of the four from the top of the p pair down gave
     DP1-TP 16.52 fF against DP2-TP 18.12 fF; stacked in pairs on each quad's centre line they
