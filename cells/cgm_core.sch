@@ -75,18 +75,20 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 2100 600 0 0 {name=M17b l=2u w=12u ng=2 m=1 model
 T {half 2} 2240 580 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2100 460 0 0 {name=M18b l=1u w=12u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {= M16} 2240 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2500 200 0 0 {name=M19 l=4u w=16u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2800 200 0 1 {name=M20 l=4u w=16u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {n pair 16/4 um, 64 um2: sigma dVt 1.24 mV a pair.
-8/2 um gave THD -64.8 dBc on a sample after trim;
-24/6 um cost 6 deg of phase margin in tail capacitance.} 2440 320 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2500 -200 0 0 {name=M21 l=2u w=28u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2800 -200 0 1 {name=M22 l=2u w=28u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {p pair 28/2 um, 56 um2: sigma dVt 0.85 mV a pair;
-own well, no body effect.
+C {sg13g2_pr/sg13_hv_nmos.sym} 2500 200 0 0 {name=M19 l=8u w=32u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2800 200 0 1 {name=M20 l=8u w=32u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {n pair 32/8 um, 256 um2: sigma dVt 0.62 mV a pair.
+ng=4 as drawn: four 8/8 um units in the quad.
+16/4 um left the THD after trim and the offset
+change over common mode without margin.} 2440 320 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2500 -200 0 0 {name=M21 l=4u w=56u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2800 -200 0 1 {name=M22 l=4u w=56u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {p pair 56/4 um, 224 um2: sigma dVt 0.43 mV a pair;
+ng=4 as drawn: four 14/4 um units in the quad;
+own well on TP, no body effect.
 Pair areas are set by the n-to-p offset difference,
-which the mid-supply trim leaves (kit mismatch
-7 mV um n, 4.5 mV um p)} 2440 -420 0 0 0.2 0.2 {}
+which the mid-supply trim leaves: sigma 0.75 mV
+(kit mismatch 7 mV um n, 4.5 mV um p)} 2440 -440 0 0 0.2 0.2 {}
 N -200 -720 120 -720 {lab=VDD}
 N 120 -720 360 -720 {lab=VDD}
 N 360 -720 520 -720 {lab=VDD}
@@ -239,7 +241,7 @@ N 2520 -260 2650 -260 {lab=TP}
 N 2650 -260 2780 -260 {lab=TP}
 N 2520 -200 2520 -230 {lab=TP}
 N 2780 -200 2780 -230 {lab=TP}
-C {lab_wire.sym} 2400 -300 0 0 {name=l15 lab=TP}
+C {iopin.sym} 2400 -300 0 0 {name=p13 lab=TP}
 N 1720 430 1720 300 {lab=TN}
 N 2120 430 2120 300 {lab=TN}
 N 1720 300 2120 300 {lab=TN}
@@ -323,3 +325,31 @@ N 360 600 360 630 {lab=VSS}
 N 320 600 320 660 {lab=VB1}
 N 360 570 360 540 {lab=n2}
 N 280 540 360 540 {lab=n2}
+T {neutralization} 3140 -420 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cmim.sym} 3200 -200 0 0 {name=CP1 model=cap_cmim w=16u l=16u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3400 -200 0 0 {name=CP2 model=cap_cmim w=16u l=16u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3200 200 0 0 {name=CN1 model=cap_cmim w=18u l=18u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3400 200 0 0 {name=CN2 model=cap_cmim w=18u l=18u m=1 spiceprefix=X}
+T {Cross-coupled, each from a gate to the opposite drain: they cancel the pair's
+drain-to-gate transcapacitance (cdg 0.28 pF n, 0.25 pF p at ff, -40 C; 0.25 / 0.21 pF
+at ss, 105 C; cgd near zero), whose right-half-plane zero at 75-145 MHz took ~30 deg
+of phase margin at 32/8 and 56/4 um. Sized to 1.5-2 cdg: the excess leaves a
+left-half-plane zero that keeps the loop UGF at ss, 3.0 V, 105 C above 10.7 MHz.
+Bottom plates on the inputs: side by side over each quad, each plate then
+covers the same half of every track, so both drains see the same neighbours.} 3140 320 0 0 0.2 0.2 {}
+N 3200 -230 3200 -260 {lab=DP2}
+C {lab_pin.sym} 3200 -260 3 0 {name=l30 lab=DP2}
+N 3200 -170 3200 -140 {lab=INN}
+C {lab_pin.sym} 3200 -140 1 0 {name=l31 lab=INN}
+N 3400 -230 3400 -260 {lab=DP1}
+C {lab_pin.sym} 3400 -260 3 0 {name=l32 lab=DP1}
+N 3400 -170 3400 -140 {lab=INP}
+C {lab_pin.sym} 3400 -140 1 0 {name=l33 lab=INP}
+N 3200 170 3200 140 {lab=DN2}
+C {lab_pin.sym} 3200 140 3 0 {name=l34 lab=DN2}
+N 3200 230 3200 260 {lab=INN}
+C {lab_pin.sym} 3200 260 1 0 {name=l35 lab=INN}
+N 3400 170 3400 140 {lab=DN1}
+C {lab_pin.sym} 3400 140 3 0 {name=l36 lab=DN1}
+N 3400 230 3400 260 {lab=INP}
+C {lab_pin.sym} 3400 260 1 0 {name=l37 lab=INP}

@@ -1,7 +1,7 @@
 # cgm_core layout
 
 # Devices of the schematic: type, drain gate source body, finger width and length (um),
-# fingers. Each finger is drawn as its own unit; the pairs are split into four units.
+# fingers. Each finger is drawn as its own unit.
 set devices {
     M1   {p n1   INP VDD  VDD 5.2 10 1}
     M2   {n n2   INP VSS  VSS 1.5 10 1}
@@ -27,10 +27,20 @@ set devices {
     M16  {n r2   VCN r2b  VSS 6   1  2}
     M18a {n TN   VCN t2a  VSS 6   1  2}
     M18b {n TN   VCN t2b  VSS 6   1  2}
-    M19  {n DN1  INN TN   VSS 4   4  4}
-    M20  {n DN2  INP TN   VSS 4   4  4}
-    M21  {p DP1  INN TP   TP  7   2  4}
-    M22  {p DP2  INP TP   TP  7   2  4}
+    M19  {n DN1  INN TN   VSS 8   8  4}
+    M20  {n DN2  INP TN   VSS 8   8  4}
+    M21  {p DP1  INN TP   TP  14  4  4}
+    M22  {p DP2  INP TP   TP  14  4  4}
+}
+
+# Neutralization capacitors of the schematic (cap_cmim): top plate, bottom plate, width and
+# length (um); each pair of them lies side by side over its input pair's quad, the one whose
+# bottom plate is INN on the left
+set capacitors {
+    CP1 {DP2 INN 16 16}
+    CP2 {DP1 INP 16 16}
+    CN1 {DN2 INN 18 18}
+    CN2 {DN1 INP 18 18}
 }
 
 # Geometry (um)
@@ -125,21 +135,26 @@ proc row_tracks {units dummy_net} {
     return $nets
 }
 
-# Give every net its M4 trunk x: the pairs' nets at mirror positions about x = 0
+# Give every net its M4 trunk columns: the pairs' nets at mirror positions about x = 0, and
+# a trunk on each side for each tail, so that both sides of a pair see the same neighbours
 proc trunk_columns {nets pitch} {
-    set mirrored {{INN INP} {DN1 DN2} {DP1 DP2} {TN TP}}
     set columns [dict create]
     set k 0
-    foreach pair $mirrored {
+    foreach pair {{INN INP} {DN1 DN2} {DP1 DP2}} {
         lassign $pair left right
-        dict set columns $left  [expr {-($k + 0.5) * $pitch}]
-        dict set columns $right [expr {($k + 0.5) * $pitch}]
+        dict set columns $left  [list [expr {-($k + 0.5) * $pitch}]]
+        dict set columns $right [list [expr {($k + 0.5) * $pitch}]]
+        incr k
+    }
+    foreach tail {TP TN} {
+        set x [expr {($k + 0.5) * $pitch}]
+        dict set columns $tail [list [expr {-$x}] $x]
         incr k
     }
     set side -1
     foreach net $nets {
         if {[dict exists $columns $net] || $net in {VDD VSS}} {continue}
-        dict set columns $net [expr {$side * ($k + 0.5) * $pitch}]
+        dict set columns $net [list [expr {$side * ($k + 0.5) * $pitch}]]
         if {$side > 0} {incr k}
         set side [expr {-$side}]
     }
@@ -333,6 +348,39 @@ proc draw_row {row ytop} {
         $track_y $vias]
 }
 
+# Draw a MIM capacitor centred on (xc, yc); return the heights where its nets meet their trunks.
+# The bottom plate (Metal5) drops onto its net's trunk under the plate. The top plate's
+# TopMetal1 tab runs out of the plate (up, or down for dir -1) to a Metal5 strip, which runs
+# across to the top net's trunk.
+proc draw_capacitor {name top bottom w l xc yc dir columns} {
+    set hw [expr {$w / 2.0 + 0.6}]
+    set hl [expr {$l / 2.0 + 0.6}]
+    box values [snap [expr {$xc - $hw}]] [snap [expr {$yc - $hl}]] [snap [expr {$xc - $hw}]] \
+        [snap [expr {$yc - $hl}]]
+    magic::gencell sg13g2::cap_cmim $name w $w l $l nx 1 ny 1 doports 0
+
+    # Drop the bottom plate onto its trunk
+    set xb [lindex [dict get $columns $bottom] 0]
+    if {abs($xb - $xc) > $hw - 0.15} {error "draw_capacitor: $name's plate misses the $bottom trunk"}
+    set bottom_ys {}
+    set count [expr {int(($l - 2.0) / 2.0) + 1}]
+    for {set i 0} {$i < $count} {incr i} {
+        set y [expr {$yc + ($i - ($count - 1) / 2.0) * 2.0}]
+        via via4 $xb $y
+        lappend bottom_ys $y
+    }
+
+    # Run the top plate's tab out to the strip and the strip across to its trunk
+    set xt [lindex [dict get $columns $top] 0]
+    set side [expr {$xt < $xc ? -1 : 1}]
+    set ys [expr {$yc + $dir * ($hl + 2.5)}]
+    rect m6 [expr {$xc - 0.82}] $yc [expr {$xc + 0.82}] [expr {$ys + $dir * 0.82}]
+    rect via5 [expr {$xc - 0.31}] [expr {$ys - 0.31}] [expr {$xc + 0.31}] [expr {$ys + 0.31}]
+    rect m5 [expr {$xc - $side * 0.4}] [expr {$ys - 0.4}] [expr {$xt + $side * 0.25}] [expr {$ys + 0.4}]
+    via via4 $xt $ys
+    return [dict create $bottom $bottom_ys $top [list $ys]]
+}
+
 # Run M3 tracks of a row to its nets' trunks; return the heights where each net meets its trunk
 proc draw_tracks {placed columns} {
     lassign $placed name group flip ybottom ytop xl xr track_y vias
@@ -351,7 +399,7 @@ proc draw_tracks {placed columns} {
 }
 
 proc cgm_core_draw {gds} {
-    global trunk_pitch tap_gap group_gap
+    global trunk_pitch tap_gap group_gap capacitors
     drc off
     load cgm_core
     box values 0 0 0 0
@@ -395,7 +443,6 @@ proc cgm_core_draw {gds} {
     }
     set xmin [expr {$xmin - 2.0}]
     set xmax [expr {$xmax + 2.0}]
-    dict for {net x} $columns {dict set columns $net [list $x]}
     dict set columns VDD [list [expr {$xmin + 0.5}] [expr {$xmax - 0.5}]]
     dict set columns VSS [list [expr {$xmin + 1.3}] [expr {$xmax - 1.3}]]
 
@@ -467,6 +514,20 @@ proc cgm_core_draw {gds} {
     lassign [dict get $rings tp] x0 y0 x1 y1
     rect nwell [expr {$x0 - 0.8}] [expr {$y0 - 0.8}] [expr {$x1 + 0.8}] [expr {$y1 + 0.8}]
 
+    # Draw the neutralization capacitors: each pair of them side by side on the centre line of
+    # its quad, 0.5 um apart, the left one with its tab up and the right one with its tab down
+    set bounds [dict create]
+    foreach part $placed {dict set bounds [lindex $part 0] [list [lindex $part 3] [lindex $part 4]]}
+    foreach {left right upper lower} {CP1 CP2 pp1 pp2 CN1 CN2 np1 np2} {
+        set axis [expr {([lindex [dict get $bounds $upper] 0] + [lindex [dict get $bounds $lower] 1]) / 2.0}]
+        foreach name [list $left $right] dir {1 -1} {
+            lassign [dict get $capacitors $name] top bottom w l
+            set xc [expr {-$dir * ($w / 2.0 + 0.6 + 0.25)}]
+            set ys [draw_capacitor $name $top $bottom $w $l $xc $axis $dir $columns]
+            dict for {net heights} $ys {dict lappend reached $net {*}$heights}
+        }
+    }
+
     # Run the M4 trunks from the first to the last track of a net, the pairs' nets over equal
     # spans, and label the ports at their tops
     set spans [dict create]
@@ -481,7 +542,7 @@ proc cgm_core_draw {gds} {
         dict set spans $a $span
         dict set spans $b $span
     }
-    set ports {VDD VSS INP INN VB1 VB3 VCN VCP DN1 DN2 DP1 DP2}
+    set ports {VDD VSS INP INN VB1 VB3 VCN VCP DN1 DN2 DP1 DP2 TP}
     dict for {net xs} $columns {
         lassign [dict get $spans $net] y0 y1
         foreach x $xs {

@@ -14,6 +14,7 @@ proc read_devices {file} {
     set text [read $f]
     close $f
     foreach line [split $text \n] {
+        if {[regexp -nocase {^x\S+\s+\S+\s+\S+\s+cap_cmim\s} $line]} {continue}
         if {![regexp -nocase {^x(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+sg13_hv_([np])mos\s+(.*)$} \
                 $line - name drain gate source body type params]} {
             if {[regexp -nocase {^x} $line]} {error "read_devices: cannot read '$line'"}
@@ -31,6 +32,23 @@ proc read_devices {file} {
     }
     if {[dict size $devices] == 0} {error "read_devices: no device in $file"}
     return $devices
+}
+
+# Read the schematic's MIM capacitors: name -> top bottom w l
+proc read_capacitors {file} {
+    set capacitors [dict create]
+    set f [open $file]
+    set text [read $f]
+    close $f
+    foreach line [split $text \n] {
+        if {![regexp -nocase {^x\S+\s+\S+\s+\S+\s+cap_cmim\s} $line]} {continue}
+        if {![regexp -nocase {^x(\S+)\s+(\S+)\s+(\S+)\s+cap_cmim\s+w=([0-9.]+)u\s+l=([0-9.]+)u} \
+                $line - name top bottom w l]} {
+            error "read_capacitors: cannot read '$line'"
+        }
+        dict set capacitors $name [list $top $bottom $w $l]
+    }
+    return $capacitors
 }
 
 # Mean position of each device in a list of units
@@ -169,8 +187,20 @@ test mirror-2 {the pairs' trunks lie at mirror positions} {
 
 test mirror-3 {no two trunks share a column} {
     lassign [trunk_columns {INP INN DN1 DN2 DP1 DP2 TN TP n1 n2 n3 n4 r1 r2} 0.8] columns
-    expr {[llength [lsort -unique -real [dict values $columns]]] == [dict size $columns]}
+    set xs [concat {*}[dict values $columns]]
+    expr {[llength [lsort -unique -real $xs]] == [llength $xs]}
 } 1
+
+test mirror-4 {each tail has a trunk on each side, next to its pair's drain trunks} {
+    lassign [trunk_columns {INP INN DN1 DN2 DP1 DP2 TN TP n1 n2} 0.8] columns
+    set result {}
+    foreach net {DP2 TP TN n1} {
+        set xs {}
+        foreach x [dict get $columns $net] {lappend xs [format %.1f $x]}
+        lappend result $xs
+    }
+    set result
+} {2.0 {-2.8 2.8} {-3.6 3.6} -4.4}
 
 test netlist-1 {the script's device table equals the schematic's devices, nets and sizes} {
     set schematic [read_devices $netlist]
@@ -190,13 +220,13 @@ test netlist-1 {the script's device table equals the schematic's devices, nets a
     set diffs
 } {}
 
-test netlist-2 {each device is drawn in its table's unit count: its fingers, or four units for a pair device} {
+test netlist-2 {each device is drawn in its table's unit count, its schematic fingers} {
     set schematic [read_devices $netlist]
     set counts [unit_counts [core_rows]]
     set diffs {}
     dict for {name spec} $schematic {
         set ng [lindex $spec 7]
-        set want [expr {$name in {M19 M20 M21 M22} ? 4 : $ng}]
+        set want $ng
         set drawn [expr {[dict exists $counts $name] ? [dict get $counts $name] : 0}]
         if {$drawn != $want || $drawn != [lindex [dict get $devices $name] 7]} {
             lappend diffs "$name $drawn/$want"
@@ -204,6 +234,48 @@ test netlist-2 {each device is drawn in its table's unit count: its fingers, or 
     }
     set diffs
 } {}
+
+test netlist-5 {the script's capacitor table equals the schematic's MIM capacitors} {
+    set schematic [read_capacitors $netlist]
+    set diffs {}
+    dict for {name spec} $schematic {
+        if {![dict exists $capacitors $name]} {lappend diffs "$name missing"; continue}
+        lassign $spec top bottom w l
+        lassign [dict get $capacitors $name] dtop dbottom dw dl
+        if {[list $top $bottom] ne [list $dtop $dbottom]} {lappend diffs "$name nets"}
+        if {abs($w - $dw) > 1e-6 || abs($l - $dl) > 1e-6} {lappend diffs "$name size"}
+    }
+    dict for {name spec} $capacitors {
+        if {![dict exists $schematic $name]} {lappend diffs "$name extra"}
+    }
+    list [dict size $schematic] $diffs
+} {4 {}}
+
+test netlist-6 {each capacitor joins an input to the drain of the pair's other device} {
+    set result {}
+    dict for {name spec} $capacitors {
+        lassign $spec top bottom
+        set input [expr {$bottom in {INN INP} ? $bottom : $top}]
+        set drain [expr {$input eq $bottom ? $top : $bottom}]
+        set own 0
+        set other 0
+        dict for {device table} $devices {
+            lassign $table type ddrain gate
+            if {$ddrain ne $drain} {continue}
+            if {$gate eq $input} {incr own} elseif {$gate in {INN INP}} {incr other}
+        }
+        lappend result $name $own $other
+    }
+    set result
+} {CP1 0 1 CP2 0 1 CN1 0 1 CN2 0 1}
+
+test netlist-7 {a garbled capacitor line fails} -setup {
+    set file [makeFile "XC1 INN DN2 cap_cmim l=16u m=1\n" garbled_cap.spice]
+} -body {
+    read_capacitors $file
+} -cleanup {
+    removeFile garbled_cap.spice
+} -returnCodes error -match glob -result {read_capacitors: cannot read*}
 
 test netlist-3 {a garbled device line fails} -setup {
     set file [makeFile "XM1 n1 INP VDD VDD sg13_hv_pmos w=5.2u ng=1\n" garbled.spice]
