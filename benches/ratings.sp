@@ -38,10 +38,10 @@ cl out mid 5p
 vmid mid vss {vdd/2}
 
 .control
-save v(vdd) v(vss) v(in) v(out) v(xdut.inp) v(xdut.inn) v(xdut.ccp) v(xdut.dn2) v(xdut.ccn) v(xdut.dp2) v(xdut.tm) v(xdut.tmb) v(xdut.tdb) v(xdut.xsw.d) v(xdut.xsw.nf) v(xdut.xsw.e) v(xdut.xsw.pf) v(xdut.xsw.y) v(xdut.xsw.yb) v(xdut.xsw.nc) v(xdut.xsw.f) v(xdut.xsw.pc) v(xdut.xsw.vmid) v(xdut.xsw.rt) v(xdut.xsw.r1) v(xdut.xsw.r2) v(xdut.xsw.r3) v(xdut.xsw.r5) v(xdut.xsw.r6) v(xdut.xsw.r7)
+save v(vdd) v(vss) v(in) v(out) v(xdut.inp) v(xdut.inn) v(xdut.ccp) v(xdut.dn2) v(xdut.ccn) v(xdut.dp2) v(xdut.tm) v(xdut.tmb) v(xdut.tdb) v(xdut.xsw.d) v(xdut.xsw.nf) v(xdut.xsw.e) v(xdut.xsw.pf) v(xdut.xsw.y) v(xdut.xsw.yb) v(xdut.xsw.nc) v(xdut.xsw.f) v(xdut.xsw.pc) v(xdut.xsw.vmid) v(xdut.xsw.rt) v(xdut.xsw.r1) v(xdut.xsw.r2) v(xdut.xsw.r3) v(xdut.xsw.r5) v(xdut.xsw.r6) v(xdut.xsw.r7) v(xdut.xsw.ncb) v(xdut.xsw.ncd) v(xdut.xsw.k) v(xdut.xsw.pkn) v(xdut.xsw.pkp)
 tran 5n 4.6u 0 10n
 set wr_singlescale
 set wr_vecnames
-wrdata ratings.dat v(vdd) v(vss) v(in) v(out) v(xdut.inp) v(xdut.inn) v(xdut.ccp) v(xdut.dn2) v(xdut.ccn) v(xdut.dp2) v(xdut.tm) v(xdut.tmb) v(xdut.tdb) v(xdut.xsw.d) v(xdut.xsw.nf) v(xdut.xsw.e) v(xdut.xsw.pf) v(xdut.xsw.y) v(xdut.xsw.yb) v(xdut.xsw.nc) v(xdut.xsw.f) v(xdut.xsw.pc) v(xdut.xsw.vmid) v(xdut.xsw.rt) v(xdut.xsw.r1) v(xdut.xsw.r2) v(xdut.xsw.r3) v(xdut.xsw.r5) v(xdut.xsw.r6) v(xdut.xsw.r7)
+wrdata ratings.dat v(vdd) v(vss) v(in) v(out) v(xdut.inp) v(xdut.inn) v(xdut.ccp) v(xdut.dn2) v(xdut.ccn) v(xdut.dp2) v(xdut.tm) v(xdut.tmb) v(xdut.tdb) v(xdut.xsw.d) v(xdut.xsw.nf) v(xdut.xsw.e) v(xdut.xsw.pf) v(xdut.xsw.y) v(xdut.xsw.yb) v(xdut.xsw.nc) v(xdut.xsw.f) v(xdut.xsw.pc) v(xdut.xsw.vmid) v(xdut.xsw.rt) v(xdut.xsw.r1) v(xdut.xsw.r2) v(xdut.xsw.r3) v(xdut.xsw.r5) v(xdut.xsw.r6) v(xdut.xsw.r7) v(xdut.xsw.ncb) v(xdut.xsw.ncd) v(xdut.xsw.k) v(xdut.xsw.pkn) v(xdut.xsw.pkp)
 .endc
 .end

@@ -3,9 +3,12 @@ trim_sw bench: Ron of each switch over its signal range, off leakage, VMID and d
 * x1 normal follower (TM=TD=0): S_in, S_fb, S_cc1, S_cc2 closed; the A sides are swept 0..VDD
 *    and 1 uA is drawn from each B side: Ron = (V(A)-V(B))/1 uA.
 * x2 trim, decide (TM=TD=1): S_mid_p/n closed, 100 nA drawn from INP and INN for their Ron;
-*    S_in, S_fb, S_cc open with their A sides swept 0..VDD against INP/INN at VMID and CCB at VDD-A:
-*    off leakage is the largest current of the A-side ammeters.
+*    S_in, S_fb open with their A sides swept 0..VDD against INP/INN at VMID, S_cc open with its
+*    B sides (DN2, DP2) swept 0..VDD against its A sides, which the parks hold at the rails while
+*    10 uA is drawn from each: off leakage is the largest current of the swept sides' ammeters,
+*    park Ron the drop at the A sides over 10 uA.
 * x3 trim (TM=1), pins at VDD/2: VMID and divider current.  x4 normal (TM=0): divider current off.
+* x6 normal: each S_cc with both sides swept 0..VDD; the ammeters read the off parks' leakage.
 * x5 decision drive: TDB falls at 1 us and rises at 2 us (2 ns edges through 1 kOhm); the skew
 *    between the n and p gate drives of S_fb (NF, PF) and of S_cc (NC, PC) at mid-rail, worst of
 *    both edges, and the delay of S_cc after S_fb on opening and on closing.
@@ -13,7 +16,7 @@ trim_sw bench: Ron of each switch over its signal range, off leakage, VMID and d
 * two bench ramps 1 ns apart must read a skew of 1 ns within 2 % in either order, else no
 * figure is printed (the run then fails for its missing figures).
 .param vdd=3.3 vddl=1.2
-.param itest=1u imid=100n
+.param itest=1u imid=100n ipark=10u
 .csparam vddc={vdd}
 .include build/netlists/trim_sw.spice
 
@@ -38,14 +41,20 @@ i1c2  b1c2 0 {itest}
 * x2: trim and decide, Ron of S_mid, off leakage (one ammeter per A pin)
 vamin sig a2in 0
 vamfb sig a2fb 0
-vamc1 sig a2c1 0
-vamc2 sig a2c2 0
-x2    vdd vss a2in a2fb b2p b2n a2c1 rev a2c2 rev hi lo lo trim_sw
+vamc1 sig b2c1 0
+vamc2 sig b2c2 0
+x2    vdd vss a2in a2fb b2p b2n p2c1 b2c1 p2c2 b2c2 hi lo lo trim_sw
 i2p   b2p 0 {imid}
 i2n   b2n 0 {imid}
+i2c1  p2c1 0 {ipark}
+i2c2  vdd p2c2 {ipark}
 * x3: trim, unloaded; x4: normal
 x3    vdd3 vss half half b3p b3n half half half half hi lo hi trim_sw
 x4    vdd4 vss half half half half half half half half lo hi hi trim_sw
+* x6: normal, park leakage
+vam6a sig a6c1 0
+vam6b sig a6c2 0
+x6    vdd vss half half half half a6c1 a6c1 a6c2 a6c2 lo hi hi trim_sw
 * x5: decision drive, pins at VDD/2
 vtdb  tdbs 0 pwl(0 {vdd} 1u {vdd} 1.002u 0 2u 0 2.002u {vdd})
 rtdb  tdbs tdb5 1k
@@ -58,7 +67,7 @@ rref  sig bref 1k
 iref  bref 0 {itest}
 
 .control
-save v(x5.nf) v(x5.pf) v(x5.nc) v(x5.pc) v(ska) v(skb) v(vdd) v(sig) v(a1) v(b1in) v(b1fb) v(b1c1) v(b1c2) v(b2p) v(b2n) v(x2.vmid) v(x3.vmid) v(bref) i(vamin) i(vamfb) i(vamc1) i(vamc2) i(vvdd3) i(vvdd4)
+save v(x5.nf) v(x5.pf) v(x5.nc) v(x5.pc) v(ska) v(skb) v(vdd) v(sig) v(a1) v(b1in) v(b1fb) v(b1c1) v(b1c2) v(b2p) v(b2n) v(x2.vmid) v(x3.vmid) v(bref) v(p2c1) v(p2c2) i(vam6a) i(vam6b) i(vamin) i(vamfb) i(vamc1) i(vamc2) i(vvdd3) i(vvdd4)
 
 * decision drive timing
 let half_v = vddc/2
@@ -108,6 +117,11 @@ let vmid = v(x3.vmid)
 let idt = -i(vvdd3)*1e6
 let ido = -i(vvdd4)*1e9
 set f_mid = "$&rmid"
+let ron_pk = (v(vdd) - v(p2c1))/10e-6
+if v(p2c2)/10e-6 > ron_pk
+  let ron_pk = v(p2c2)/10e-6
+end
+set f_park = "$&ron_pk"
 set f_vmid = "$&vmid"
 set f_idt = "$&idt"
 set f_ido = "$&ido"
@@ -134,6 +148,15 @@ meas dc lk_in max ilk
 meas dc lk_fb max ilk_fb
 meas dc lk_c1 max ilk_c1
 meas dc lk_c2 max ilk_c2
+let ilk_pa = abs(i(vam6a))
+let ilk_pb = abs(i(vam6b))
+meas dc lk_pa max ilk_pa
+meas dc lk_pb max ilk_pb
+let ipk = lk_pa
+if lk_pb > ipk
+  let ipk = lk_pb
+end
+let ipark_na = ipk*1e9
 let rcc = rc1_max
 if rc2_max > rc1_max
   let rcc = rc2_max
@@ -159,6 +182,8 @@ else
     echo "ron_in_max_ohm = $&rin_max"
     echo "ron_cc_max_ohm = $&rcc"
     echo "ron_mid_max_ohm = $f_mid"
+    echo "ron_park_max_ohm = $f_park"
+    echo "ipark_off_na = $&ipark_na"
     echo "ioff_max_na = $&ioff_na"
     echo "vmid_v = $f_vmid"
     echo "idiv_trim_ua = $f_idt"

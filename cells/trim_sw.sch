@@ -419,3 +419,123 @@ N 4600 -210 4600 -170 {lab=R7}
 C {lab_wire.sym} 4600 -190 0 0 {name=l68 lab=R7}
 N 4600 -110 4600 -60 {lab=VSS}
 C {lab_pin.sym} 4600 -60 0 0 {name=l69 lab=VSS}
+T {park drivers} 300 500 0 0 0.3 0.3 {}
+T {nd1, nd2, CB, CD: NCD, a copy of NC two gates late. CB and CD slow its edges: lightly loaded,
+they kicked PKN 146 mV below VSS through the gate-drain capacitance of k while PKN was undriven.
+k: PKN = NOR(TDB, NCD) turns the parks on only after S_cc is open, and off as TDB passes the
+n threshold on reclosing, ~0.5 ns before NC rises at ff. TDB on the p next to PKN: its edge is
+the slow one. kp: PKP = not PKN, p 3x n so that the p park is off before S_cc's p closes.
+In normal mode TDB is high and both parks are off.} 1960 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 700 0 0 {name=MP_nd1 l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 900 0 0 {name=MN_nd1 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 700 0 0 {name=MP_nd2 l=0.4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 900 0 0 {name=MN_nd2 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 650 0 0 {name=MP_k1 l=0.4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 750 0 0 {name=MP_k2 l=0.4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 900 0 0 {name=MN_k1 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1400 900 0 0 {name=MN_k2 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1700 700 0 0 {name=MP_kp l=0.4u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1700 900 0 0 {name=MN_kp l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 300 600 420 600 {lab=VDD}
+N 420 600 820 600 {lab=VDD}
+N 820 600 1220 600 {lab=VDD}
+N 1220 600 1720 600 {lab=VDD}
+C {lab_pin.sym} 300 600 0 0 {name=l70 lab=VDD}
+N 420 600 420 670 {lab=VDD}
+N 420 700 420 670 {lab=VDD}
+N 820 600 820 670 {lab=VDD}
+N 820 700 820 670 {lab=VDD}
+N 1220 600 1220 620 {lab=VDD}
+N 1220 650 1220 620 {lab=VDD}
+N 1720 600 1720 670 {lab=VDD}
+N 1720 700 1720 670 {lab=VDD}
+N 1220 750 1270 750 {lab=VDD}
+C {lab_pin.sym} 1270 750 0 1 {name=l71 lab=VDD}
+N 300 1000 420 1000 {lab=VSS}
+N 420 1000 500 1000 {lab=VSS}
+N 500 1000 820 1000 {lab=VSS}
+N 820 1000 900 1000 {lab=VSS}
+N 900 1000 1220 1000 {lab=VSS}
+N 1220 1000 1420 1000 {lab=VSS}
+N 1420 1000 1720 1000 {lab=VSS}
+C {lab_pin.sym} 300 1000 0 0 {name=l72 lab=VSS}
+N 420 930 420 1000 {lab=VSS}
+N 420 900 420 930 {lab=VSS}
+N 820 930 820 1000 {lab=VSS}
+N 820 900 820 930 {lab=VSS}
+N 1220 930 1220 1000 {lab=VSS}
+N 1220 900 1220 930 {lab=VSS}
+N 1420 930 1420 1000 {lab=VSS}
+N 1420 900 1420 930 {lab=VSS}
+N 1720 930 1720 1000 {lab=VSS}
+N 1720 900 1720 930 {lab=VSS}
+N 300 800 360 800 {lab=NC}
+C {lab_pin.sym} 300 800 0 0 {name=l73 lab=NC}
+N 380 700 360 700 {lab=NC}
+N 360 700 360 800 {lab=NC}
+N 360 800 360 900 {lab=NC}
+N 360 900 380 900 {lab=NC}
+N 420 730 420 800 {lab=NCB}
+N 420 800 420 870 {lab=NCB}
+N 420 800 500 800 {lab=NCB}
+N 500 800 760 800 {lab=NCB}
+N 500 800 500 840 {lab=NCB}
+C {sg13g2_pr/cap_cmim.sym} 500 870 0 0 {name=CB model=cap_cmim w=4u l=4u m=1 spiceprefix=X}
+N 500 900 500 1000 {lab=VSS}
+C {lab_wire.sym} 600 800 0 0 {name=l74 lab=NCB}
+N 780 700 760 700 {lab=NCB}
+N 760 700 760 800 {lab=NCB}
+N 760 800 760 900 {lab=NCB}
+N 760 900 780 900 {lab=NCB}
+N 820 730 820 800 {lab=NCD}
+N 820 800 820 870 {lab=NCD}
+N 820 800 900 800 {lab=NCD}
+N 900 800 960 800 {lab=NCD}
+N 900 800 900 840 {lab=NCD}
+C {sg13g2_pr/cap_cmim.sym} 900 870 0 0 {name=CD model=cap_cmim w=6u l=6u m=1 spiceprefix=X}
+N 900 900 900 1000 {lab=VSS}
+C {lab_pin.sym} 960 800 0 1 {name=l75 lab=NCD}
+N 1180 650 1140 650 {lab=NCD}
+C {lab_pin.sym} 1140 650 0 0 {name=l76 lab=NCD}
+N 1180 750 1140 750 {lab=TDB}
+C {lab_pin.sym} 1140 750 0 0 {name=l77 lab=TDB}
+N 1220 680 1220 720 {lab=K}
+C {lab_wire.sym} 1220 700 0 0 {name=l78 lab=K}
+N 1180 900 1140 900 {lab=TDB}
+C {lab_pin.sym} 1140 900 0 0 {name=l79 lab=TDB}
+N 1380 900 1340 900 {lab=NCD}
+C {lab_pin.sym} 1340 900 0 0 {name=l80 lab=NCD}
+N 1220 780 1220 840 {lab=PKN}
+N 1220 840 1220 870 {lab=PKN}
+N 1220 840 1420 840 {lab=PKN}
+N 1420 840 1420 870 {lab=PKN}
+N 1420 840 1660 840 {lab=PKN}
+C {lab_wire.sym} 1540 840 0 0 {name=l81 lab=PKN}
+N 1680 700 1660 700 {lab=PKN}
+N 1660 700 1660 840 {lab=PKN}
+N 1660 840 1660 900 {lab=PKN}
+N 1660 900 1680 900 {lab=PKN}
+N 1720 730 1720 800 {lab=PKP}
+N 1720 800 1720 870 {lab=PKP}
+N 1720 800 1860 800 {lab=PKP}
+C {lab_pin.sym} 1860 800 0 1 {name=l82 lab=PKP}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2460 -300 0 0 {name=MP_pk l=0.4u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 2480 -270 2600 -270 {lab=CCA1}
+N 2480 -330 2480 -360 {lab=VDD}
+C {lab_pin.sym} 2480 -360 0 0 {name=l83 lab=VDD}
+N 2480 -300 2480 -330 {lab=VDD}
+N 2440 -300 2400 -300 {lab=PKP}
+C {lab_pin.sym} 2400 -300 0 0 {name=l84 lab=PKP}
+T {park p: CCA1 (CCP) to VDD while S_cc is
+open. ~2 kOhm at ss is ample for the Miller
+cap's few uA; small, since its channel charge
+lifts CCP when it opens.} 2200 -460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3020 -240 0 0 {name=MN_pk l=0.45u w=3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 3040 -270 3140 -270 {lab=CCA2}
+N 3040 -210 3040 -180 {lab=VSS}
+C {lab_pin.sym} 3040 -180 0 0 {name=l85 lab=VSS}
+N 3040 -240 3040 -210 {lab=VSS}
+N 3000 -240 2970 -240 {lab=PKN}
+C {lab_pin.sym} 2970 -240 0 0 {name=l86 lab=PKN}
+T {park n: CCA2 (CCN) to VSS,
+as the park p.} 2980 -360 0 0 0.2 0.2 {}

@@ -16,7 +16,7 @@ IO_ss := ss wcs wcs -40 3.0 1.08
 IO_ff := ff bcs bcs 105 3.6 1.32
 
 IO_FIGS_ls_up   := tplh_ns tphl_ns istatic_hi_na istatic_lo_na out_noddl_v outb_noddl_v istatic_noddl_na
-IO_FIGS_trim_sw := ron_fb_max_ohm ron_in_max_ohm ron_cc_max_ohm ron_mid_max_ohm ioff_max_na vmid_v idiv_trim_ua idiv_off_na \
+IO_FIGS_trim_sw := ron_fb_max_ohm ron_in_max_ohm ron_cc_max_ohm ron_mid_max_ohm ron_park_max_ohm ipark_off_na ioff_max_na vmid_v idiv_trim_ua idiv_off_na \
                    skew_fb_max_ns skew_cc_max_ns cc_open_delay_ns cc_close_delay_ns
 IO_FIGS_cmp_rd  := trip_up_v trip_dn_v tpd_ns i_on_ua cmp_over_mv i_off_na cmp_off_v
 

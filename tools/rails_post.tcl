@@ -7,7 +7,7 @@ source [file join [file dirname [file normalize [info script]]] wave.tcl]
 
 namespace eval ::rails_post {
     # time, v(vdd), v(vss) and the nodes that benches/ratings.sp writes
-    variable columns 31
+    variable columns 36
 }
 
 # names and columns as loaded (time, v(vdd), v(vss), nodes ...) -> dict of the worst.
