@@ -6,7 +6,7 @@ S {}
 E {}
 T {trim_sw} 100 -1960 0 0 0.6 0.6 {}
 T {The hv transmission gates of the trim configuration, their gate drivers and the VMID divider, which is powered only in trim.
-TDB alone drives the decision switches (S_fb, S_mid_n, S_cc) through matched local drivers, so their n and p halves switch together.} 100 -1900 0 0 0.2 0.2 {}
+TDB alone drives the decision switches (S_fb, S_mid_n, S_cc) through matched local drivers, so their n and p halves switch together, and the parks of CCA1 and CCA2 while S_cc is open.} 100 -1900 0 0 0.2 0.2 {}
 T {decision drivers} 300 -1640 0 0 0.3 0.3 {}
 T {switches} 2600 -1640 0 0 0.3 0.3 {}
 T {VMID divider} 4300 -1640 0 0 0.3 0.3 {}
@@ -25,6 +25,8 @@ C {ipin.sym} 2600 -1500 0 0 {name=p12 lab=TMB}
 C {ipin.sym} 100 -1300 0 0 {name=p13 lab=TDB}
 T {d1: one edge for all decision switches. TDB alone drives them: the shifter pulls TDB
 down ~2 ns before TD rises, and the input switches kicked INN by up to -79 mV in that gap.
+Its n at 0.7 um lets D fall later on reclosing, so that NF rises with PF (with S_fb at 32/64 um
+and a 1 um n, PF fell 0.3 ns after NF at ss).
 nf: NF drives the n gates of S_fb and the p gate of S_mid_n. Widths are set against the loads
 so that NF and PF cross mid-rail together on both edges; NF rises through the p of nf.} 1060 -1380 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2700 -1200 0 0 {name=MN_in l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -33,14 +35,15 @@ T {S_in, closed at TM = 0: Ron <= 1.1 kOhm
 over 0..VDD at ss; sees only ~0.5 pF.
 p: 2.5x the n width for the weaker hole
 mobility; carries the upper half of 0..VDD.} 2660 -1100 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2700 -700 0 0 {name=MN_fb l=0.45u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2900 -700 2 0 {name=MP_fb l=0.4u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2700 -700 0 0 {name=MN_fb l=0.45u w=32u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2900 -700 2 0 {name=MP_fb l=0.4u w=64u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {S_fb, closed at TDEC = 0, in the loop:
-Ron <= 400 Ohm over 0..VDD at ss (pole
->= 25x UGF with 0.5 pF). p: 2x the n
-width, 4 fingers; sets Ron above mid-rail.} 2660 -600 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3580 -1200 0 0 {name=MN_fbd l=0.45u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3780 -1200 2 0 {name=MP_fbd l=0.4u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+Ron <= 190 Ohm over 0..VDD at ss, so that
+its pole with the 4x pairs' ~1.1 pF on INN
+stays >= 25x the UGF. p: 2x the n width,
+8 fingers; sets Ron above mid-rail.} 2660 -600 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3580 -1200 0 0 {name=MN_fbd l=0.45u w=16u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3780 -1200 2 0 {name=MP_fbd l=0.4u w=32u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {dummy of S_fb on INP, half its width,
 switched with it: INP takes the half of
 the channel charge that S_fb leaves on INN} 3540 -1100 0 0 0.2 0.2 {}
@@ -70,14 +73,14 @@ node. n: Ron ~0.3 kOhm; W L (Vgs - Vt) near
 that of the p of S_cc1, so the charges that the
 two put into the summing stage when they open
 largely cancel. p: barely conducts, small.} 3200 -100 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 -1200 0 0 {name=MN_d1 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 -1200 0 0 {name=MN_d1 l=0.45u w=0.7u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 400 -1400 0 0 {name=MP_d1 l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 -1200 0 0 {name=MN_nf l=0.45u w=6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 800 -1400 0 0 {name=MP_nf l=0.4u w=12u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 -1200 0 0 {name=MN_nf l=0.45u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 -1400 0 0 {name=MP_nf l=0.4u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 300 -800 0 0 {name=MN_tf l=0.6u w=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 520 -800 2 0 {name=MP_tf l=0.6u w=1.2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 -700 0 0 {name=MN_pf l=0.45u w=6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 800 -900 0 0 {name=MP_pf l=0.4u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 -700 0 0 {name=MN_pf l=0.45u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 -900 0 0 {name=MP_pf l=0.4u w=32u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 400 -200 0 0 {name=MN_y l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 400 -400 0 0 {name=MP_y l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 800 -200 0 0 {name=MN_c1 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -425,7 +428,9 @@ they kicked PKN 146 mV below VSS through the gate-drain capacitance of k while P
 k: PKN = NOR(TDB, NCD) turns the parks on only after S_cc is open, and off as TDB passes the
 n threshold on reclosing, ~0.5 ns before NC rises at ff. TDB on the p next to PKN: its edge is
 the slow one. kp: PKP = not PKN, p 3x n so that the p park is off before S_cc's p closes.
-In normal mode TDB is high and both parks are off.} 1960 640 0 0 0.2 0.2 {}
+kk: holds K, between the NOR's p devices, at VDD while TDB is high; left floating, K was kicked
+to 118 mV above VDD at ss and stayed there. Long, so that it barely lifts PKN in the ~1 ns after
+TDB falls while D is still low. In normal mode TDB is high and both parks are off.} 1960 640 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 400 700 0 0 {name=MP_nd1 l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 400 900 0 0 {name=MN_nd1 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 800 700 0 0 {name=MP_nd2 l=0.4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -499,8 +504,18 @@ N 1180 650 1140 650 {lab=NCD}
 C {lab_pin.sym} 1140 650 0 0 {name=l76 lab=NCD}
 N 1180 750 1140 750 {lab=TDB}
 C {lab_pin.sym} 1140 750 0 0 {name=l77 lab=TDB}
-N 1220 680 1220 720 {lab=K}
-C {lab_wire.sym} 1220 700 0 0 {name=l78 lab=K}
+N 1220 680 1220 700 {lab=K}
+N 1220 700 1220 720 {lab=K}
+N 1220 700 1320 700 {lab=K}
+C {lab_wire.sym} 1270 700 0 0 {name=l78 lab=K}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1300 650 0 0 {name=MP_kk l=2u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 1320 680 1320 700 {lab=K}
+N 1320 620 1320 590 {lab=VDD}
+N 1320 650 1320 620 {lab=VDD}
+C {lab_pin.sym} 1320 590 0 1 {name=l87 lab=VDD}
+N 1280 650 1260 650 {lab=D}
+N 1260 650 1260 620 {lab=D}
+C {lab_pin.sym} 1260 620 0 0 {name=l88 lab=D}
 N 1180 900 1140 900 {lab=TDB}
 C {lab_pin.sym} 1140 900 0 0 {name=l79 lab=TDB}
 N 1380 900 1340 900 {lab=NCD}
