@@ -62,6 +62,16 @@ mun/mup = 91.5/26.4 = 3.47 at tt (3.4-3.5 at every corner).
   drivers, so their n and p halves switch together and the decision has no threshold of its own
   (doc/failures.md 22); S_cc follows S_fb by one gate. Without VDDL the code shifters rest at
   100000 (bit 5's shifter is wired inverted), the SAR's reset code.
+- While S_cc is open, park switches hold CCP at VDD and CCN at VSS, so that no node of trim_sw
+  leaves the rails by more than 100 mV (row trim_node_excursion, doc/failures.md 42-43). They
+  turn on two gates after S_cc opens and off as TDB rises, before S_cc closes. The drivers'
+  light nodes carry kit MIM capacitors (NCB, NCD) against the gate-drain kick of fast edges;
+  keep MIM capacitors off nodes that float in DC, since one on the NOR's middle node stopped
+  the operating point at 3.6 V, -40 C. On reclosing DN2
+  and DP2 step by ~0.3 V and recover within the unity-gain phase.
+- S_fb (32/0.45 um n, 64/0.4 um p) stays under 190 Ohm over 0..VDD at ss (168 Ohm), so that
+  its pole with the input pairs' capacitance on INN stays well above the UGF (doc/failures.md
+  44).
 - The DAC's reference node settles ~8 us after a cold power-up: raise EN no earlier than 10 us
   after VDD.
 - Trim sequence: architecture, 'Trim sequence'; logic in rtl/trim_sar.sv (DONE on the 115th clock

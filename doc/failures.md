@@ -412,3 +412,40 @@ passives (ss: wcs, ff: bcs).
     -180 deg crossing instead of interpolating to it. Fix: loop_post.tcl interpolates in log f;
     the lowest gain margin at tt went from 12.45 to 13.26 dB on the same simulation, and the
     three-equal-pole test case checks it against its analytic value.
+
+## Trim switches' ratings (design review R24)
+
+42. **CCP and CCN left the rails in every trim decision** (design review R24; ratings bench,
+    `signoff sim signoff/buffer.toml ratings --corner C`, extracted core, code 63 then code 0):
+    464 mV at tt, 562 mV at ss, 341 mV at ff and 473 mV at ff, 3.6 V, -40 C, each time CCN below
+    VSS ~50 ns after S_cc opened. Cause: with S_cc open the Miller capacitors' inner plates had no
+    DC path and followed OUT to its rail. Fix: park switches in trim_sw hold CCP at VDD (pMOS
+    3/0.4 um) and CCN at VSS (nMOS 3/0.45 um) while S_cc is open. PKN = NOR(TDB, NCD), with NCD
+    a copy of NC two gates late, turns them on after S_cc opens and off as TDB rises, before NC
+    does; PKP = not PKN. The largest excursion is then 70 mV at tt, 78 mV at ss, 78 mV at ff and
+    77 mV at ff, 3.6 V, -40 C (with S_fb of item 44).
+43. **The first park drivers kicked their own nodes past the rails** (ratings bench at tt and ff,
+    minimum inverters and NOR): NCD rose 146 mV above VDD at tt and PKN fell 146 mV below VSS at
+    ff. Cause: lightly loaded, their edges took ~0.1 ns, and each output, undriven while its
+    input switched, followed that input through the gate-drain capacitance. Tried: the second
+    delay inverter and kp at L = 1 um (NCD 589 mV above VDD, the larger gate-drain capacitance
+    of a weak driver); wider stages (PKN 125-131 mV); a ~30 fF cap_cmim on PKN as well as on NCD
+    (70 mV at ff, but PKN was still at 1.3 V when NC rose on reclosing, so the parks overlapped
+    S_cc); TDB on the NOR's upper p (its middle node floated and drifted to 140 mV above VDD at
+    ss). An 8 um p park lifted CCP 105 mV above VDD with its channel charge as it opened. Fix:
+    cap_cmim on NCB (4 x 4 um) and NCD (6 x 6 um), none on PKN, NCD on the upper p, the NOR's
+    TDB n at 2 um so that PKN falls ~0.5 ns before NC rises at ff, and both parks at 3 um.
+    With S_fb of item 44 the NOR's middle node K, which floats while TDB is high, was kicked to
+    118 mV above VDD at ss and stayed there. A 4 x 4 um cap_cmim on K held it to 74 mV, but the
+    operating point at ff, 3.6 V, -40 C then failed (gmin and source stepping, then "timestep
+    too small", trouble with node iref; removing the capacitor alone brought it back), as MIM
+    delay capacitors did in item 23; an upper p of 2 um with NCD's capacitor at 8 x 8 um left K
+    at 159 mV. Fix: a long pMOS (1/2 um) gated by D holds K at VDD while TDB is high (78 mV at
+    ss).
+44. **S_fb's on-resistance was 272 Ohm at ss** (io bench, `make io-trim_sw-ss`), against the
+    ~190 Ohm that the 4x input pairs need (design review P1). Fix: S_fb at 32/0.45 um (n) and
+    64/0.4 um (p), its dummy at half of that, nf and pf at 1.6x: 122 / 168 / 99 Ohm at tt / ss /
+    ff. The wider gates made PF fall 0.30 ns after NF rose at ss (skew 0.23 ns before); with
+    d1's n at 0.7 um (from 1 um), D falls later on reclosing and the skew is 0.13 / 0.13 /
+    0.15 ns at tt / ss / ff (`make io-corners IO_CORNERS="tt ss ff"`). Tried first: nf's p at
+    12 and 14 um (skew 0.32-0.33 ns: a lighter D made NF earlier) and at 28 um (0.26 ns).
