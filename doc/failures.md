@@ -446,6 +446,7 @@ passives (ss: wcs, ff: bcs).
     ~190 Ohm that the 4x input pairs need (design review P1). Fix: S_fb at 32/0.45 um (n) and
     64/0.4 um (p), its dummy at half of that, nf and pf at 1.6x: 122 / 168 / 99 Ohm at tt / ss /
     ff. The wider gates made PF fall 0.30 ns after NF rose at ss (skew 0.23 ns before); with
-    d1's n at 0.7 um (from 1 um), D falls later on reclosing and the skew is 0.13 / 0.13 /
-    0.15 ns at tt / ss / ff (`make io-corners IO_CORNERS="tt ss ff"`). Tried first: nf's p at
-    12 and 14 um (skew 0.32-0.33 ns: a lighter D made NF earlier) and at 28 um (0.26 ns).
+    d1's n at 0.7 um (from 1 um), D falls later on reclosing, and with the keeper of item 43 on
+    D the skew is 0.08 / 0.08 / 0.10 ns at tt / ss / ff (`make io-corners IO_CORNERS="tt ss
+    ff"`). Tried first: nf's p at 12 and 14 um (skew 0.32-0.33 ns at ss: a lighter D made NF
+    earlier) and at 28 um (0.26 ns).
