@@ -450,3 +450,10 @@ passives (ss: wcs, ff: bcs).
     D the skew is 0.08 / 0.08 / 0.10 ns at tt / ss / ff (`make io-corners IO_CORNERS="tt ss
     ff"`). Tried first: nf's p at 12 and 14 um (skew 0.32-0.33 ns at ss: a lighter D made NF
     earlier) and at 28 um (0.26 ns).
+45. **The ratings deck's transient operating point fails at tt, 3.6 V, -40 C** (not a row's
+    condition; `signoff sim signoff/buffer.toml ratings --corner tt` runs it for the cold row):
+    gmin and source stepping fail, then "timestep too small", trouble with node iref, with the
+    final trim_sw; it converged with the parks alone and in the first cut. An `op` alone on the
+    same deck converges directly, and so does the deck with S_fb at its old size. Open: like
+    items 21 and 23 it sits in the operating point near the rppd divider at 3.6 V, -40 C, and
+    its cause was not found; every row's condition (tt, ss, ff, and ff at 3.6 V, -40 C) passes.
