@@ -454,6 +454,6 @@ passives (ss: wcs, ff: bcs).
     condition; `signoff sim signoff/buffer.toml ratings --corner tt` runs it for the cold row):
     gmin and source stepping fail, then "timestep too small", trouble with node iref, with the
     final trim_sw; it converged with the parks alone and in the first cut. An `op` alone on the
-    same deck converges directly, and so does the deck with S_fb at its old size. Open: like
+    same deck converges directly (and fails with the keeper MP_kk taken out). Open: like
     items 21 and 23 it sits in the operating point near the rppd divider at 3.6 V, -40 C, and
     its cause was not found; every row's condition (tt, ss, ff, and ff at 3.6 V, -40 C) passes.
