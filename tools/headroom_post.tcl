@@ -1,7 +1,9 @@
 # headroom_post.tcl: least Vds - Vdsat of the devices that must stay saturated
 
 # Devices under 0.5 uA are off and left out; a log with no 'hd VCM DEVICE IDS VDS VDSS' line,
-# a garbled one, or no device on fails.
+# a garbled one, or no device on fails.  The least margin is printed in all and for each group of
+# devices: fc_sum (xsum.*), reversal (the reversal mirrors M7-M10 and M15-M18), bias (xbias.*)
+# and core (the rest of cgm_core: M4, M12 and the pairs).
 namespace eval ::headroom_post {
     variable ion 0.5e-6
 }
@@ -29,6 +31,27 @@ proc ::headroom_post::parse {text} {
         error "no 'hd' line: the bench printed no device"
     }
     return $rows
+}
+
+# device name -> its group
+proc ::headroom_post::group {device} {
+    set name [string tolower $device]
+    if {[string match "xsum.*" $name]} {return fc_sum}
+    if {[string match "xbias.*" $name]} {return bias}
+    if {[regexp {^xcore\.xm([0-9]+)[a-z]?$} $name -> digits]} {
+        scan $digits %d number
+        if {($number >= 7 && $number <= 10) || ($number >= 15 && $number <= 18)} {return reversal}
+    }
+    return core
+}
+
+# rows -> dict group -> rows of that group, in the order of the groups' first lines
+proc ::headroom_post::groups {rows} {
+    set result [dict create]
+    foreach r $rows {
+        dict lappend result [group [lindex $r 1]] $r
+    }
+    return $result
 }
 
 # rows -> dict margin_mv vcm device on
@@ -69,7 +92,21 @@ proc ::headroom_post::main {argv} {
     set f [open $path]
     set text [read $f]
     close $f
-    set worst [least [parse $text]]
+    set rows [parse $text]
+    set worst [least $rows]
+
+    # report each group that has a conducting device
+    dict for {name members} [groups $rows] {
+        if {[catch {least $members} figure]} {
+            puts "headroom $name: no device on"
+            continue
+        }
+        puts [format "headroom %s: least margin %.1f mV, %s at Vcm %s V" $name \
+            [dict get $figure margin_mv] [dict get $figure device] [dict get $figure vcm]]
+        puts [format "%s_mv = %.3f" $name [dict get $figure margin_mv]]
+        puts [format "%s_vcm_v = %s" $name [dict get $figure vcm]]
+    }
+
     puts [format "headroom: least margin %.1f mV, %s at Vcm %s V" \
         [dict get $worst margin_mv] [dict get $worst device] [dict get $worst vcm]]
     puts [format "headroom_mv = %.3f" [dict get $worst margin_mv]]

@@ -5,6 +5,7 @@ namespace import ::tcltest::*
 
 set root   [file normalize [file join [file dirname [info script]] .. ..]]
 set script [file join $root tools headroom_post.tcl]
+source $script
 set tmp    [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] headroom_test.[pid]]
 file mkdir $tmp
 unset -nocomplain env(SIGNOFF_DIR)
@@ -62,6 +63,40 @@ test headroom-3.1 {a device below 0.5 uA is off and left out} -body {
     lassign [run "hd 0.1 off 1e-9 0.0 0.3\nhd 0.1 on 1e-5 0.5 0.3\n"] rc out err
     list $rc [figure $out headroom_mv] [figure $out devices_on]
 } -result {0 200.000 1}
+
+# Groups: fc_sum -50 mV (xmb1), reversal 300 mV (xm8), core 100 mV (xm19), bias 20 mV (xmi1)
+set grouped "hd 0.1 xcore.xm8 -2.9e-05 -0.5 -0.2\nhd 0.1 xsum.xmb1 9.4e-05 0.25 0.3\n"
+append grouped "hd 0.1 xcore.xm19 1e-05 0.4 0.3\nhd 1.65 xbias.xmi1 5e-06 0.32 0.3\n"
+append grouped "hd 1.65 xsum.xmc2 -6e-05 -0.5 -0.2\nhd 1.65 xcore.xm18b 1e-05 0.9 0.3\n"
+
+test headroom-5.1 {least margin of each group, its device and common mode} -body {
+    lassign [run $grouped] rc out err
+    list $rc [figure $out fc_sum_mv] [figure $out reversal_mv] [figure $out core_mv] \
+        [figure $out bias_mv] [figure $out bias_vcm_v] [figure $out headroom_mv] \
+        [regexp {headroom fc_sum: least margin -50.0 mV, xsum.xmb1 at Vcm 0.1 V} $out]
+} -result {0 -50.000 300.000 100.000 20.000 1.65 -50.000 1}
+
+test headroom-5.2 {a group's worst on its last line} -body {
+    lassign [run "hd 0.1 xcore.xm16 1e-5 0.6 0.3\nhd 0.2 xcore.xm10a -1e-5 -0.2 -0.3\n"] rc out err
+    list $rc [figure $out reversal_mv] [figure $out reversal_vcm_v]
+} -result {0 -100.000 0.2}
+
+test headroom-5.3 {a group's worst on its first line} -body {
+    lassign [run "hd 0.1 xcore.xm10a -1e-5 -0.2 -0.3\nhd 0.2 xcore.xm16 1e-5 0.6 0.3\n"] rc out err
+    list $rc [figure $out reversal_mv] [figure $out reversal_vcm_v]
+} -result {0 -100.000 0.1}
+
+test headroom-5.4 {M4, M12 and the pairs are core, not reversal; M7 and M18a are reversal} -body {
+    list [::headroom_post::group xcore.xm4] [::headroom_post::group xcore.xm12] \
+        [::headroom_post::group xcore.xm22] [::headroom_post::group xcore.xm7] \
+        [::headroom_post::group XCORE.XM18A] [::headroom_post::group xsum.xmt1] \
+        [::headroom_post::group xbias.xmcnf]
+} -result {core core core reversal reversal fc_sum bias}
+
+test headroom-5.5 {a group whose devices are all off is reported, not a figure} -body {
+    lassign [run "hd 0.1 xbias.xmi1 1e-9 0.0 0.3\nhd 0.1 xsum.xmb1 1e-5 0.5 0.3\n"] rc out err
+    list $rc [figure $out bias_mv] [regexp {headroom bias: no device on} $out] [figure $out fc_sum_mv]
+} -result {0 missing 1 200.000}
 
 # Inputs that must fail
 test headroom-4.1 {no hd line fails} -body {
