@@ -412,3 +412,41 @@ passives (ss: wcs, ff: bcs).
     -180 deg crossing instead of interpolating to it. Fix: loop_post.tcl interpolates in log f;
     the lowest gain margin at tt went from 12.45 to 13.26 dB on the same simulation, and the
     three-equal-pole test case checks it against its analytic value.
+
+## Summing stage biases and offset change over common mode (design review R13, R27, P2, P4, P5)
+
+42. **fc_sum's cascode biases did not follow their branch** (item 39; headroom review bench on
+    the schematic core at the ac bench's 44 common-mode points, `signoff sim
+    tests/review/review.toml headroom --corner C --schematic`, circuits of commit eb2cc31): MC2
+    -65.1 mV (Vcm 0.1 V) and MD1 -44.7 mV (Vcm 2.9 V) at ff_hot_3v0, MB2 -35.6 mV at ff_cold_3v6
+    (Vcm 0.25 V), MC2 -2.6 mV at ff. Cause: VCPF and VCNF were diode voltages at IREF/2, while the
+    windows they must sit in follow I0, Vt and mobility. Fix: each is a low-voltage cascode bias,
+    a replica stack at 1/9 of its branch's density fed by a copy of I0 (the branch's 9 I0 from
+    I0) with a 0.5 uA floor from IREF: MC/9 (10.67/0.4 um, diode) over a triode MT replica
+    (4.5/2 um) for VCPF, and MD/9 (2.67/0.5 um, diode) over a triode MB replica and RB x 9 for
+    VCNF. The first MB replica (2.13/2 um) put VCNF ~0.1 V low (MB1/MB2 -30 mV at ff_hot_3v0 and
+    ff_cold_3v6, MD 155-305 mV); 1.25/2 um centres it. The copies add 6 uA net at tt (468 uA,
+    iq bench, schematic). The finer sweep also shows the tails' cascode M18a up to 365 mV in
+    triode between the former points (ff, Vcm 0.75 V; item 38), and one operating point of the
+    headroom deck at ss_cold_3v0 (Vcm 2.55 V) takes the transient fallback with the old biases as
+    with the new ones; the ac bench's operating points do not (item 43's runs).
+43. **fc_sum's share of the offset change over common mode was 0.90 mV sigma at tt** (0.78 mV at
+    ss; design review P2, which allows 0.45 mV). Cause: the bottom mirror's current moves by 8 I0
+    over common mode, and MB's Vt error gives an error current that moves with gm/(1 + gm R);
+    MB1/MB2 gave 0.60 mV each, RB1/RB2 0.18 mV, MD1/MD2 0.12 mV, the top sources ~0 (hand-run term
+    decks, doc/design.md). Attempts, each checked on the ac bench at ff, 3.6 V, -40 C (phase
+    margin 58.94 deg with item 42 alone) and ss, 3.0 V, 105 C (UGF 10.65 MHz), schematic core:
+    - a: RB 2 kOhm (10/76.7 um): MD2 -51.4 mV (Vcm 3.5 V) and MB2 -4.8 mV at ff_cold_3v6, where
+      GN = Vgs(MON) caps DP2 from above. Not kept.
+    - b: RB 1.2 kOhm (10/46 um) with MD1/MD2 at 48/1 um for their term: phase margin 55.90 deg,
+      the larger cascodes loading DP1/DP2. Not kept.
+    - c: RB 1.2 kOhm alone: 57.61 deg (10.61 MHz). The degeneration lowers the mirror pole.
+    - d: c with a 2 pF cap_cmim across each RB: 59.49 deg, 10.57 MHz.
+    - e: d with MB at 96/2.4 um and RB at 20/92 um: 0.45 mV at tt and 0.40 mV at ss, but
+      56.80 deg and 10.34 MHz, since the bypass does not reach the mirror pole that MB's gate
+      sets at the slow, hot end. Not kept.
+    Kept: MB 80/2 um, RB 1.2 kOhm at 20/92 um, 2 pF bypass: 0.53 mV at tt and 0.46 mV at ss
+    (measured terms; 0.54 and 0.47 mV with the mobility terms estimated), phase margin 59.54 deg
+    and UGF 10.57 MHz. The 0.45 mV target is not met: more degeneration or mirror area costs
+    headroom or phase at the fast, cold end, and a bottom current held constant over common mode
+    needs a copy of the pairs' tails from the processor side of cgm_core.
