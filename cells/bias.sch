@@ -100,8 +100,8 @@ T {MD/9} 2080 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2000 200 0 0 {name=MBF l=2u w=1.25u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {MB replica in triode:
 Vds = Vdsat(MB) + margin} 2080 170 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2020 270 0 0 {name=RCNF w=2.22u l=92u model=rppd body=VSS spiceprefix=X b=0 m=1}
-T {RB x 9} 2050 255 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2020 270 0 0 {name=RCNF w=2.67u l=92u model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {RB x 7.5} 2050 255 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3480 -200 0 0 {name=MS l=2u w=10.67u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {1/9 of MT1/MT2:
 each top source 9 I0} 3540 -230 0 0 0.2 0.2 {}

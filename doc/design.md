@@ -42,7 +42,9 @@ mun/mup = 91.5/26.4 = 3.47 at tt (3.4-3.5 at every corner).
   is a replica stack at 1/9 of its branch's density, fed by a copy of I0 (the branch carries
   9 I0 at mid-supply) plus a 0.5 uA floor from IREF. VCPF is MC/9 (diode) over a triode replica
   of MT, so MT keeps Vdsat plus a margin; VCNF is MD/9 (diode) over a triode replica of MB and RB
-  x 9, so MB keeps Vdsat plus its degeneration drop. Both follow I0, Vt and mobility, so every
+  x 7.5, so MB keeps Vdsat plus its degeneration drop. The resistor is 7.5 times RB rather than
+  9 because MD's limit at the top of the common-mode range follows the mirror's least current
+  (5 I0). Both follow I0, Vt and mobility, so every
   summing device stays saturated at every corner and crossing (headroom bench), including GP =
   VDD - Vsg(MOP) and GN = Vgs(MON) at the output's ends (doc/failures.md 1-2, 39, 42).
   The cascodes MC are 96/0.4 um, short and wide, because the folding node carries the

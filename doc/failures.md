@@ -425,11 +425,15 @@ passives (ss: wcs, ff: bcs).
     I0) with a 0.5 uA floor from IREF: MC/9 (10.67/0.4 um, diode) over a triode MT replica
     (4.5/2 um) for VCPF, and MD/9 (2.67/0.5 um, diode) over a triode MB replica and RB x 9 for
     VCNF. The first MB replica (2.13/2 um) put VCNF ~0.1 V low (MB1/MB2 -30 mV at ff_hot_3v0 and
-    ff_cold_3v6, MD 155-305 mV); 1.25/2 um centres it. The copies add 6 uA net at tt (468 uA,
+    ff_cold_3v6, MD 155-305 mV); 1.25/2 um centres it. With item 43's 1.2 kOhm the replica at
+    RB x 9 left MD2 -10.4 mV at ff (Vcm 3.5 V, where the mirror carries 5 I0); RB x 7.5 (rppd
+    2.67/92 um) gives every summing device a positive margin at the seven corners (least 6.1 mV,
+    MD2 at ff, Vcm 3.5 V; 9.0 mV, MB2 at ff_cold_3v6, Vcm 0.25 V; no operating point of the
+    headroom deck takes the transient or source-stepping fallback). The copies add 6 uA net at tt (468 uA,
     iq bench, schematic). The finer sweep also shows the tails' cascode M18a up to 365 mV in
-    triode between the former points (ff, Vcm 0.75 V; item 38), and one operating point of the
-    headroom deck at ss_cold_3v0 (Vcm 2.55 V) takes the transient fallback with the old biases as
-    with the new ones; the ac bench's operating points do not (item 43's runs).
+    triode between the former points (ff, Vcm 0.75 V; item 38). With the old biases one
+    operating point of the headroom deck at ss_cold_3v0 (Vcm 2.55 V) took the transient
+    fallback; with the new ones none does.
 43. **fc_sum's share of the offset change over common mode was 0.90 mV sigma at tt** (0.78 mV at
     ss; design review P2, which allows 0.45 mV). Cause: the bottom mirror's current moves by 8 I0
     over common mode, and MB's Vt error gives an error current that moves with gm/(1 + gm R);
