@@ -71,15 +71,15 @@ estimated and not simulated.
 
 | term (one device, 1 sigma) | sigma | estimate, tt | measured, tt | measured, ss |
 |---|---|---|---|---|
-| MB1 or MB2, Vt | 0.55 mV | 0.46 mV | 0.35 mV | 0.29 mV |
+| MB1 or MB2, Vt | 0.55 mV | 0.46 mV | 0.34 mV | 0.29 mV |
 | RB1 or RB2 | 0.035 % | 0.08 mV | 0.09 mV | 0.06 mV |
 | MB1 or MB2, mobility | 0.040 % | 0.07 mV | not run | not run |
-| MD1 or MD2, Vt | 2.0 mV | | 0.11 mV | 0.12 mV |
-| MT1 or MT2, Vt | 0.32 mV | ~0 (constant current) | 0.003 mV | 0.05 mV |
+| MD1 or MD2, Vt | 2.0 mV | | 0.13 mV | 0.16 mV |
+| MT1 or MT2, Vt | 0.32 mV | ~0 (constant current) | 0.005 mV | 0.04 mV |
 | MC1, MC2, MF1, Vt | 0.73-1.0 mV | | < 0.005 mV | < 0.005 mV |
-| fc_sum in all, measured terms (root sum of squares) | | | 0.53 mV | 0.46 mV |
+| fc_sum in all, measured terms (root sum of squares) | | | 0.53 mV | 0.47 mV |
 
-With the mobility estimate added, fc_sum's share is 0.54 mV at tt and 0.47 mV at ss, above the
+With the mobility estimate added, fc_sum's share is 0.54 mV at tt and 0.48 mV at ss, above the
 0.45 mV that the robustness plan gives the summing stage. The former mirror (80/2 um over
 0.6 kOhm of 10/23 um, no bypass) measured 0.60 mV a device for MB and 0.18 mV for RB, 0.90 mV in
 all at tt and 0.78 mV at ss, in the same deck with the same biases. More degeneration or a larger
