@@ -449,7 +449,7 @@ passives (ss: wcs, ff: bcs).
     - e: d with MB at 96/2.4 um and RB at 20/92 um: 0.45 mV at tt and 0.40 mV at ss, but
       56.80 deg and 10.34 MHz, since the bypass does not reach the mirror pole that MB's gate
       sets at the slow, hot end. Not kept.
-    Kept: MB 80/2 um, RB 1.2 kOhm at 20/92 um, 2 pF bypass: phase margin 59.54 deg and UGF
+    Kept: MB 80/2 um, RB 1.2 kOhm at 20/92 um, 2 pF bypass: phase margin 59.60 deg and UGF
     10.57 MHz; with item 42's final VCNF 0.53 mV at tt and 0.47 mV at ss (measured terms; 0.54
     and 0.48 mV with the mobility terms estimated). The 0.45 mV target is not met: more degeneration or mirror area costs
     headroom or phase at the fast, cold end, and a bottom current held constant over common mode
