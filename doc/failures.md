@@ -454,3 +454,12 @@ passives (ss: wcs, ff: bcs).
     and 0.48 mV with the mobility terms estimated). The 0.45 mV target is not met: more degeneration or mirror area costs
     headroom or phase at the fast, cold end, and a bottom current held constant over common mode
     needs a copy of the pairs' tails from the processor side of cgm_core.
+44. **The ac bench's operating point at tt, 3.6 V, -40 C, Vcm 2.15 V takes the transient
+    fallback** (`signoff sim signoff/buffer.toml ac --corner tt --at vdd=3.6 --at temp=-40
+    --schematic`, a setting that no row of signoff/buffer.toml runs). With the circuit of commit
+    a11b3c9 gmin and source stepping failed there and the transient operating point converged;
+    with item 42's final VCNF (commit 111cad6) the transient operating point failed too (timestep
+    too small), so that run gave no figures. Every other ac point converged by gmin stepping at
+    tt, ss, ff, the four crossings of tests/review/review.toml and ss and ff at 3.6 V, -40 C and
+    3.0 V, 105 C. The cause was not found, and the circuit of commit eb2cc31 was not run at that
+    setting. Open.
