@@ -28,7 +28,7 @@ down ~2 ns before TD rises, and the input switches kicked INN by up to -79 mV in
 Its n at 0.7 um lets D fall later on reclosing, so that NF rises with PF (with S_fb at 32/64 um
 and a 1 um n, PF fell 0.3 ns after NF at ss).
 nf: NF drives the n gates of S_fb and the p gate of S_mid_n. Widths are set against the loads
-so that NF and PF cross mid-rail together on both edges; NF rises through the p of nf.} 1060 -1380 0 0 0.2 0.2 {}
+so that NF and PF cross mid-rail together on the opening edge; NF rises through the p of nf.} 1060 -1380 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2700 -1200 0 0 {name=MN_in l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2900 -1200 2 0 {name=MP_in l=0.4u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {S_in, closed at TM = 0: Ron <= 1.1 kOhm
@@ -76,10 +76,10 @@ largely cancel. p: barely conducts, small.} 3200 -100 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 400 -1200 0 0 {name=MN_d1 l=0.45u w=0.7u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 400 -1400 0 0 {name=MP_d1 l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 800 -1200 0 0 {name=MN_nf l=0.45u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 800 -1400 0 0 {name=MP_nf l=0.4u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 -1400 0 0 {name=MP_nf l=2u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 300 -800 0 0 {name=MN_tf l=0.6u w=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 520 -800 2 0 {name=MP_tf l=0.6u w=1.2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 -700 0 0 {name=MN_pf l=0.45u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 -700 0 0 {name=MN_pf l=2u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 800 -900 0 0 {name=MP_pf l=0.4u w=32u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 400 -200 0 0 {name=MN_y l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 400 -400 0 0 {name=MP_y l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -147,7 +147,10 @@ N 820 -1300 960 -1300 {lab=NF}
 C {lab_pin.sym} 960 -1300 0 1 {name=l4 lab=NF}
 T {tf: always-on pass gate that matches the delay of d1, so PF = not TDB arrives with NF = TDB.
 pf: PF drives the p gates of S_fb and the n gate of S_mid_n, ~1.7x the gate load of NF.
-PF rises through the p of pf, to match NF falling through the n of nf.} 1060 -860 0 0 0.2 0.2 {}
+PF rises through the p of pf, to match NF falling through the n of nf.
+Closing: the p of nf and the n of pf are weak (1/2 and 0.5/2 um), so S_fb closes over ~20-40 ns.
+INN then steps from VMID to a railed OUT slowly; at a fast edge the pairs' neutralization
+capacitors carried the step into DP2 and DN2 (DP2 307 mV below VSS at ss). Opening stays fast.} 1060 -860 0 0 0.2 0.2 {}
 N 200 -1300 200 -870 {lab=TDB}
 N 200 -870 320 -870 {lab=TDB}
 N 320 -870 500 -870 {lab=TDB}

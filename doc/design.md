@@ -122,7 +122,9 @@ mirror costs headroom or phase at the fast, cold end (doc/failures.md 52).
   and DP2 step by ~0.3 V and recover within the unity-gain phase.
 - S_fb (32/0.45 um n, 64/0.4 um p) stays under 190 Ohm over 0..VDD at ss (168 Ohm), so that
   its pole with the input pairs' capacitance on INN stays well above the UGF (doc/failures.md
-  49).
+  49). It opens fast, with its n and p halves together, and closes over ~20-40 ns, so that the
+  step of INN from VMID to a railed OUT does not reach the folding nodes through the pairs'
+  neutralization capacitors (doc/failures.md 54).
 - The DAC's reference node settles ~8 us after a cold power-up: raise EN no earlier than 10 us
   after VDD.
 - Trim sequence: architecture, 'Trim sequence'; logic in rtl/trim_sar.sv (DONE on the 115th clock

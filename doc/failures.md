@@ -572,3 +572,26 @@ passives (ss: wcs, ff: bcs).
     tt, ss, ff, the four crossings of tests/review/review.toml and ss and ff at 3.6 V, -40 C and
     3.0 V, 105 C. The cause was not found, and the circuit of commit eb2cc31 was not run at that
     setting. Open.
+
+## Integration of the larger pairs with the trim switches
+
+54. **The reclosing kicked DP2 307 mV below VSS** (row trim_node_excursion; `signoff sim
+    signoff/buffer.toml ratings --corner tt,ss,ff`, extracted core with the neutralization
+    capacitors of item 45 and the parks of items 47-48): 226 / 307 / 174 mV at tt / ss / ff (DP2
+    at tt and ss, CCP above VDD at ff), 270 mV at ss, 3.6 V, -40 C, against 70-78 mV on the former
+    core. Cause: when S_fb recloses after a slot that railed OUT low, INN steps from VMID to OUT
+    (1.49 V to 0.1 V at ss) in about 0.3 ns, and the cross-coupled capacitors (INN to DP2 and DN2,
+    0.38-0.49 pF) carry the step into the folding nodes faster than their cascodes can follow.
+    Fix: the closing edge of S_fb is slowed in its drivers (the p of nf at 1/2 um and the n of
+    pf at 0.5/2 um), so S_fb closes over ~20-40 ns while its opening edge, which sets the
+    decision, is unchanged. Same runs: 67.0 / 89.0 / 70.7 mV at tt / ss / ff (the NOR's middle
+    node K at ss), 67.6-85.1 mV at 3.6 V, -40 C on every process; the decide bench still flips
+    right at +-1/2 LSB (tt, ss, ff, ff_cold_3v6) and +-1/4 LSB (tt, ss, ff). The ratings deck's
+    operating point at tt, 3.6 V, -40 C (item 50) converges with this circuit.
+55. **The ac bench's operating point took the transient fallback with `.options noopiter`**
+    (clean-clone `signoff run signoff/buffer.toml` of the integrated circuit before items 45 and
+    54 were merged, ss, Vcm 2.55 V; found by the new check in tools/oplog.tcl). The option sends
+    ngspice straight to gmin stepping, which saved a third of the ac bench's time and gave the
+    same loop gains to 1e-7 at two points at ff, 3.6 V, -40 C; at that ss point the direct
+    iteration converges and the gmin ramp does not. Fix: the option is gone from the deck.
+
