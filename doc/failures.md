@@ -589,8 +589,8 @@ passives (ss: wcs, ff: bcs).
     right at +-1/2 LSB (tt, ss, ff, ff_cold_3v6) and +-1/4 LSB (tt, ss, ff). The ratings deck's
     operating point at tt, 3.6 V, -40 C (item 50) converges with this circuit.
 55. **The ac bench's operating point took the transient fallback with `.options noopiter`**
-    (clean-clone `signoff run signoff/buffer.toml` of the integrated circuit before items 45 and
-    54 were merged, ss, Vcm 2.55 V; found by the new check in tools/oplog.tcl). The option sends
+    (`signoff run signoff/buffer.toml` on a clone of commit 4f10cab, ss, Vcm 2.55 V; found by the
+    new check in tools/oplog.tcl). The option sends
     ngspice straight to gmin stepping, which saved a third of the ac bench's time and gave the
     same loop gains to 1e-7 at two points at ff, 3.6 V, -40 C; at that ss point the direct
     iteration converges and the gmin ramp does not. Fix: the option is gone from the deck.
