@@ -359,14 +359,18 @@ proc draw_capacitor {name top bottom w l xc yc dir columns} {
         [snap [expr {$yc - $hl}]]
     magic::gencell sg13g2::cap_cmim $name w $w l $l nx 1 ny 1 doports 0
 
-    # Drop the bottom plate onto its trunk
+    # Drop the bottom plate onto its trunk, through Metal4 stubs 0.22 um in from the trunk: the
+    # trunk lies under the plate's inner edge, and the vias need the plate around them
     set xb [lindex [dict get $columns $bottom] 0]
-    if {abs($xb - $xc) > $hw - 0.15} {error "draw_capacitor: $name's plate misses the $bottom trunk"}
+    set inward [expr {$xc > $xb ? 1 : -1}]
+    set xv [expr {$xb + $inward * 0.22}]
+    if {abs($xv - $xc) > $hw - 0.15} {error "draw_capacitor: $name's plate misses the $bottom trunk"}
     set bottom_ys {}
     set count [expr {int(($l - 2.0) / 2.0) + 1}]
     for {set i 0} {$i < $count} {incr i} {
         set y [expr {$yc + ($i - ($count - 1) / 2.0) * 2.0}]
-        via via4 $xb $y
+        rect m4 $xb [expr {$y - 0.15}] [expr {$xv + $inward * 0.18}] [expr {$y + 0.15}]
+        via via4 $xv $y
         lappend bottom_ys $y
     }
 
@@ -515,14 +519,15 @@ proc cgm_core_draw {gds} {
     rect nwell [expr {$x0 - 0.8}] [expr {$y0 - 0.8}] [expr {$x1 + 0.8}] [expr {$y1 + 0.8}]
 
     # Draw the neutralization capacitors: each pair of them side by side on the centre line of
-    # its quad, 0.5 um apart, the left one with its tab up and the right one with its tab down
+    # its quad, 0.6 um apart (the wide-metal space of their Metal5 plates), the left one with its
+    # tab up and the right one with its tab down
     set bounds [dict create]
     foreach part $placed {dict set bounds [lindex $part 0] [list [lindex $part 3] [lindex $part 4]]}
     foreach {left right upper lower} {CP1 CP2 pp1 pp2 CN1 CN2 np1 np2} {
         set axis [expr {([lindex [dict get $bounds $upper] 0] + [lindex [dict get $bounds $lower] 1]) / 2.0}]
         foreach name [list $left $right] dir {1 -1} {
             lassign [dict get $capacitors $name] top bottom w l
-            set xc [expr {-$dir * ($w / 2.0 + 0.6 + 0.25)}]
+            set xc [expr {-$dir * ($w / 2.0 + 0.6 + 0.3)}]
             set ys [draw_capacitor $name $top $bottom $w $l $xc $axis $dir $columns]
             dict for {net heights} $ys {dict lappend reached $net {*}$heights}
         }

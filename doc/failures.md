@@ -594,4 +594,11 @@ passives (ss: wcs, ff: bcs).
     ngspice straight to gmin stepping, which saved a third of the ac bench's time and gave the
     same loop gains to 1e-7 at two points at ff, 3.6 V, -40 C; at that ss point the direct
     iteration converges and the gmin ramp does not. Fix: the option is gone from the deck.
+56. **The neutralization capacitors' Metal5 plates stood 0.5 um apart** (`make rules-core` in the
+    clean-clone CI of commit d6128ee: M5.f, 2 violations of the 0.6 um space beside lines wider
+    and longer than 10 um; the kit's KLayout deck passed them, as the pending row
+    kit_drc_wide_metal says it does). Fix: the plates are 0.6 um apart; the INN and INP trunks then
+    lie under the plates' inner edges, so each bottom plate drops through Metal4 stubs 0.22 um
+    in from its trunk (the first stubs, ending at the vias, failed the kit's Via4 endcap rule
+    V4.c1). `make rules-core` passes and `signoff run signoff/core.toml` ends SIGNOFF PASS.
 
