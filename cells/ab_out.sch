@@ -26,10 +26,10 @@ T {MAP, MAN: low Vov,
 C {sg13g2_pr/sg13_hv_nmos.sym} 480 0 0 1 {name=MAN l=0.5u w=6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 700 -300 0 0 {name=MOP l=0.4u w=200u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {Iq ~27 I0 (200 uA tt).
-L 0.5 um: at 1 um the GP capacitance
-cost 12 deg of phase margin.
-Wide for gain at VDD-0.15 V
-(triode, sourcing 150 uA)} 760 -380 0 0 0.2 0.2 {}
+L 0.4 um: less Vdsat where it sources
+~135 uA in triode at VDD-0.15 V, which set
+the UGF floor at 3.0 V, 105 C; at 1 um the
+GP capacitance cost 12 deg of phase margin.} 760 -380 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 700 300 0 0 {name=MON l=0.5u w=60u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {wide for gain at 0.15 V
 (triode, sinking 150 uA)} 760 320 0 0 0.2 0.2 {}

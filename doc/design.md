@@ -95,7 +95,7 @@ With the mobility estimate added, fc_sum's share is 0.54 mV at tt and 0.48 mV at
 all at tt and 0.78 mV at ss, in the same deck with the same biases. More degeneration or a larger
 mirror costs headroom or phase at the fast, cold end (doc/failures.md 52).
 
-- Output pair 200/0.5 um (p) and 60/0.5 um (n), Iq ~27 I0 (200 uA at tt) from references at I0
+- Output pair 200/0.4 um (p) and 60/0.5 um (n), Iq ~27 I0 (200 uA at tt) from references at I0
   (Monticelli class-AB control MAP/MAN; the references MA3/MA7 at a quarter of MAN/MAP and
   MA4/MA8 at 1/30 of MON/MOP).
 - Cascoded Miller compensation: two cap_cmim of 17.6 x 17.6 um (~0.47 pF each) from OUT to the
