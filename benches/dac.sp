@@ -8,7 +8,7 @@ vdd vdd 0 {vdd}
 * IREF: 10 uA source with its 10 MOhm output resistance across it
 iiref 0 iref 10u
 riref iref 0 10meg
-xbias vdd 0 iref VB1 VB3 VCN VCP VCNF VCPF VPS VABN VABP VX bias
+xbias vdd 0 iref VB1 VB3 VCN VCP VCNF VCPF VPS VABN VABP VX inp bias
 vcm cm 0 {vdd/2}
 vdp inp cm {vid/2}
 vdn cm inn {vid/2}

@@ -36,13 +36,13 @@ while k < 5
   alterparam vcm = $&v
   reset
   op
-  foreach dev xbias.xmi1 xbias.xmi3 xbias.xmq3 xbias.xms1 xbias.xma5 xcore.xm4 xcore.xm15 xcore.xm16 xcore.xm17a xcore.xm17b xcore.xm18a xcore.xm18b xcore.xm19 xcore.xm20 xsum.xmd1 xsum.xmd2 xsum.xmb1 xsum.xmb2
+  foreach dev xbias.xmi1 xbias.xmrp4 xbias.xmi3 xbias.xmq3 xbias.xms1 xbias.xma5 xcore.xm4 xcore.xm15 xcore.xm16 xcore.xm17a xcore.xm17b xcore.xm18a xcore.xm18b xcore.xm19 xcore.xm20 xsum.xmd1 xsum.xmd2 xsum.xmb1 xsum.xmb2
     let ids = @n.xdut.xamp.{$dev}.nsg13_hv_nmos[ids]
     let vds = @n.xdut.xamp.{$dev}.nsg13_hv_nmos[vds]
     let vdss = @n.xdut.xamp.{$dev}.nsg13_hv_nmos[vdss]
     echo "hd $&v $dev $&ids $&vds $&vdss"
   end
-  foreach dev xbias.xmpc xbias.xmpd xbias.xmq1 xbias.xma1 xcore.xm12 xcore.xm7 xcore.xm8 xcore.xm9a xcore.xm9b xcore.xm10a xcore.xm10b xcore.xm21 xcore.xm22 xsum.xmt1 xsum.xmt2 xsum.xmc1 xsum.xmc2
+  foreach dev xbias.xmpc xbias.xmrn12 xbias.xmpd xbias.xmq1 xbias.xma1 xcore.xm12 xcore.xm7 xcore.xm8 xcore.xm9a xcore.xm9b xcore.xm10a xcore.xm10b xcore.xm21 xcore.xm22 xsum.xmt1 xsum.xmt2 xsum.xmc1 xsum.xmc2
     let ids = @n.xdut.xamp.{$dev}.nsg13_hv_pmos[ids]
     let vds = @n.xdut.xamp.{$dev}.nsg13_hv_pmos[vds]
     let vdss = @n.xdut.xamp.{$dev}.nsg13_hv_pmos[vdss]

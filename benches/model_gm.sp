@@ -9,7 +9,7 @@ riref iref 0 10meg
 vcm cm 0 1.65
 vdp inp cm dc 0.5m
 vdn cm inn dc 0.5m
-xbias vdd 0 iref VB1 VB3 VCN VCP VCNF VCPF VPS VABN VABP VX bias
+xbias vdd 0 iref VB1 VB3 VCN VCP VCNF VCPF VPS VABN VABP VX inp bias
 xcore vdd 0 inp inn VB1 VB3 VCN VCP cdn1 cdn2 cdp1 cdp2 tp cgm_core
 vdn1 dn1 cdn1 0
 vdn2 dn2 cdn2 0

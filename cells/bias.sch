@@ -45,6 +45,7 @@ C {opin.sym} 3600 0 0 0 {name=p10 lab=VPS}
 C {opin.sym} 3960 0 0 0 {name=p11 lab=VABN}
 C {opin.sym} 4320 0 0 0 {name=p12 lab=VABP}
 C {opin.sym} 2520 0 0 0 {name=p13 lab=VX}
+C {ipin.sym} 100 480 0 0 {name=p14 lab=INP}
 C {sg13g2_pr/sg13_hv_nmos.sym} 200 200 0 0 {name=MB0 l=4u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {L 4 um for
 copy accuracy} 260 180 0 0 0.2 0.2 {}
@@ -64,19 +65,18 @@ T {copy of MR2: I0} 3180 180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3120 -200 0 0 {name=MV3 l=2u w=12u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {M13 at a quarter
 of its width} 3180 -230 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 560 200 0 0 {name=MI1 l=4u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {IREF/2} 620 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 560 -200 0 0 {name=MCP l=4u w=3.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 560 200 0 0 {name=MI1 l=8u w=0.4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {IREF/20: floor} 620 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 560 -200 0 0 {name=MCP l=4u w=1.9u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {Vsg ~1.3 V at 5 uA: M7/M9 keep
 their Vdsat at 4 I0, ff} 620 -230 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 920 200 0 0 {name=MI2 l=4u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {IREF copy} 980 180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 920 -200 0 0 {name=MPB l=4u w=16u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {pMOS mirror of IREF} 980 -230 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1280 -200 0 0 {name=MPC l=4u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {sources 5 uA into
-the VCN diode} 1340 -230 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1280 200 0 0 {name=MCN l=4u w=0.9u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1280 -200 0 0 {name=MPC l=4u w=0.8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {IREF/20: floor} 1340 -230 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1280 200 0 0 {name=MCN l=4u w=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {Vgs ~1.25 V at 5 uA: M15/M17
 keep their Vdsat at 4 I0, ff} 1340 180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1640 200 0 0 {name=MI3 l=4u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -289,3 +289,78 @@ N 4220 0 4220 170 {lab=VABP}
 N 4180 -100 4180 -40 {lab=VABP}
 N 4180 -40 4220 -40 {lab=VABP}
 N 4220 0 4320 0 {lab=VABP}
+T {branch replicas at 1/8} 500 380 0 0 0.3 0.3 {}
+T {M1, M3/M5 and M4/M6 at 1/8 width: the VCP diode takes I1/8,
+with its square law and its 4 I0 limit; M2, M11/M13 and M12/M14
+likewise for VCN} 900 380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 560 480 0 0 {name=MRP1 l=10u w=0.65u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 560 600 0 0 {name=MRP3 l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 560 720 0 0 {name=MRP5 l=2u w=1.75u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 600 0 0 {name=MRP4 l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 720 0 0 {name=MRP6 l=2u w=1.75u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 100 480 540 480 {lab=INP}
+N 580 420 580 450 {lab=VDD}
+C {lab_pin.sym} 580 420 3 0 {name=l6 lab=VDD}
+N 580 450 580 480 {lab=VDD}
+N 580 510 580 540 {lab=rp1}
+N 580 540 580 570 {lab=rp1}
+N 540 600 540 540 {lab=rp1}
+N 540 540 580 540 {lab=rp1}
+N 580 540 700 540 {lab=rp1}
+N 700 540 700 600 {lab=rp1}
+N 700 600 780 600 {lab=rp1}
+C {lab_wire.sym} 640 540 0 0 {name=l7 lab=rp1}
+N 580 600 620 600 {lab=VSS}
+C {lab_pin.sym} 620 600 0 1 {name=l8 lab=VSS}
+N 580 630 580 690 {lab=rp3}
+N 500 720 540 720 {lab=VB1}
+C {lab_pin.sym} 500 720 0 0 {name=l9 lab=VB1}
+N 580 720 580 750 {lab=VSS}
+N 580 750 580 780 {lab=VSS}
+C {lab_pin.sym} 580 780 1 0 {name=l10 lab=VSS}
+N 820 540 820 570 {lab=VCP}
+C {lab_pin.sym} 820 540 3 0 {name=l11 lab=VCP}
+N 820 600 860 600 {lab=VSS}
+C {lab_pin.sym} 860 600 0 1 {name=l12 lab=VSS}
+N 820 630 820 690 {lab=rp4}
+N 740 720 780 720 {lab=VB1}
+C {lab_pin.sym} 740 720 0 0 {name=l13 lab=VB1}
+N 820 720 820 750 {lab=VSS}
+N 820 750 820 780 {lab=VSS}
+C {lab_pin.sym} 820 780 1 0 {name=l14 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1280 720 0 0 {name=MRN2 l=20u w=0.375u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1280 600 0 0 {name=MRN11 l=2u w=7u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1280 480 0 0 {name=MRN13 l=2u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1520 600 0 0 {name=MRN12 l=2u w=7u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1520 480 0 0 {name=MRN14 l=2u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 1220 720 1260 720 {lab=INP}
+C {lab_pin.sym} 1220 720 0 0 {name=l15 lab=INP}
+N 1300 720 1300 750 {lab=VSS}
+N 1300 750 1300 780 {lab=VSS}
+C {lab_pin.sym} 1300 780 1 0 {name=l16 lab=VSS}
+N 1300 630 1300 660 {lab=rn2}
+N 1300 660 1300 690 {lab=rn2}
+N 1260 600 1260 660 {lab=rn2}
+N 1260 660 1300 660 {lab=rn2}
+N 1300 660 1420 660 {lab=rn2}
+N 1420 660 1420 600 {lab=rn2}
+N 1420 600 1500 600 {lab=rn2}
+C {lab_wire.sym} 1360 660 0 0 {name=l17 lab=rn2}
+N 1300 600 1340 600 {lab=VDD}
+C {lab_pin.sym} 1340 600 0 1 {name=l18 lab=VDD}
+N 1300 510 1300 570 {lab=rn13}
+N 1220 480 1260 480 {lab=VB3}
+C {lab_pin.sym} 1220 480 0 0 {name=l19 lab=VB3}
+N 1300 420 1300 450 {lab=VDD}
+C {lab_pin.sym} 1300 420 3 0 {name=l20 lab=VDD}
+N 1300 450 1300 480 {lab=VDD}
+N 1540 630 1540 660 {lab=VCN}
+C {lab_pin.sym} 1540 660 1 0 {name=l21 lab=VCN}
+N 1540 600 1580 600 {lab=VDD}
+C {lab_pin.sym} 1580 600 0 1 {name=l22 lab=VDD}
+N 1540 510 1540 570 {lab=rn14}
+N 1460 480 1500 480 {lab=VB3}
+C {lab_pin.sym} 1460 480 0 0 {name=l23 lab=VB3}
+N 1540 420 1540 450 {lab=VDD}
+C {lab_pin.sym} 1540 420 3 0 {name=l24 lab=VDD}
+N 1540 450 1540 480 {lab=VDD}

@@ -7,7 +7,7 @@
 * DN2/DP2 (the folding nodes) and CCP/CCN are separate ports: S_cc (in trim_sw) joins them in
 * normal operation (cascoded Miller compensation).
 .subckt cgm_amp VDD VSS IREF VX INP INN OUT DN2 DP2 CCP CCN B0 B1 B2 B3 B4 B5 BB0 BB1 BB2 BB3 BB4 BB5 TM TMB
-xbias VDD VSS IREF VB1 VB3 VCN VCP VCNF VCPF VPS VABN VABP VX bias
+xbias VDD VSS IREF VB1 VB3 VCN VCP VCNF VCPF VPS VABN VABP VX INP bias
 xcore VDD VSS INP INN VB1 VB3 VCN VCP DN1 DN2 DP1 DP2 TP cgm_core
 * p pair's n-well (on TP) to the substrate, which the extraction leaves out: the drawn well,
 * 34.62 x 33.74 um (1168.1 um2, 136.72 um), at the kit's NWell-to-substrate junction at zero
