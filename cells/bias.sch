@@ -10,9 +10,9 @@ T {IREF (10 uA into the pin) sets the cascode biases. The replica stack MR1/MR2 
 Kit figures designed with (sg13_hv, tt, 27 C, L = 2 um, square-law fit over 5-80 uA at W/L = 5): Vtn = 0.58 V, |Vtp| = 0.63 V, beta'n = 91.5 uA/V2, beta'p = 26.4 uA/V2, mun/mup = 3.47.} 100 -580 0 0 0.2 0.2 {}
 T {IREF mirror} 140 -460 0 0 0.3 0.3 {}
 T {reversal-mirror cascode biases} 500 -460 0 0 0.3 0.3 {}
-T {Wide-swing biases of M8/M10 and M16/M18 from IREF/2. Over 0 to 4 I0 the window that keeps both devices saturated
-closes at the slow and hot ends: VCP and VCN keep the bottom devices saturated at 4 I0 at every corner, and leave
-the cascodes in triode at I0 where it closes (headroom bench: ss -18 mV, M18 at mid-supply).} 500 -420 0 0 0.2 0.2 {}
+T {Wide-swing biases of M8/M10 and M16/M18 from a copy of their own branch current (I1/8, I2/8) over a 0.5 uA
+floor, so VCP and VCN follow the mirrors from the keep-alive current near a rail up to 4 I0, where a bias
+from IREF cannot fit the window at both ends of the current range.} 500 -420 0 0 0.2 0.2 {}
 T {fc_sum cascode biases} 1580 -460 0 0 0.3 0.3 {}
 T {The folding nodes sit ~0.3 V from the rails, so the cascodes
 keep Vds >= 0.2 V down to GP = VDD - Vsg(MOP) and GN = Vgs(MON)
@@ -68,8 +68,8 @@ of its width} 3180 -230 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 560 200 0 0 {name=MI1 l=8u w=0.4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {IREF/20: floor} 620 180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 560 -200 0 0 {name=MCP l=4u w=1.9u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {Vsg ~1.3 V at 5 uA: M7/M9 keep
-their Vdsat at 4 I0, ff} 620 -230 0 0 0.2 0.2 {}
+T {W/L 1/84 of M8's at 1/8
+of its current} 620 -230 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 920 200 0 0 {name=MI2 l=4u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {IREF copy} 980 180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 920 -200 0 0 {name=MPB l=4u w=16u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -77,8 +77,8 @@ T {pMOS mirror of IREF} 980 -230 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1280 -200 0 0 {name=MPC l=4u w=0.8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {IREF/20: floor} 1340 -230 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1280 200 0 0 {name=MCN l=4u w=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {Vgs ~1.25 V at 5 uA: M15/M17
-keep their Vdsat at 4 I0, ff} 1340 180 0 0 0.2 0.2 {}
+T {W/L 1/80 of M16's at 1/8
+of its current} 1340 180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1640 200 0 0 {name=MI3 l=4u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {IREF/2} 1700 180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1640 -200 0 0 {name=MCPF l=4u w=4.2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -306,7 +306,8 @@ N 580 510 580 540 {lab=rp1}
 N 580 540 580 570 {lab=rp1}
 N 540 600 540 540 {lab=rp1}
 N 540 540 580 540 {lab=rp1}
-N 580 540 700 540 {lab=rp1}
+N 580 540 660 540 {lab=rp1}
+N 660 540 700 540 {lab=rp1}
 N 700 540 700 600 {lab=rp1}
 N 700 600 780 600 {lab=rp1}
 C {lab_wire.sym} 640 540 0 0 {name=l7 lab=rp1}
@@ -342,7 +343,8 @@ N 1300 630 1300 660 {lab=rn2}
 N 1300 660 1300 690 {lab=rn2}
 N 1260 600 1260 660 {lab=rn2}
 N 1260 660 1300 660 {lab=rn2}
-N 1300 660 1420 660 {lab=rn2}
+N 1300 660 1400 660 {lab=rn2}
+N 1400 660 1420 660 {lab=rn2}
 N 1420 660 1420 600 {lab=rn2}
 N 1420 600 1500 600 {lab=rn2}
 C {lab_wire.sym} 1360 660 0 0 {name=l17 lab=rn2}
@@ -364,3 +366,19 @@ C {lab_pin.sym} 1460 480 0 0 {name=l23 lab=VB3}
 N 1540 420 1540 450 {lab=VDD}
 C {lab_pin.sym} 1540 420 3 0 {name=l24 lab=VDD}
 N 1540 450 1540 480 {lab=VDD}
+T {MK1 and MK2: a defined
+replica near the rails} 700 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 640 460 0 0 {name=MRK1 l=8u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 600 460 620 460 {lab=VB3}
+C {lab_pin.sym} 600 460 0 0 {name=l25 lab=VB3}
+N 660 400 660 430 {lab=VDD}
+C {lab_pin.sym} 660 400 3 0 {name=l26 lab=VDD}
+N 660 430 660 460 {lab=VDD}
+N 660 490 660 540 {lab=rp1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1380 760 0 0 {name=MRK2 l=16u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 1400 660 1400 730 {lab=rn2}
+N 1340 760 1360 760 {lab=VB1}
+C {lab_pin.sym} 1340 760 0 0 {name=l27 lab=VB1}
+N 1400 760 1400 790 {lab=VSS}
+N 1400 790 1400 820 {lab=VSS}
+C {lab_pin.sym} 1400 820 1 0 {name=l28 lab=VSS}
