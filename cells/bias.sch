@@ -10,7 +10,7 @@ T {IREF (10 uA into the pin) sets the cascode biases. The replica stack MR1/MR2 
 Kit figures designed with (sg13_hv, tt, 27 C, L = 2 um, square-law fit over 5-80 uA at W/L = 5): Vtn = 0.58 V, |Vtp| = 0.63 V, beta'n = 91.5 uA/V2, beta'p = 26.4 uA/V2, mun/mup = 3.47.} 100 -580 0 0 0.2 0.2 {}
 T {IREF mirror} 140 -460 0 0 0.3 0.3 {}
 T {reversal-mirror cascode biases} 500 -460 0 0 0.3 0.3 {}
-T {Wide-swing biases of M8/M10 and M16/M18 from a copy of their own branch current (I1/8, I2/8) over a 0.5 uA
+T {Wide-swing biases of M8/M10 and M16/M18 from a copy of their own branch current (I1/8, I2/8) over a 1 uA
 floor, so VCP and VCN follow the mirrors from the keep-alive current near a rail up to 4 I0, where a bias
 from IREF cannot fit the window at both ends of the current range.} 500 -420 0 0 0.2 0.2 {}
 T {fc_sum cascode biases} 1580 -460 0 0 0.3 0.3 {}
@@ -65,8 +65,8 @@ T {copy of MR2: I0} 3180 180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3120 -200 0 0 {name=MV3 l=2u w=12u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {M13 at a quarter
 of its width} 3180 -230 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 560 200 0 0 {name=MI1 l=8u w=0.4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {IREF/20: floor} 620 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 560 200 0 0 {name=MI1 l=8u w=0.8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {IREF/10: floor} 620 180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 560 -200 0 0 {name=MCP l=4u w=1.9u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {W/L 1/84 of M8's at 1/8
 of its current} 620 -230 0 0 0.2 0.2 {}
@@ -74,8 +74,8 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 920 200 0 0 {name=MI2 l=4u w=4u ng=1 m=1 model=sg
 T {IREF copy} 980 180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 920 -200 0 0 {name=MPB l=4u w=16u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {pMOS mirror of IREF} 980 -230 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1280 -200 0 0 {name=MPC l=4u w=0.8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {IREF/20: floor} 1340 -230 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1280 -200 0 0 {name=MPC l=4u w=1.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {IREF/10: floor} 1340 -230 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1280 200 0 0 {name=MCN l=4u w=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {W/L 1/80 of M16's at 1/8
 of its current} 1340 180 0 0 0.2 0.2 {}

@@ -23,10 +23,12 @@ mun/mup = 91.5/26.4 = 3.47 at tt (3.4-3.5 at every corner).
   equation, so Imax = 4 I0 follows supply and process: the sum of square roots of the tails is
   flat within 2.4-3.6 % over common mode at all three corners (gm bench, sqrt_sum_spread_pct).
 - Tails: k = 2, by repeated output devices of the wide-swing mirrors M9/M10 and M17/M18. Their
-  cascode biases VCP and VCN keep the bottom devices saturated at 4 I0 at every corner. With the
-  core's sizes the window that keeps both devices of the nMOS mirror saturated over 0 to 4 I0
-  closes at the slow and hot ends, so there M16/M18 sit in triode at mid-supply (doc/failures.md
-  30).
+  cascode biases VCP and VCN come from low-voltage cascode bias diodes (MCP 1.9/4 um, MCN
+  0.6/4 um) that carry a copy of their own mirror's current. Since n1 and n2 are internal to the
+  drawn core, bias holds a 1/8 replica of each processor branch (M1, M3/M5, M4/M6 and MK1 on INP
+  and VB1 for I1; M2, M11/M13, M12/M14 and MK2 for I2), so the copy follows both the square law
+  and the 4 I0 limit. A floor of about 1 uA from IREF (MI1, MPC) keeps each diode conducting
+  when its branch carries only the keep-alive current near a rail (doc/failures.md 47).
 - Keep-alive devices MK1 and MK2 (tens of nA, gates VB3 and VB1) keep each side of the processor
   conducting when M1 or M2 is off near a rail, so the operating point is well defined there.
 - Pairs: n 32/8 um, p 56/4 um (W/L x 3.47 for equal beta at the n pair's density), Vov ~0.2 V at
