@@ -476,3 +476,67 @@ passives (ss: wcs, ff: bcs).
     20.43 / DN2-INP 20.45 fF, DN1-INP 5.07 / DN2-INN 5.11 fF, DP1-INN 14.29 / DP2-INP 14.30 fF,
     DP1-INP 6.36 / DP2-INN 6.27 fF, DN1-DN2 2.12 fF and DP1-DP2 2.09 fF; the drains' totals are
     42.00 / 41.83 fF (n) and 39.58 / 39.59 fF (p).
+
+## Reversal cascode biases from the branch replicas (design review R14, R27, P4, P5)
+
+47. **VCP and VCN from IREF left the reversal mirrors' devices in triode at the slow, hot and
+    fast ends** (items 30 and 38; headroom review bench with --schematic at commit a5c8b3f: M18
+    -104.4 mV at ss, 3.0 V, 105 C and -20.4 mV at ss (Vcm 1.5 V), M16 -74.6 mV at ff, 3.0 V,
+    105 C and -5.1 mV at ff, M15 -44.8 mV and M7 -41 mV at ff, 3.6 V, -40 C). Cause: a bias from
+    IREF cannot fit a window that moves with a mirror current running from the keep-alive current
+    to 4 I0. Fix: each bias is a low-voltage cascode bias diode fed by a copy of its own branch's
+    current. Since n1 and n2 are internal to the drawn core, bias holds a 1/8 replica of each
+    processor branch on a new INP port (MRP1, MRP3/MRP5, MRP4/MRP6 for I1; MRN2, MRN11/MRN13,
+    MRN12/MRN14 for I2), which follows both the square law and the 4 I0 limit (3.78 uA for
+    29.6 uA in M7 at tt, Vcm 0.1 V). MI1 and MPC became the floors. Diodes MCP 1.9/4 um and MCN
+    0.6/4 um. Each step below ran the headroom review bench with --schematic at tt, ss, ff,
+    ss_hot_3v0, ss_cold_3v0, ff_hot_3v0 and ff_cold_3v6; a margin is the least Vds - Vdsat of
+    M7-M18 over the bench's five points.
+    - a: floor 0.5 uA, MCP 3.5/4 um and MCN 0.9/4 um (the old sizes): every device saturated,
+      least 12.5 mV (M17 at ff, 3.6 V, -40 C, Vcm 1.8 V), the bottom devices at 12-41 mV and the
+      cascodes at 140-600 mV. MCP 2.4/4 and MCN 0.6/4 um: least 75.1 mV. MCP 1.9/4 and MCN
+      0.55/4 um: M16 67.8 mV at ff, Vcm 3.5 V, so MCN went back to 0.6/4 um (least 75.1 mV).
+    - b: the ac bench (`signoff sim signoff/buffer.toml ac --corner ss,ff --at vdd=3.6 --at
+      temp=-40`, extracted core) took the transient fallback at ss, 3.6 V, -40 C at Vcm 3.15 and
+      3.25 V, where I1 is the keep-alive current and the replica's M1 copy is off, so rp1 had no
+      defined current. Keep-alive copies of MK1 and MK2 (MRK1, MRK2, at full size) fixed 3.15 V,
+      but 3.25 V still fell back. A hand op run of that deck did not reproduce the failure at
+      3.25 V, so each change was judged by the bench itself.
+    - c (kept): floors at IREF/10 (MI1 0.8/8 um, MPC 1.6/4 um, about 1 uA). No operating point
+      took source stepping or the transient fallback in the ac bench at ss and ff, 3.6 V, -40 C,
+      at ss and ff, 3.0 V, 105 C, and at tt, ss and ff.
+
+    Headroom review bench with --schematic, least margin of M7-M18 in mV:
+
+    | corner | before | after |
+    |---|---|---|
+    | tt | 65.2 (M7) | 148.8 (M17) |
+    | ss, 3.0 V, -40 C | -20.4 (M18) | 125.0 (M18) |
+    | ff, 3.6 V, 105 C | -5.1 (M16) | 63.0 (M16) |
+    | ss, 3.0 V, 105 C | -104.4 (M18) | 89.7 (M18) |
+    | ss_cold_3v0 | -20.4 (M18) | 125.0 (M18) |
+    | ff, 3.0 V, 105 C | -74.6 (M16) | 90.5 (M16) |
+    | ff, 3.6 V, -40 C | -44.8 (M15) | 121.9 (M17) |
+
+    The replicas' output devices MRP4 and MRN12 were added to the bench; the least of them is
+    70.7 mV (MRP4 at ss, Vcm 0.1 V). The bench's least margin is still set by fc_sum (MC2
+    -106.0 mV at ff, 3.0 V, 105 C; MB2 -35.4 mV at ff, 3.6 V, -40 C; item 39), which this change
+    does not touch. Between the bench's points the tails' cascodes still leave saturation while
+    a pair turns on (hand run of the headroom deck in 0.05 V steps): at tt M18 from 0.85 to
+    1.2 V (worst -151.0 mV, -287 mV in item 38's run) and M10 from 2.2 to 2.4 V; at ss M18 from
+    0.95 to 1.2 V (worst -122.1 mV).
+
+    Loop figures, extracted core, least over the ac bench's points (UGF, phase margin, gain
+    margin): tt 19.54 MHz, 93.29 deg, 20.62 dB (18.46 MHz, 92.08 deg, 21.14 dB in item 45); ss
+    (3.0 V, -40 C) 16.72 MHz, 97.51 deg, 16.80 dB; ff (3.6 V, 105 C) 18.78 MHz, 87.02 deg,
+    24.78 dB; ss, 3.0 V, 105 C 11.51 MHz,
+    103.06 deg, 20.26 dB (10.83 MHz, 100.68 deg, 20.17 dB in item 45); ff, 3.0 V, 105 C
+    15.21 MHz, 88.40 deg, 27.03 dB; ss, 3.6 V, -40 C 23.73 MHz, 94.70 deg, 17.69 dB; ff, 3.6 V,
+    -40 C 31.89 MHz, 80.64 deg, 20.49 dB (30.31 MHz, 79.25 deg, 21.65 dB in item 45). The gain
+    margin fell by 0.5 dB at tt and 1.2 dB at ff, 3.6 V, -40 C. gm spread (`signoff sim
+    signoff/buffer.toml gm --corner tt,ss,ff`, extracted core): 6.66 / 6.45 / 7.18 %, against
+    6.78 / 6.48 / 7.25 % with the circuit of commit a5c8b3f in the same run. Supply current (iq
+    bench, tt): 460.95 uA, against 464.93 uA before (the two IREF/2 branches gave way to the
+    copies and the floors). Top bench at tt with `--at rail_gap=0.1`: function 0.18 mV, start-up
+    0.058 us, both met. thd_mismatch was not rerun: the 12 new devices draw their own mismatch,
+    so every later device draws another sample (item 38).
