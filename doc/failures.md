@@ -521,10 +521,20 @@ passives (ss: wcs, ff: bcs).
     The replicas' output devices MRP4 and MRN12 were added to the bench; the least of them is
     70.7 mV (MRP4 at ss, Vcm 0.1 V). The bench's least margin is still set by fc_sum (MC2
     -106.0 mV at ff, 3.0 V, 105 C; MB2 -35.4 mV at ff, 3.6 V, -40 C; item 39), which this change
-    does not touch. Between the bench's points the tails' cascodes still leave saturation while
-    a pair turns on (hand run of the headroom deck in 0.05 V steps): at tt M18 from 0.85 to
-    1.2 V (worst -151.0 mV, -287 mV in item 38's run) and M10 from 2.2 to 2.4 V; at ss M18 from
-    0.95 to 1.2 V (worst -122.1 mV).
+    does not touch. Between the bench's points (hand runs of the headroom deck in 0.05 V steps,
+    schematic core, at tt, ss, ff, ss_hot_3v0, ff_hot_3v0 and ff_cold_3v6; ss_cold_3v0 was not
+    run) two groups of devices leave saturation, all at the low-current end (0.5-1.4 uA, the
+    deck's devices under 0.5 uA left out):
+    - The tails' cascodes while a pair turns on, which no cascode bias prevents: M18 from Vcm
+      0.75-0.95 V to 1.2 V at every corner run (worst -182.6 mV at ff, 3.6 V, 105 C; -151.0 mV at
+      tt, where item 38's run gave -287 mV) and M10 over 0.2-0.25 V below the top handover
+      (worst -135.5 mV at ff).
+    - The input cascodes M16 and M8 at the fast, hot corners: M16 at Vcm 0.75-0.95 V (worst
+      -65.5 mV at ff, 3.6 V, 105 C and -65.2 mV at ff, 3.0 V, 105 C, at 0.59 and 0.54 uA) and M8
+      at Vcm 2.75-2.8 V (-33.2 mV) and 2.15-2.2 V (-35.6 mV) there. Cause: the 1 uA floor holds
+      each diode at the density of a mirror carrying about 8 uA, so below a few uA VCN and VCP
+      sit above the window's upper edge. The 0.5 uA floor of step a halves that current but lost
+      the ac operating point (step b). Not fixed in this change.
 
     Loop figures, extracted core, least over the ac bench's points (UGF, phase margin, gain
     margin): tt 19.54 MHz, 93.29 deg, 20.62 dB (18.46 MHz, 92.08 deg, 21.14 dB in item 45); ss
