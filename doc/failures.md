@@ -522,8 +522,7 @@ passives (ss: wcs, ff: bcs).
     70.7 mV (MRP4 at ss, Vcm 0.1 V). The bench's least margin is still set by fc_sum (MC2
     -106.0 mV at ff, 3.0 V, 105 C; MB2 -35.4 mV at ff, 3.6 V, -40 C; item 39), which this change
     does not touch. Between the bench's points (hand runs of the headroom deck in 0.05 V steps,
-    schematic core, at tt, ss, ff, ss_hot_3v0, ff_hot_3v0 and ff_cold_3v6; ss_cold_3v0 was not
-    run) two groups of devices leave saturation, all at the low-current end (0.5-1.4 uA, the
+    schematic core, at the seven corners) two groups of devices leave saturation, all at the low-current end (0.5-1.4 uA, the
     deck's devices under 0.5 uA left out):
     - The tails' cascodes while a pair turns on, which no cascode bias prevents: M18 from Vcm
       0.75-0.95 V to 1.2 V at every corner run (worst -182.6 mV at ff, 3.6 V, 105 C; -151.0 mV at
@@ -535,6 +534,15 @@ passives (ss: wcs, ff: bcs).
       each diode at the density of a mirror carrying about 8 uA, so below a few uA VCN and VCP
       sit above the window's upper edge. The 0.5 uA floor of step a halves that current but lost
       the ac operating point (step b). Not fixed in this change.
+
+    The same hand sweep with the circuit of commit a5c8b3f at ff, 3.6 V, 105 C gave M16 in triode
+    from 0.75 to 1.8 V (worst -213.1 mV), M8 from 2.15 to 2.8 V (-151.9 mV), M18 from 0.75 to
+    1.5 V (-360.9 mV) and M10 from 2.35 to 2.8 V (-243.5 mV). In the hand sweeps with the
+    replicas some operating points near the top of the range took source stepping (ff, 3.6 V,
+    105 C, near Vcm 2.7, 2.8, 2.9 and 3.05 V) and one the transient fallback (ss_cold_3v0, near
+    2.55 V), where I1 falls to the keep-alive current; the circuit of commit a5c8b3f took none
+    at ff. The ac bench's own points converged at the seven corners above, but the margin of its
+    operating points near the top of the range is thin.
 
     Loop figures, extracted core, least over the ac bench's points (UGF, phase margin, gain
     margin): tt 19.54 MHz, 93.29 deg, 20.62 dB (18.46 MHz, 92.08 deg, 21.14 dB in item 45); ss
