@@ -495,7 +495,7 @@ passives (ss: wcs, ff: bcs).
     - a: floor 0.5 uA, MCP 3.5/4 um and MCN 0.9/4 um (the old sizes): every device saturated,
       least 12.5 mV (M17 at ff, 3.6 V, -40 C, Vcm 1.8 V), the bottom devices at 12-41 mV and the
       cascodes at 140-600 mV. MCP 2.4/4 and MCN 0.6/4 um: least 75.1 mV. MCP 1.9/4 and MCN
-      0.55/4 um: M16 67.8 mV at ff, Vcm 3.5 V, so MCN went back to 0.6/4 um (least 75.1 mV).
+      0.55/4 um: M16 67.8 mV at ff, 3.6 V, 105 C (Vcm 3.5 V), so MCN went back to 0.6/4 um (least 75.1 mV).
     - b: the ac bench (`signoff sim signoff/buffer.toml ac --corner ss,ff --at vdd=3.6 --at
       temp=-40`, extracted core) took the transient fallback at ss, 3.6 V, -40 C at Vcm 3.15 and
       3.25 V, where I1 is the keep-alive current and the replica's M1 copy is off, so rp1 had no
@@ -522,12 +522,12 @@ passives (ss: wcs, ff: bcs).
     70.7 mV (MRP4 at ss, Vcm 0.1 V). The bench's least margin is still set by fc_sum (MC2
     -106.0 mV at ff, 3.0 V, 105 C; MB2 -35.4 mV at ff, 3.6 V, -40 C; item 39), which this change
     does not touch. Between the bench's points (hand runs of the headroom deck in 0.05 V steps,
-    schematic core, at the seven corners) two groups of devices leave saturation, all at the low-current end (0.5-1.4 uA, the
-    deck's devices under 0.5 uA left out):
+    schematic core, at the seven corners) two groups of devices leave saturation, all at the
+    low-current end (0.5-1.4 uA; the deck leaves out devices under 0.5 uA):
     - The tails' cascodes while a pair turns on, which no cascode bias prevents: M18 from Vcm
-      0.75-0.95 V to 1.2 V at every corner run (worst -182.6 mV at ff, 3.6 V, 105 C; -151.0 mV at
-      tt, where item 38's run gave -287 mV) and M10 over 0.2-0.25 V below the top handover
-      (worst -135.5 mV at ff).
+      0.75-0.95 V to 1.2-1.3 V at every corner (worst -182.6 mV at ff, 3.6 V, 105 C; -151.0 mV
+      at tt, where item 38's run gave -287 mV) and M10 over 0.2-0.3 V near the upper handover
+      (2.2-2.4 V at tt; worst -135.5 mV at ff).
     - The input cascodes M16 and M8 at the fast, hot corners: M16 at Vcm 0.75-0.95 V (worst
       -65.5 mV at ff, 3.6 V, 105 C and -65.2 mV at ff, 3.0 V, 105 C, at 0.59 and 0.54 uA) and M8
       at Vcm 2.75-2.8 V (-33.2 mV) and 2.15-2.2 V (-35.6 mV) there. Cause: the 1 uA floor holds
@@ -547,8 +547,7 @@ passives (ss: wcs, ff: bcs).
     Loop figures, extracted core, least over the ac bench's points (UGF, phase margin, gain
     margin): tt 19.54 MHz, 93.29 deg, 20.62 dB (18.46 MHz, 92.08 deg, 21.14 dB in item 45); ss
     (3.0 V, -40 C) 16.72 MHz, 97.51 deg, 16.80 dB; ff (3.6 V, 105 C) 18.78 MHz, 87.02 deg,
-    24.78 dB; ss, 3.0 V, 105 C 11.51 MHz,
-    103.06 deg, 20.26 dB (10.83 MHz, 100.68 deg, 20.17 dB in item 45); ff, 3.0 V, 105 C
+    24.78 dB; ss, 3.0 V, 105 C 11.51 MHz, 103.06 deg, 20.26 dB (10.83 MHz, 100.68 deg, 20.17 dB in item 45); ff, 3.0 V, 105 C
     15.21 MHz, 88.40 deg, 27.03 dB; ss, 3.6 V, -40 C 23.73 MHz, 94.70 deg, 17.69 dB; ff, 3.6 V,
     -40 C 31.89 MHz, 80.64 deg, 20.49 dB (30.31 MHz, 79.25 deg, 21.65 dB in item 45). The gain
     margin fell by 0.5 dB at tt and 1.2 dB at ff, 3.6 V, -40 C. gm spread (`signoff sim
