@@ -41,7 +41,7 @@ proc run_bare {args} {
 }
 
 # Run with ngspice's clean example log, unless the case names its own log
-set clean_log [file join $root tests cases oplog_clean.log]
+set clean_log [file join $root tests cases oplog_clean.txt]
 proc run {args} {
     if {"-log" in $args} {
         return [run_bare {*}$args]
@@ -316,13 +316,13 @@ test gm-8.1 {the log beside the sweep is read: clean passes, source stepping fai
     set missing [run_bare -vdd 3.3 $path]
     file copy -force $clean_log [file join $dir run.log]
     set good [run_bare -vdd 3.3 $path]
-    file copy -force [file join $root tests cases oplog_source_stepping.log] [file join $dir run.log]
+    file copy -force [file join $root tests cases oplog_source_stepping.txt] [file join $dir run.log]
     set bad [run_bare -vdd 3.3 $path]
     list [fails $missing {no readable ngspice log}] [expr {[dict get $good rc] == 0 && [dict get $good fig spread_pct] > 0}] [fails $bad {source-stepping fallback}]
 } -result {1 1 1}
 
 test gm-8.2 {-log naming a transient-fallback log fails} -body {
-    fails [run -vdd 3.3 -log [file join $root tests cases oplog_transient.log] [file join $root tests cases gm_example.dat]] {fallback}
+    fails [run -vdd 3.3 -log [file join $root tests cases oplog_transient.txt] [file join $root tests cases gm_example.dat]] {fallback}
 } -result 1
 
 file delete -force $tmp

@@ -41,7 +41,7 @@ proc run_bare {args} {
 }
 
 # Run with ngspice's clean example log, unless the case names its own log
-set clean_log [file join $root tests cases oplog_clean.log]
+set clean_log [file join $root tests cases oplog_clean.txt]
 proc run {args} {
     if {"-log" in $args} {
         return [run_bare {*}$args]
@@ -279,13 +279,13 @@ test log-1 {the folder's run.log is read: clean passes, transient fallback fails
     set missing [run_bare $dir]
     file copy -force $clean_log [file join $dir run.log]
     set good [run_bare $dir]
-    file copy -force [file join $root tests cases oplog_transient.log] [file join $dir run.log]
+    file copy -force [file join $root tests cases oplog_transient.txt] [file join $dir run.log]
     set bad [run_bare $dir]
     list [fails $missing {no readable ngspice log}] [expr {[fig $good ugf_mhz] > 0}] [fails $bad {fallback}]
 } -result {1 1 1}
 
 test log-2 {-log naming a source-stepping log fails} -body {
-    fails [run -log [file join $root tests cases oplog_source_stepping.log] [write_case logcase2 {{1.65 1e4 {2e3 40e6}}}]] {source-stepping fallback}
+    fails [run -log [file join $root tests cases oplog_source_stepping.txt] [write_case logcase2 {{1.65 1e4 {2e3 40e6}}}]] {source-stepping fallback}
 } -result 1
 
 file delete -force $tmp

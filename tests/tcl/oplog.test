@@ -25,15 +25,15 @@ proc check_message {path} {
 puts "oplog: clean, fallback and broken logs"
 
 test clean {gmin stepping alone passes and is counted} -body {
-    oplog::check [file join $cases oplog_clean.log]
+    oplog::check [file join $cases oplog_clean.txt]
 } -result 2
 
 test source-stepping {source stepping fails and names its line} -body {
-    check_message [file join $cases oplog_source_stepping.log]
+    check_message [file join $cases oplog_source_stepping.txt]
 } -match regexp -result {line 18: an operating point took ngspice's source-stepping fallback}
 
 test transient {the transient fallback fails at the first fallback of the chain} -body {
-    check_message [file join $cases oplog_transient.log]
+    check_message [file join $cases oplog_transient.txt]
 } -match regexp -result {line 14: .*source-stepping fallback}
 
 test transient-alone {a transient op without source stepping fails too} -body {

@@ -42,7 +42,7 @@ proc run_bare {args} {
 }
 
 # Run with ngspice's clean example log, unless the case names its own log
-set clean_log [file join $root tests cases oplog_clean.log]
+set clean_log [file join $root tests cases oplog_clean.txt]
 proc run {args} {
     if {"-log" in $args} {
         return [run_bare {*}$args]
@@ -424,7 +424,7 @@ test thd-10.1 {the log beside the record is read: clean passes, transient fallba
     file copy -force [write_rec h2log.dat $t3 [signal 10e3 {2 -60 0}]] $path
     file copy -force $clean_log [file join $dir run.log]
     set good [run_bare $path]
-    file copy -force [file join $root tests cases oplog_transient.log] [file join $dir run.log]
+    file copy -force [file join $root tests cases oplog_transient.txt] [file join $dir run.log]
     list [near [fig $good h2_dbc] -60 0.05] [fails [run_bare $path] {fallback}]
 } -result {1 1}
 
@@ -433,7 +433,7 @@ test thd-10.2 {-log naming a source-stepping log fails; no log beside the record
     file mkdir $dir
     set path [file join $dir thd.dat]
     file copy -force [write_rec h2nolog.dat $t3 [signal 10e3 {2 -60 0}]] $path
-    list [fails [run -log [file join $root tests cases oplog_source_stepping.log] $path] {source-stepping fallback}] \
+    list [fails [run -log [file join $root tests cases oplog_source_stepping.txt] $path] {source-stepping fallback}] \
          [fails [run_bare $path] {no readable ngspice log}]
 } -result {1 1}
 

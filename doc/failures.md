@@ -602,3 +602,83 @@ passives (ss: wcs, ff: bcs).
     in from its trunk (the first stubs, ending at the vias, failed the kit's Via4 endcap rule
     V4.c1). `make rules-core` passes and `signoff run signoff/core.toml` ends SIGNOFF PASS.
 
+## Reversal cascode biases from the branch replicas (design review R14, R27, P4, P5)
+
+57. **VCP and VCN from IREF left the reversal mirrors' devices in triode at the slow, hot and
+    fast ends** (items 30 and 38; headroom review bench with --schematic at commit a5c8b3f: M18
+    -104.4 mV at ss, 3.0 V, 105 C and -20.4 mV at ss (Vcm 1.5 V), M16 -74.6 mV at ff, 3.0 V,
+    105 C and -5.1 mV at ff, M15 -44.8 mV and M7 -41 mV at ff, 3.6 V, -40 C). Cause: a bias from
+    IREF cannot fit a window that moves with a mirror current running from the keep-alive current
+    to 4 I0. Fix: each bias is a low-voltage cascode bias diode fed by a copy of its own branch's
+    current. Since n1 and n2 are internal to the drawn core, bias holds a 1/8 replica of each
+    processor branch on a new INP port (MRP1, MRP3/MRP5, MRP4/MRP6 for I1; MRN2, MRN11/MRN13,
+    MRN12/MRN14 for I2), which follows both the square law and the 4 I0 limit (3.78 uA for
+    29.6 uA in M7 at tt, Vcm 0.1 V). MI1 and MPC became the floors. Diodes MCP 1.9/4 um and MCN
+    0.6/4 um. Each step below ran the headroom review bench with --schematic at tt, ss, ff,
+    ss_hot_3v0, ss_cold_3v0, ff_hot_3v0 and ff_cold_3v6; a margin is the least Vds - Vdsat of
+    M7-M18 over the bench's five points.
+    - a: floor 0.5 uA, MCP 3.5/4 um and MCN 0.9/4 um (the old sizes): every device saturated,
+      least 12.5 mV (M17 at ff, 3.6 V, -40 C, Vcm 1.8 V), the bottom devices at 12-41 mV and the
+      cascodes at 140-600 mV. MCP 2.4/4 and MCN 0.6/4 um: least 75.1 mV. MCP 1.9/4 and MCN
+      0.55/4 um: M16 67.8 mV at ff, 3.6 V, 105 C (Vcm 3.5 V), so MCN went back to 0.6/4 um (least 75.1 mV).
+    - b: the ac bench (`signoff sim signoff/buffer.toml ac --corner ss,ff --at vdd=3.6 --at
+      temp=-40`, extracted core) took the transient fallback at ss, 3.6 V, -40 C at Vcm 3.15 and
+      3.25 V, where I1 is the keep-alive current and the replica's M1 copy is off, so rp1 had no
+      defined current. Keep-alive copies of MK1 and MK2 (MRK1, MRK2, at full size) fixed 3.15 V,
+      but 3.25 V still fell back. A hand op run of that deck did not reproduce the failure at
+      3.25 V, so each change was judged by the bench itself.
+    - c (kept): floors at IREF/10 (MI1 0.8/8 um, MPC 1.6/4 um, about 1 uA). No operating point
+      took source stepping or the transient fallback in the ac bench at ss and ff, 3.6 V, -40 C,
+      at ss and ff, 3.0 V, 105 C, and at tt, ss and ff.
+
+    Headroom review bench with --schematic, least margin of M7-M18 in mV:
+
+    | corner | before | after |
+    |---|---|---|
+    | tt | 65.2 (M7) | 148.8 (M17) |
+    | ss, 3.0 V, -40 C | -20.4 (M18) | 125.0 (M18) |
+    | ff, 3.6 V, 105 C | -5.1 (M16) | 63.0 (M16) |
+    | ss, 3.0 V, 105 C | -104.4 (M18) | 89.7 (M18) |
+    | ss_cold_3v0 | -20.4 (M18) | 125.0 (M18) |
+    | ff, 3.0 V, 105 C | -74.6 (M16) | 90.5 (M16) |
+    | ff, 3.6 V, -40 C | -44.8 (M15) | 121.9 (M17) |
+
+    The replicas' output devices MRP4 and MRN12 were added to the bench; the least of them is
+    70.7 mV (MRP4 at ss, Vcm 0.1 V). The bench's least margin is still set by fc_sum (MC2
+    -106.0 mV at ff, 3.0 V, 105 C; MB2 -35.4 mV at ff, 3.6 V, -40 C; item 39), which this change
+    does not touch. Between the bench's points (hand runs of the headroom deck in 0.05 V steps,
+    schematic core, at the seven corners) two groups of devices leave saturation, all at the
+    low-current end (0.5-1.4 uA; the deck leaves out devices under 0.5 uA):
+    - The tails' cascodes while a pair turns on, which no cascode bias prevents: M18 from Vcm
+      0.75-0.95 V to 1.2-1.3 V at every corner (worst -182.6 mV at ff, 3.6 V, 105 C; -151.0 mV
+      at tt, where item 38's run gave -287 mV) and M10 over 0.2-0.3 V near the upper handover
+      (2.2-2.4 V at tt; worst -135.5 mV at ff).
+    - The input cascodes M16 and M8 at the fast, hot corners: M16 at Vcm 0.75-0.95 V (worst
+      -65.5 mV at ff, 3.6 V, 105 C and -65.2 mV at ff, 3.0 V, 105 C, at 0.59 and 0.54 uA) and M8
+      at Vcm 2.75-2.8 V (-33.2 mV) and 2.15-2.2 V (-35.6 mV) there. Cause: the 1 uA floor holds
+      each diode at the density of a mirror carrying about 8 uA, so below a few uA VCN and VCP
+      sit above the window's upper edge. The 0.5 uA floor of step a halves that current but lost
+      the ac operating point (step b). Not fixed in this change.
+
+    The same hand sweep with the circuit of commit a5c8b3f at ff, 3.6 V, 105 C gave M16 in triode
+    from 0.75 to 1.8 V (worst -213.1 mV), M8 from 2.15 to 2.8 V (-151.9 mV), M18 from 0.75 to
+    1.5 V (-360.9 mV) and M10 from 2.35 to 2.8 V (-243.5 mV). In the hand sweeps with the
+    replicas some operating points near the top of the range took source stepping (ff, 3.6 V,
+    105 C, near Vcm 2.7, 2.8, 2.9 and 3.05 V) and one the transient fallback (ss_cold_3v0, near
+    2.55 V), where I1 falls to the keep-alive current; the circuit of commit a5c8b3f took none
+    at ff. The ac bench's own points converged at the seven corners above, but the margin of its
+    operating points near the top of the range is thin.
+
+    Loop figures, extracted core, least over the ac bench's points (UGF, phase margin, gain
+    margin): tt 19.54 MHz, 93.29 deg, 20.62 dB (18.46 MHz, 92.08 deg, 21.14 dB in item 45); ss
+    (3.0 V, -40 C) 16.72 MHz, 97.51 deg, 16.80 dB; ff (3.6 V, 105 C) 18.78 MHz, 87.02 deg,
+    24.78 dB; ss, 3.0 V, 105 C 11.51 MHz, 103.06 deg, 20.26 dB (10.83 MHz, 100.68 deg, 20.17 dB in item 45); ff, 3.0 V, 105 C
+    15.21 MHz, 88.40 deg, 27.03 dB; ss, 3.6 V, -40 C 23.73 MHz, 94.70 deg, 17.69 dB; ff, 3.6 V,
+    -40 C 31.89 MHz, 80.64 deg, 20.49 dB (30.31 MHz, 79.25 deg, 21.65 dB in item 45). The gain
+    margin fell by 0.5 dB at tt and 1.2 dB at ff, 3.6 V, -40 C. gm spread (`signoff sim
+    signoff/buffer.toml gm --corner tt,ss,ff`, extracted core): 6.66 / 6.45 / 7.18 %, against
+    6.78 / 6.48 / 7.25 % with the circuit of commit a5c8b3f in the same run. Supply current (iq
+    bench, tt): 460.95 uA, against 464.93 uA before (the two IREF/2 branches gave way to the
+    copies and the floors). Top bench at tt with `--at rail_gap=0.1`: function 0.18 mV, start-up
+    0.058 us, both met. thd_mismatch was not rerun: the 12 new devices draw their own mismatch,
+    so every later device draws another sample (item 38).
