@@ -4,6 +4,8 @@
 # a garbled one, or no device on fails.  The least margin is printed in all and for each group of
 # devices: fc_sum (xsum.*), reversal (the reversal mirrors M7-M10 and M15-M18), bias (xbias.*)
 # and core (the rest of cgm_core: M4, M12 and the pairs).
+source [file join [file dirname [file normalize [info script]]] oplog.tcl]
+
 namespace eval ::headroom_post {
     variable ion 0.5e-6
 }
@@ -94,6 +96,9 @@ proc ::headroom_post::main {argv} {
     close $f
     set rows [parse $text]
     set worst [least $rows]
+
+    # refuse margins read from a fallback operating point
+    oplog::check $path
 
     # report each group that has a conducting device
     dict for {name members} [groups $rows] {

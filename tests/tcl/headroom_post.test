@@ -10,9 +10,12 @@ set tmp    [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}]
 file mkdir $tmp
 unset -nocomplain env(SIGNOFF_DIR)
 
-# Run the script on a log holding text; -> {rc stdout stderr}
+# Run the script on a log holding text (under an ngspice circuit line if it has none); -> {rc stdout stderr}
 proc run {text} {
     global script tmp
+    if {![string match "*Circuit: *" $text]} {
+        set text "Circuit: * headroom case\n$text"
+    }
     set log [file join $tmp run.log]
     set f [open $log w]
     puts -nonewline $f $text
@@ -123,6 +126,12 @@ test headroom-4.5 {a missing log fails} -body {
     set rc [catch {exec [info nameofexecutable] $script [file join $tmp nolog]} msg]
     list $rc [regexp {cannot read} $msg]
 } -result {1 1}
+
+test headroom-6.1 {a log whose operating point took the transient or source-stepping fallback fails} -body {
+    lassign [run "${log}Note: Starting source stepping\n"] rc1 out1 err1
+    lassign [run "Note: Transient op started\n$log"] rc2 out2 err2
+    list $rc1 [regexp {source-stepping fallback} $err1] $rc2 [regexp {transient fallback} $err2] $out1$out2
+} -result {1 1 1 1 {}}
 
 file delete -force $tmp
 cleanupTests
