@@ -32,6 +32,10 @@ rfb x fb 1m
 rl out mid 10k
 cl out mid 5p
 vmid mid 0 {vdd/2}
+* 500 Newton iterations for each operating point, not 100: in trials of this circuit, gmin
+* stepping gave up at single points near Vcm 2.5 V at ss, and the extra iterations converged them
+* directly (doc/failures.md 58)
+.options itl1=500
 .control
 * common-mode points: every other 0.05 V step, and every step in the handovers
 let nstep = floor((vddc - 0.3)/0.05 + 0.5)

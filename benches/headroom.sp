@@ -24,6 +24,8 @@ rcmp cmp 0 1meg
 rl out mid 10k
 cl out mid 5p
 vmid mid 0 {vdd/2}
+* 500 Newton iterations for each operating point, as in the ac deck
+.options itl1=500
 .control
 * common-mode points: the ends of the input range, then the ac bench's points
 let nstep = floor((vddc - 0.3)/0.05 + 0.5)
@@ -52,13 +54,13 @@ while k < np
   alterparam vcm = $&v
   reset
   op
-  foreach dev xbias.xmi1 xbias.xmrp4 xbias.xmi3 xbias.xmcpi xbias.xmq3 xbias.xms1 xbias.xma5 xcore.xm4 xcore.xm15 xcore.xm16 xcore.xm17a xcore.xm17b xcore.xm18a xcore.xm18b xcore.xm19 xcore.xm20 xsum.xmd1 xsum.xmd2 xsum.xmb1 xsum.xmb2
+  foreach dev xbias.xmi1 xbias.xmrp4 xbias.xmi3 xbias.xmq3 xbias.xms1 xbias.xma5 xcore.xm4 xcore.xm15 xcore.xm16 xcore.xm17a xcore.xm17b xcore.xm18a xcore.xm18b xcore.xm19 xcore.xm20 xsum.xmd1 xsum.xmd2 xsum.xmb1 xsum.xmb2
     let ids = @n.xdut.xamp.{$dev}.nsg13_hv_nmos[ids]
     let vds = @n.xdut.xamp.{$dev}.nsg13_hv_nmos[vds]
     let vdss = @n.xdut.xamp.{$dev}.nsg13_hv_nmos[vdss]
     echo "hd $&v $dev $&ids $&vds $&vdss"
   end
-  foreach dev xbias.xmpc xbias.xmrn12 xbias.xmpd xbias.xmcni xbias.xmq1 xbias.xma1 xcore.xm12 xcore.xm7 xcore.xm8 xcore.xm9a xcore.xm9b xcore.xm10a xcore.xm10b xcore.xm21 xcore.xm22 xsum.xmt1 xsum.xmt2 xsum.xmc1 xsum.xmc2
+  foreach dev xbias.xmpc xbias.xmrn12 xbias.xmpd xbias.xmq1 xbias.xma1 xcore.xm12 xcore.xm7 xcore.xm8 xcore.xm9a xcore.xm9b xcore.xm10a xcore.xm10b xcore.xm21 xcore.xm22 xsum.xmt1 xsum.xmt2 xsum.xmc1 xsum.xmc2
     let ids = @n.xdut.xamp.{$dev}.nsg13_hv_pmos[ids]
     let vds = @n.xdut.xamp.{$dev}.nsg13_hv_pmos[vds]
     let vdss = @n.xdut.xamp.{$dev}.nsg13_hv_pmos[vdss]

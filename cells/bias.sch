@@ -14,10 +14,9 @@ T {Wide-swing biases of M8/M10 and M16/M18 from a copy of their own branch curre
 floor, so VCP and VCN follow the mirrors from the keep-alive current near a rail up to 4 I0, where a bias
 from IREF cannot fit the window at both ends of the current range.} 500 -420 0 0 0.2 0.2 {}
 T {fc_sum cascode biases} 1580 -460 0 0 0.3 0.3 {}
-T {Low-voltage cascode biases, each a replica stack of its branch at 1/9
-of the branch's density, fed by a copy of I0 as the branch is (9 I0), so
-they follow I0, Vt and mobility. A 0.5 uA floor from IREF holds an
-operating point while I0 starts.} 1580 -420 0 0 0.2 0.2 {}
+T {The folding nodes sit ~0.3 V from the rails, so the cascodes
+keep Vds >= 0.2 V down to GP = VDD - Vsg(MOP) and GN = Vgs(MON)
+(0.6-0.7 V at ff, 105 C).} 1580 -420 0 0 0.2 0.2 {}
 T {replica stack (I0)} 2340 -460 0 0 0.3 0.3 {}
 T {VX = (VDD + Vtn - |Vtp|)/2} 2340 -420 0 0 0.2 0.2 {}
 T {VB1, VB3} 2700 -460 0 0 0.3 0.3 {}
@@ -40,8 +39,8 @@ C {opin.sym} 2880 0 0 0 {name=p4 lab=VB1}
 C {opin.sym} 3240 0 0 0 {name=p5 lab=VB3}
 C {opin.sym} 1400 0 0 0 {name=p6 lab=VCN}
 C {opin.sym} 680 0 0 0 {name=p7 lab=VCP}
-C {opin.sym} 2240 0 0 0 {name=p8 lab=VCNF}
-C {opin.sym} 1860 0 0 0 {name=p9 lab=VCPF}
+C {opin.sym} 2120 0 0 0 {name=p8 lab=VCNF}
+C {opin.sym} 1760 0 0 0 {name=p9 lab=VCPF}
 C {opin.sym} 3600 0 0 0 {name=p10 lab=VPS}
 C {opin.sym} 3960 0 0 0 {name=p11 lab=VABN}
 C {opin.sym} 4320 0 0 0 {name=p12 lab=VABP}
@@ -80,28 +79,19 @@ T {IREF/10: floor} 1340 -230 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1280 200 0 0 {name=MCN l=4u w=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {W/L 1/80 of M16's at 1/8
 of its current} 1340 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1640 200 0 0 {name=MI3 l=8u w=0.4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {floor
-0.5 uA} 1560 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1760 200 0 0 {name=MCPI l=10u w=1.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {copy of MR2: I0} 1800 215 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1640 -200 0 0 {name=MTF l=2u w=4.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {MT replica in triode:
-Vsd = Vdsat(MT) + margin} 1700 -240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1640 -80 0 0 {name=MCPF l=0.4u w=10.67u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {MC/9} 1720 -110 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2000 -200 0 0 {name=MPD l=4u w=0.8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {floor
-0.5 uA} 1920 -260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2120 -200 0 0 {name=MCNI l=10u w=5.2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {copy of MR1: I0} 2160 -230 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2000 80 0 0 {name=MCNF l=0.5u w=2.67u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {MD/9} 2080 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2000 200 0 0 {name=MBF l=2u w=1.25u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {MB replica in triode:
-Vds = Vdsat(MB) + margin} 2080 170 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2020 270 0 0 {name=RCNF w=2.67u l=92u model=rppd body=VSS spiceprefix=X b=0 m=1}
-T {RB x 7.5} 2050 255 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1640 200 0 0 {name=MI3 l=4u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {IREF/2} 1700 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1640 -200 0 0 {name=MCPF l=4u w=4.2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {W/L 1.05: Vsg ~1.25 V
+at 5 uA} 1700 -230 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2000 -200 0 0 {name=MPD l=4u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {sources 5 uA into
+the VCNF diode} 2060 -230 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 200 0 0 {name=MCNF l=4u w=1.05u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {W/L 0.26: Vgs ~1.25 V at 5 uA,
+0.11 V above the first cut's,
+for the drop in the bottom
+mirror's degeneration} 2060 160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3480 -200 0 0 {name=MS l=2u w=10.67u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {1/9 of MT1/MT2:
 each top source 9 I0} 3540 -230 0 0 0.2 0.2 {}
@@ -124,10 +114,7 @@ N 580 -300 940 -300 {lab=VDD}
 N 940 -300 1300 -300 {lab=VDD}
 N 1300 -300 1660 -300 {lab=VDD}
 N 1660 -300 2020 -300 {lab=VDD}
-N 2020 -300 2140 -300 {lab=VDD}
-N 2140 -300 2420 -300 {lab=VDD}
-N 2140 -300 2140 -230 {lab=VDD}
-N 2140 -200 2140 -230 {lab=VDD}
+N 2020 -300 2420 -300 {lab=VDD}
 N 2420 -300 2780 -300 {lab=VDD}
 N 2780 -300 3140 -300 {lab=VDD}
 N 3140 -300 3500 -300 {lab=VDD}
@@ -162,10 +149,7 @@ N 220 300 580 300 {lab=VSS}
 N 580 300 940 300 {lab=VSS}
 N 940 300 1300 300 {lab=VSS}
 N 1300 300 1660 300 {lab=VSS}
-N 1660 300 1780 300 {lab=VSS}
-N 1780 300 2020 300 {lab=VSS}
-N 1780 230 1780 300 {lab=VSS}
-N 1780 200 1780 230 {lab=VSS}
+N 1660 300 2020 300 {lab=VSS}
 N 2020 300 2420 300 {lab=VSS}
 N 2420 300 2780 300 {lab=VSS}
 N 2780 300 3140 300 {lab=VSS}
@@ -177,6 +161,7 @@ N 580 230 580 300 {lab=VSS}
 N 940 230 940 300 {lab=VSS}
 N 1300 230 1300 300 {lab=VSS}
 N 1660 230 1660 300 {lab=VSS}
+N 2020 230 2020 300 {lab=VSS}
 N 2420 230 2420 300 {lab=VSS}
 N 2780 230 2780 300 {lab=VSS}
 N 3140 230 3140 300 {lab=VSS}
@@ -188,6 +173,7 @@ N 580 200 580 230 {lab=VSS}
 N 940 200 940 230 {lab=VSS}
 N 1300 200 1300 230 {lab=VSS}
 N 1660 200 1660 230 {lab=VSS}
+N 2020 200 2020 230 {lab=VSS}
 N 2420 200 2420 230 {lab=VSS}
 N 2780 200 2780 230 {lab=VSS}
 N 3140 200 3140 230 {lab=VSS}
@@ -230,45 +216,18 @@ N 1300 140 1300 170 {lab=VCN}
 N 1260 200 1260 140 {lab=VCN}
 N 1260 140 1300 140 {lab=VCN}
 N 1300 0 1400 0 {lab=VCN}
-N 1660 -170 1660 -110 {lab=pf}
-C {lab_wire.sym} 1660 -140 0 0 {name=l6 lab=pf}
-N 1660 -80 1700 -80 {lab=VDD}
-C {lab_pin.sym} 1700 -80 0 1 {name=l7 lab=VDD}
-N 1620 -200 1600 -200 {lab=VCPF}
-N 1600 -200 1600 -80 {lab=VCPF}
-N 1600 -80 1620 -80 {lab=VCPF}
-N 1600 -80 1600 -20 {lab=VCPF}
-N 1600 -20 1660 -20 {lab=VCPF}
-N 1660 -50 1660 -20 {lab=VCPF}
-N 1660 -20 1660 0 {lab=VCPF}
+N 1660 -170 1660 -140 {lab=VCPF}
+N 1660 -140 1660 0 {lab=VCPF}
 N 1660 0 1660 170 {lab=VCPF}
-N 1660 0 1780 0 {lab=VCPF}
-N 1780 0 1860 0 {lab=VCPF}
-N 1780 0 1780 170 {lab=VCPF}
-N 1740 200 1720 200 {lab=VX}
-C {lab_pin.sym} 1720 200 0 0 {name=l8 lab=VX}
-N 2100 -200 2080 -200 {lab=VX}
-C {lab_pin.sym} 2080 -200 0 0 {name=l9 lab=VX}
-N 2140 -170 2140 -140 {lab=VCNF}
-N 2140 -140 2020 -140 {lab=VCNF}
-N 2020 -170 2020 -140 {lab=VCNF}
-N 2020 -140 2020 0 {lab=VCNF}
-N 2020 0 2020 20 {lab=VCNF}
-N 2020 20 2020 50 {lab=VCNF}
-N 2020 0 2240 0 {lab=VCNF}
-N 1980 80 1960 80 {lab=VCNF}
-N 1960 20 1960 80 {lab=VCNF}
-N 1960 80 1960 200 {lab=VCNF}
-N 1960 200 1980 200 {lab=VCNF}
-N 1960 20 2020 20 {lab=VCNF}
-N 2020 80 2060 80 {lab=VSS}
-C {lab_pin.sym} 2060 80 0 1 {name=l10 lab=VSS}
-N 2020 110 2020 170 {lab=nf1}
-C {lab_wire.sym} 2020 140 0 0 {name=l11 lab=nf1}
-N 2020 200 2060 200 {lab=VSS}
-C {lab_pin.sym} 2060 200 0 1 {name=l12 lab=VSS}
-N 2020 230 2020 240 {lab=nf2}
-C {lab_wire.sym} 2020 235 0 0 {name=l13 lab=nf2}
+N 1620 -200 1620 -140 {lab=VCPF}
+N 1620 -140 1660 -140 {lab=VCPF}
+N 1660 0 1760 0 {lab=VCPF}
+N 2020 -170 2020 0 {lab=VCNF}
+N 2020 0 2020 140 {lab=VCNF}
+N 2020 140 2020 170 {lab=VCNF}
+N 1980 200 1980 140 {lab=VCNF}
+N 1980 140 2020 140 {lab=VCNF}
+N 2020 0 2120 0 {lab=VCNF}
 N 2420 -170 2420 -140 {lab=VX}
 N 2420 -140 2420 0 {lab=VX}
 N 2420 0 2420 140 {lab=VX}

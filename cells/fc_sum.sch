@@ -43,21 +43,15 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 400 -180 0 1 {name=MD1 l=0.5u w=24u ng=2 m=1 mode
 T {MD1, MD2: bottom cascodes, wide: small Vov under GN} 1100 -200 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 800 -180 0 0 {name=MD2 l=0.5u w=24u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 400 -40 0 1 {name=MB1 l=2u w=80u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {MB1, MB2: mirror, input MB1 from 13 I0 (94 uA tt, Vcm low) to 5 I0 (Vcm high).
-L 2 um: its gate capacitance sets the mirror pole, which the bypass does not
-reach at 3.0 V, 105 C (96/2.4 um: UGF 10.34 MHz at ss there; 80/4 um: -12 deg)} 1100 -70 0 0 0.2 0.2 {}
+T {MB1, MB2: mirror, input MB1 up to 13 I0 (95 uA tt). L 2 um:
+at 4 um its gate capacitance put a doublet near the UGF (-12 deg)} 1100 -70 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 800 -40 0 0 {name=MB2 l=2u w=80u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 380 80 0 0 {name=RB1 w=20u l=92u model=rppd body=VSS spiceprefix=X b=0 m=1}
-T {RB1, RB2: 1.2 kOhm (0.11 V at 94 uA), wide for matching. The mirror's current
-moves by 8 I0 over common mode, so its mismatch sets the offset's change over
-common mode; degeneration flattens the Vt term's current over that range.
-More than ~1.2 kOhm leaves MB2 or MD2 in triode at ff, 3.6 V, -40 C.} 1100 50 0 0 0.2 0.2 {}
-T {CB1, CB2: 2 pF bypass the degeneration above ~65 MHz, so the
-mirror pole sees MB's own gm: without them 1.2 kOhm cost 1.3 deg
-of phase margin at ff, 3.6 V, -40 C} 1100 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 280 80 0 0 {name=CB1 model=cap_cmim w=36.5u l=36.5u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 920 80 0 0 {name=CB2 model=cap_cmim w=36.5u l=36.5u m=1 spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 820 80 0 0 {name=RB2 w=20u l=92u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 380 80 0 0 {name=RB1 w=10u l=23u model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {RB1, RB2: ~0.6 kOhm, 57 mV at 95 uA. The mirror's current moves by 8 I0
+over common mode, so its mismatch was the largest term of the offset's
+change over common mode. 1.2 kOhm took THD over mismatch past -66 dBc
+on an ss sample.} 1100 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 820 80 0 0 {name=RB2 w=10u l=23u model=rppd body=VSS spiceprefix=X b=0 m=1}
 N 100 -720 380 -720 {lab=VDD}
 N 380 -720 820 -720 {lab=VDD}
 N 380 -720 380 -650 {lab=VDD}
@@ -70,12 +64,8 @@ N 380 -360 310 -360 {lab=VDD}
 C {lab_pin.sym} 310 -360 0 0 {name=l2 lab=VDD}
 N 820 -480 890 -480 {lab=VDD}
 C {lab_pin.sym} 890 -480 0 1 {name=l3 lab=VDD}
-N 100 180 280 180 {lab=VSS}
-N 280 180 380 180 {lab=VSS}
-N 280 110 280 180 {lab=VSS}
+N 100 180 380 180 {lab=VSS}
 N 380 180 820 180 {lab=VSS}
-N 820 180 920 180 {lab=VSS}
-N 920 110 920 180 {lab=VSS}
 N 380 110 380 180 {lab=VSS}
 N 820 110 820 180 {lab=VSS}
 N 380 -180 310 -180 {lab=VSS}
@@ -121,13 +111,7 @@ N 100 -110 380 -110 {lab=DP1}
 N 820 -150 820 -110 {lab=DP2}
 N 820 -110 820 -70 {lab=DP2}
 N 1000 -110 820 -110 {lab=DP2}
-N 380 -10 380 20 {lab=SB1}
-N 380 20 380 50 {lab=SB1}
-N 280 20 380 20 {lab=SB1}
-N 280 20 280 50 {lab=SB1}
+N 380 -10 380 50 {lab=SB1}
 C {lab_wire.sym} 380 20 0 0 {name=l10 lab=SB1}
-N 820 -10 820 20 {lab=SB2}
-N 820 20 820 50 {lab=SB2}
-N 820 20 920 20 {lab=SB2}
-N 920 20 920 50 {lab=SB2}
+N 820 -10 820 50 {lab=SB2}
 C {lab_wire.sym} 820 20 0 0 {name=l11 lab=SB2}

@@ -1,14 +1,18 @@
 Design review
 =============
 
-This is the project's review table. It holds every finding of the three reviews: the plan's
-review before any circuit (R1 to R8), the second review of the plan (cases 1 to 3) and the review
-of the first cut (R9 to R23). Each row gives the failing case, its severity, the fix or the reason
-for none, the test or run that covers it, and its latest result with the run that made it.
+This is the project's review table. It holds every finding of the reviews: the plan's review
+before any circuit (R1 to R8), the second review of the plan (cases 1 to 3), the review of the
+first cut (R9 to R23), the review of the drawn core, the model and the logic (R24 to R35) and the
+review of the robustness plan (P1 to P5). Each row gives the failing case, its severity, the fix
+or the reason for none, the test or run that covers it, and its latest result with the run that
+made it.
 
-Figures marked CI come from ``signoff run`` in the clean-clone ``.ci/run`` of commit 75bbe7c,
-with cgm_core extracted from its layout and the other cells as schematics. Figures marked sim
-come from single runs of ``signoff sim`` on the same design in this session (command given).
+Figures marked CI come from ``signoff run`` in the clean-clone ``.ci/run`` of commit @CI@,
+with cgm_core extracted from its layout and the other cells as schematics; rows that still name
+commit 75bbe7c give that earlier design's figures, where this issue's changes (larger pairs,
+neutralization, parks) did not touch the finding. Figures marked sim come from single runs of
+``signoff sim`` in the session that made the change (command given).
 Review benches run with ``signoff sim tests/review/review.toml BENCH --corner C``; that file also
 defines the crossings ss_cold_3v0, ff_hot_3v0, ss_hot_3v0 and ff_cold_3v6 (transistors at one
 extreme, passives at the other).

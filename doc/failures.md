@@ -682,3 +682,21 @@ passives (ss: wcs, ff: bcs).
     copies and the floors). Top bench at tt with `--at rail_gap=0.1`: function 0.18 mV, start-up
     0.058 us, both met. thd_mismatch was not rerun: the 12 new devices draw their own mismatch,
     so every later device draws another sample (item 38).
+
+## Integration of the tracking biases with the neutralized core
+
+58. **The ac bench's operating points took the fallbacks with the tracking biases and the
+    neutralized core together** (`signoff run signoff/buffer.toml` on a clone of commit
+    fba7724, pairs of item 45 with item 51's biases: source stepping at five points at ff
+    (Vcm 0.55-1.05 V) and the transient fallback at ss, Vcm 2.55 V; `signoff sim
+    signoff/buffer.toml ac` with item 57's reversal biases added: the transient operating point
+    failed (timestep too small) at ss and tt, Vcm 2.55-2.7 V, and at tt, 3.6 V, -40 C). Each part
+    had passed alone: item 51 on the former core, item 57 on the neutralized core, and the
+    neutralized core with the former biases (items 45, 54). `.options itl1=500` in the ac deck
+    (500 Newton iterations for an operating point, not 100) converged the failing ss points by
+    direct iteration in a hand-run copy, but the whole bench at tt still failed at 2.7 V. Not
+    kept: fc_sum and its biases go back to the circuit before item 51 (the summing stage's
+    headroom is pending again, with item 51 as its fourth recorded attempt), and item 57's
+    reversal biases stay. The itl1 option stays in the ac and headroom decks. The cause of the
+    non-convergence was not found.
+
