@@ -35,15 +35,16 @@ T {S_in, closed at TM = 0: Ron <= 1.1 kOhm
 over 0..VDD at ss; sees only ~0.5 pF.
 p: 2.5x the n width for the weaker hole
 mobility; carries the upper half of 0..VDD.} 2660 -1100 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2700 -700 0 0 {name=MN_fb l=0.45u w=32u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2900 -700 2 0 {name=MP_fb l=0.4u w=64u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2700 -700 0 0 {name=MN_fb l=0.45u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2900 -700 2 0 {name=MP_fb l=0.4u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {S_fb, closed at TDEC = 0, in the loop:
-Ron <= 190 Ohm over 0..VDD at ss, so that
-its pole with the 4x pairs' ~1.1 pF on INN
-stays >= 25x the UGF. p: 2x the n width,
-8 fingers; sets Ron above mid-rail.} 2660 -600 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3580 -1200 0 0 {name=MN_fbd l=0.45u w=16u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3780 -1200 2 0 {name=MP_fbd l=0.4u w=32u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+Ron ~272 Ohm over 0..VDD at ss; its pole with
+the pairs' ~1.1 pF on INN lies at ~0.5 GHz.
+At 32/64 um (168 Ohm) the operating point at
+ss, 3.6 V, -40 C fell to the transient fallback.
+p: 2x the n width; sets Ron above mid-rail.} 2660 -600 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3580 -1200 0 0 {name=MN_fbd l=0.45u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3780 -1200 2 0 {name=MP_fbd l=0.4u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {dummy of S_fb on INP, half its width,
 switched with it: INP takes the half of
 the channel charge that S_fb leaves on INN} 3540 -1100 0 0 0.2 0.2 {}

@@ -105,9 +105,10 @@ stage; the pairs' larger area carries THD after the trim instead.
   keep MIM capacitors off nodes that float in DC, since one on the NOR's middle node stopped
   the operating point at 3.6 V, -40 C. On reclosing DN2
   and DP2 step by ~0.3 V and recover within the unity-gain phase.
-- S_fb (32/0.45 um n, 64/0.4 um p) stays under 190 Ohm over 0..VDD at ss (168 Ohm), so that
-  its pole with the input pairs' capacitance on INN stays well above the UGF (doc/failures.md
-  49). It opens fast, with its n and p halves together, and closes over ~20-40 ns, so that the
+- S_fb (20/0.45 um n, 40/0.4 um p) has 272 Ohm over 0..VDD at ss; its pole with the input
+  pairs' capacitance on INN lies near 0.5 GHz, and the neutralized pairs leave the loop 80 deg
+  or more of phase margin. The faster switch of doc/failures.md 49 (168 Ohm) was not kept
+  (doc/failures.md 59). It opens fast, with its n and p halves together, and closes over ~20-40 ns, so that the
   step of INN from VMID to a railed OUT does not reach the folding nodes through the pairs'
   neutralization capacitors (doc/failures.md 54).
 - The DAC's reference node settles ~8 us after a cold power-up: raise EN no earlier than 10 us

@@ -699,4 +699,13 @@ passives (ss: wcs, ff: bcs).
     headroom is pending again, with item 51 as its fourth recorded attempt), and item 57's
     reversal biases stay. The itl1 option stays in the ac and headroom decks. The cause of the
     non-convergence was not found.
+59. **The ac bench's operating point at ss, 3.6 V, -40 C took the transient fallback, which
+    failed** (Vcm 2.65-2.75 V; `signoff sim signoff/buffer.toml ac --corner ss,ff`, after item
+    58). Hand-run operating points of that deck at Vcm 2.65-2.8 V converged with the trim_sw of
+    the first cut and failed with the final one of items 47-49; within the final cell they
+    converged with S_fb at its former 20/40 um or without the keeper MP_kk, and still failed
+    without the parks or without the MIM capacitors, and with itl1=2000, abstol=1e-11, gmin=1e-11
+    or rshunt=1e12. The failure tips on small changes, and its cause was not found. Fix: S_fb and
+    its dummy back to 20/40 um and 10/20 um (272 Ohm at ss, against the 190 Ohm of design review
+    P1); with the neutralized pairs the phase margin no longer needs the faster switch.
 
