@@ -22,11 +22,12 @@ done
 typed=$(grep -l 'typed out by' cells/*.sch | xargs -n1 basename | sed 's/\.sch$//' | sort | tr '\n' ' ')
 sources=$(ls cells/src/*.spice | xargs -n1 basename | sed 's/\.spice$//' | sort | tr '\n' ' ')
 check "typed-out schematics ($typed) are those with a source ($sources)" "[ '$typed' = '$sources' ]"
-# the drawn cgm_core netlists to the devices of the typed-out one it replaced (commit b3eeb74),
-# and to the keep-alive devices XMK1 and XMK2 added after it:
-# name, model, drain, gate, source, body, w, l, ng; ports in order
+# the drawn cgm_core netlist to its device list: the typed-out one it replaced (commit b3eeb74)
+# with the keep-alive devices XMK1 and XMK2 added after it, then the pairs at four times their
+# area (four units each), TP a port and the neutralization capacitors:
+# MOS: name, model, drain, gate, source, body, w, l, ng; MIM: name, model, plates, w, l; ports in order
 cat > "$work/cgm_core.devices" <<'DEVICES'
-.subckt cgm_core VDD VSS INP INN VB1 VB3 VCN VCP DN1 DN2 DP1 DP2
+.subckt cgm_core VDD VSS INP INN VB1 VB3 VCN VCP DN1 DN2 DP1 DP2 TP
 XM1 sg13_hv_pmos n1 INP VDD VDD 5.2u 10u 1
 XM2 sg13_hv_nmos n2 INP VSS VSS 1.5u 10u 1
 XM3 sg13_hv_nmos n1 n1 n3 VSS 16u 2u 2
@@ -49,20 +50,31 @@ XM17a sg13_hv_nmos t2a r2 VSS VSS 12u 2u 2
 XM18a sg13_hv_nmos TN VCN t2a VSS 12u 1u 2
 XM17b sg13_hv_nmos t2b r2 VSS VSS 12u 2u 2
 XM18b sg13_hv_nmos TN VCN t2b VSS 12u 1u 2
-XM19 sg13_hv_nmos DN1 INN TN VSS 16u 4u 2
-XM20 sg13_hv_nmos DN2 INP TN VSS 16u 4u 2
-XM21 sg13_hv_pmos DP1 INN TP TP 28u 2u 2
-XM22 sg13_hv_pmos DP2 INP TP TP 28u 2u 2
+XM19 sg13_hv_nmos DN1 INN TN VSS 32u 8u 4
+XM20 sg13_hv_nmos DN2 INP TN VSS 32u 8u 4
+XM21 sg13_hv_pmos DP1 INN TP TP 56u 4u 4
+XM22 sg13_hv_pmos DP2 INP TP TP 56u 4u 4
 XMK1 sg13_hv_pmos n1 VB3 VDD VDD 0.3u 8u 1
 XMK2 sg13_hv_nmos n2 VB1 VSS VSS 0.3u 16u 1
+XCP1 cap_cmim DP2 INN 16u 16u
+XCP2 cap_cmim DP1 INP 16u 16u
+XCN1 cap_cmim DN2 INN 18u 18u
+XCN2 cap_cmim DN1 INP 18u 18u
 DEVICES
-# devices NETLIST: the ports line, then one line a MOS of cgm_core in the order above; fails on a
-# device line it cannot read
+# devices NETLIST: the ports line, then one line a device of cgm_core in the order above; fails on
+# a device line it cannot read
 devices() {
   [ -s "$1" ] || return 1
   awk '
     /^\.subckt cgm_core / { inside = 1; print; next }
     inside && /^\.ends/ { inside = 0; done = 1 }
+    inside && /^X/ && $4 == "cap_cmim" {
+      w = l = ""
+      for (i = 5; i <= NF; i++) { split($i, kv, "="); if (kv[1] == "w") w = kv[2]; if (kv[1] == "l") l = kv[2] }
+      if (w == "" || l == "") { bad = 1; exit }
+      print $1, $4, $2, $3, w, l
+      next
+    }
     inside && /^X/ {
       w = l = ng = ""
       for (i = 7; i <= NF; i++) { split($i, kv, "="); if (kv[1] == "w") w = kv[2]; if (kv[1] == "l") l = kv[2]; if (kv[1] == "ng") ng = kv[2] }
@@ -76,16 +88,17 @@ same_devices() { devices "$1" > "$work/got.devices" && cmp -s "$work/got.devices
 echo 'drawn cgm_core against its device list'
 netlist=build/netlists/cgm_core.spice
 check "cgm_core: netlist newer than cells/cgm_core.sch (make netlists)" "[ $netlist -nt cells/cgm_core.sch ]"
-check "cgm_core: drawn netlist has the typed-out devices, nets and sizes" "same_devices $netlist"
+check "cgm_core: drawn netlist has the listed devices, nets and sizes" "same_devices $netlist"
 if [ -s "$netlist" ]; then
-  sed 's/^\(XM19 .*\) w=16u/\1 w=8u/' $netlist > "$work/wide.spice"
+  sed 's/^\(XM19 .*\) w=32u/\1 w=16u/' $netlist > "$work/wide.spice"
+  sed 's/^\(XCN1 .*\) w=18u/\1 w=16u/' $netlist > "$work/cap.spice"
   sed 's/^XM21 DP1 INN TP TP/XM21 TP INN DP1 TP/' $netlist > "$work/swap.spice"
   grep -v '^XM17b ' $netlist > "$work/short.spice"
   sed 's/^\.subckt cgm_core VDD VSS INP INN/.subckt cgm_core VDD VSS INN INP/' $netlist > "$work/ports.spice"
   sed 's/^\(XM9a .*\) ng=4/\1/' $netlist > "$work/nong.spice"
   sed 's/^XM16 r2 VCN r2b VSS sg13_hv_nmos/XM16 r2 VCN r2b VSS sg13_lv_nmos/' $netlist > "$work/model.spice"
   sed 's/^XMK1 n1 VB3 VDD VDD/XMK1 n2 VB3 VDD VDD/' $netlist > "$work/keep.spice"
-  for planted in wide swap short ports nong model keep; do
+  for planted in wide cap swap short ports nong model keep; do
     check "cgm_core: comparison refuses the $planted netlist" "! same_devices $work/$planted.spice"
   done
 fi

@@ -16,11 +16,14 @@ enable. The user guide is the [datasheet](doc/datasheet.md).
  IN --S_in--> INP -+   +------------- cgm_core (drawn) -------+                                      |
                    +-->| processor M1/M2, degenerated mirrors |  tails k I1 (p), k I2 (n), k = 2      |
  FB --S_fb--> INN -+   | M3-M6, M11-M14, reversal M7-M10,     +--> n pair -> DN1/DN2, p pair -> DP1/DP2
-   VMID -S_mid_p/n->   | M15-M18, keep-alive MK1/MK2; M19-M22 |                                     |
+   VMID -S_mid_p/n->   | M15-M18, keep-alive MK1/MK2; pairs   |                                     |
+                       | M19-M22 (4 units each), 4 MIM caps   |  cross-coupled: pairs' Cdg cancelled|
                        +--------------------------------------+                                     |
+        bias: VCP/VCN from 1/8 replicas of the processor's branches (INP), so they follow I1, I2 --+
         trim_dac (6 bit + TMODE half-LSB unit, unit from a replica pair at V_u = IREF x rppd) -> DN1/DN2
         fc_sum (folded cascode, wide-swing mirrors, degenerated bottom mirror) -> GP/GN -> ab_out -> OUT
         ab_out: class AB (Monticelli), 2 x Cc from OUT to the folding nodes DN2/DP2 through S_cc
+        trim_sw: S_cc's capacitor side (CCP, CCN) parked at VDD and VSS while S_cc is open
  TRIM<5:0>, TMODE, TDEC (1.2 V) -> kit inverters -> ls_up x 8 -> VDD-level code and switch drives
  OUT -> cmp_rd (gated hv inverter, down-shifter) -> CMP (1.2 V)
  CLK, RST_N, EN, CMP -> trim_sar (SystemVerilog; in benches through d_cosim)
