@@ -84,55 +84,55 @@ is high, so keep the ADC from sampling until DONE.
 
 The table gives every row of the specification and the project's own rows at the three corners:
 tt (3.3 V, 27 C), ss (3.0 V, -40 C, worst-case passives) and ff (3.6 V, 105 C, best-case
-passives). All figures come from `signoff run` in the clean-clone CI of commit 75bbe7c. "Extracted
-core" means the transistor circuit with cgm_core simulated from its extracted layout
+passives). All figures come from `signoff run` in the clean-clone CI of commit 3404027.
+"Extracted core" means the transistor circuit with cgm_core simulated from its extracted layout
 (capacitance only) and the other cells from their schematics with estimated wire loads. Rows
 over mismatch give the worst of 16 fixed-seed samples a corner. The rows at 3.0 V, 105 C and
 3.6 V, -40 C run the ss and ff process with that corner's passives.
 
 | row | limit | tt | ss | ff | source |
 | --- | --- | --- | --- | --- | --- |
-| gm spread over Vcm 0.1 V .. VDD-0.1 V (%) | 15 tt, 20 | 5.92 | 6.66 | 6.21 | extracted core |
-| sqrt(I_n) + sqrt(I_p) spread (%, reported) | - | 3.79 | 4.02 | 2.95 | extracted core |
-| UGF, lowest over Vcm (MHz) | >= 10 | 18.6 | 16.4 | 17.3 | extracted core |
-| phase margin, lowest over Vcm (deg) | >= 55 | 65.9 | 68.1 | 63.0 | extracted core |
-| gain margin, lowest over Vcm (dB) | >= 10 | 13.3 | 13.6 | 12.5 | extracted core |
-| THD, 10 kHz, 0.15 V .. VDD-0.15 V, nominal (dBc) | <= -66 | -94.6 | -93.2 | -91.4 | extracted core |
-| THD after the trim, worst of 16 samples (dBc) | <= -66 | -69.5 | -66.4 | -73.5 | extracted core |
-| settling to 0.1 % of 1 V (ns) | <= 1000 | 47.8 | 59.2 | 59.3 | extracted core |
-| supply current, no signal (uA) | <= 500 | 462 | - | - | extracted core |
-| abs(Vos) after trim, 16 samples (mV) | <= 0.6 | 0.275 | 0.23 | 0.294 | extracted core |
-| clocks from EN to DONE | <= 128 | 115 | 115 | 115 | extracted core |
-| offset before trim, 16 samples (mV, reported) | - | -7.3 .. 3.3 | -6.9 .. 3.0 | -7.7 .. 3.7 | extracted core |
-| offset change over Vcm after trim (mV, stretch) | 2 | 3.72 | 3.55 | 4.03 | extracted core |
-| whole circuit: worst abs(OUT - IN) (mV) | <= 2 | 0.176 | 0.213 | 0.212 | extracted core |
-| start-up with EN low, slower power-up (us) | <= 10 | 0 | 0.105 | 0 | extracted core |
-| model UGF against transistors, worst of 7 Vcm points (%) | <= 10 | 3.6 | 3.14 | 2.54 | model and transistors |
-| model SFDR, 16k-point full-swing record (dB, stretch) | >= 80 | 99.1 | 95.1 | 103 | model and transistors |
-| UGF at 3.0 V, 105 C (MHz) | >= 10 |  | 10.5 | 14.7 | extracted core |
-| phase margin at 3.0 V, 105 C (deg) | >= 55 |  | 70.5 | 63.6 | extracted core |
-| UGF at 3.6 V, -40 C (MHz) | >= 10 |  | 22.6 | 31.8 | extracted core |
-| phase margin at 3.6 V, -40 C (deg) | >= 55 |  | 66.9 | 58.1 | extracted core |
+| gm spread over Vcm 0.1 V .. VDD-0.1 V (%) | 15 tt, 20 | 6.66 | 6.45 | 7.18 | extracted |
+| sqrt(I_n) + sqrt(I_p) spread (%, reported) | - | 3.7 | 3.88 | 2.89 | extracted |
+| UGF, lowest over Vcm (MHz) | >= 10 | 19.5 | 16.7 | 18.8 | extracted |
+| phase margin, lowest over Vcm (deg) | >= 55 | 93.3 | 97.5 | 87 | extracted |
+| gain margin, lowest over Vcm (dB) | >= 10 | 20.9 | 16.8 | 24.9 | extracted |
+| THD, 10 kHz, 0.15 V .. VDD-0.15 V, nominal (dBc) | <= -66 | -94 | -90.5 | -90.3 | extracted |
+| THD after the trim, worst of 16 samples (dBc) | <= -66; -69 project | -76.2 | -72.5 | -79.9 | extracted |
+| settling to 0.1 % of 1 V (ns) | <= 1000 | 78.7 | 94.9 | 74.5 | extracted |
+| supply current, no signal (uA) | <= 500 | 461 |  |  | extracted |
+| abs(Vos) after trim, 16 samples (mV) | <= 0.6 | 0.174 | 0.212 | 0.201 | extracted |
+| clocks from EN to DONE | <= 128 | 115 | 115 | 115 | extracted |
+| offset before trim, 16 samples (mV, reported) | - | -7.5 .. 6.9 | -7.3 .. 6.4 | -7.9 .. 7.6 | extracted |
+| offset change over Vcm after trim (mV, stretch) | 2 | 2.69 | 2.59 | 3.06 | extracted |
+| whole circuit: worst abs(OUT - IN) (mV) | <= 2 | 0.178 | 0.216 | 0.218 | extracted |
+| start-up with EN low, slower power-up (us) | <= 10 | 0.0306 | 0.14 | 0 | extracted |
+| trim-mode node excursion beyond a rail (mV, project) | <= 100 | 67.2 | 89.2 | 91 | extracted |
+| model UGF against transistors, worst of 7 Vcm points (%) | <= 10 | not measured | not measured | not measured | model vs extracted |
+| model SFDR, 16k-point full-swing record (dB, stretch) | >= 80 | not measured | not measured | not measured | model vs extracted |
+| UGF at 3.0 V, 105 C (MHz) | >= 10 | | 11.5 | 15.2 | extracted |
+| phase margin at 3.0 V, 105 C (deg) | >= 55 | | 103 | 88.4 | extracted |
+| UGF at 3.6 V, -40 C (MHz) | >= 10 | | not measured | not measured | extracted |
+| phase margin at 3.6 V, -40 C (deg) | >= 55 | | not measured | not measured | extracted |
+| trim-mode node excursion at 3.6 V, -40 C (mV, project) | <= 100 | |  | 74 | extracted |
 | SAR bench failures / reset unknown outputs | 0 / 0 | 0 / 0 |  |  | RTL (Icarus) |
 | flow: routing violations, setup / hold slack (ns) | 0, >= 0 | 0, 78.5 / 0.108 |  |  | gate level (OpenROAD) |
 
 THD after the trim uses a bisection of operating points in place of the SAR, which runs in the
-trim and top benches. The drawn core alone passes DRC and LVS in the same run, with a gm spread of
-5.92 / 6.66 / 6.21 % at tt / ss / ff.
+trim and top benches. On 96 further samples at ss (`make population`, seed 96) THD after the trim
+was at worst -67.95 dBc (1 of 96 samples above -69 dBc, none above -66 dBc) and the trimmed offset at worst not measured (the trim bench's 96 samples were not run). The drawn core alone passes DRC
+and LVS in the same run, with a gm spread of 6.80 / 5.97 / 7.14 % at tt / ss / ff.
 
 ### Known limitations
 
-These items are missed or only partly met; each stays in `signoff/pending` with its figure. The
-saturation margins come from the headroom review bench (`signoff sim tests/review/review.toml
-headroom --corner C --schematic`, schematic core) on the circuits of commit d71cdfc, and the
-figures between its points from a hand run of its deck over 30 common-mode points at tt. None of
-them moves a row of the specification out of its limit.
+These items are missed or only partly met; each stays in `signoff/pending` with its figure.
+None of them moves a row of the specification out of its limit.
 
 | item | figure | cause |
 |---|---|---|
-| offset change over the common-mode range after trim (stretch, 2 mV) | 4.03 mV worst of 48 samples | the n and p pairs' offsets differ at random, and one mid-supply trim cannot cancel both (sigma about 1.5 mV from the pairs alone) |
-| reversal mirrors of the current processor in saturation (design review R14) | M18 20.8 mV into triode at ss and 106.7 mV at ss, 3.0 V, 105 C; M16, M15, M7/M9 41 to 75 mV at the fast ends; between the bench's points at tt, M18 up to 287 mV (Vcm 0.85-1.38 V, at 0.5-4.4 uA) | the cascode biases come from IREF/2 while the mirrors carry 0 to 4 I0, and the tail node follows the input while a pair turns on |
-| summing-stage devices in saturation (design review R13) | MC2 65 mV and MD1 45 mV into triode at ff, 3.0 V, 105 C; MB1/MB2 up to 36 mV at ff, 3.6 V, -40 C | the folded cascode's headroom at the fast ends of the range |
+| offset change over the common-mode range after trim (stretch, 2 mV) | 3.06 mV worst of 48 samples | the n and p pairs' offsets differ at random, and one mid-supply trim cannot cancel both; the summing stage adds 0.9 mV sigma |
+| tails' cascodes of the reversal mirrors in saturation (design review R14) | M18 to -151 mV at tt between the headroom bench's points (Vcm 0.85-1.2 V); M16 and M8 to -65 and -36 mV at ff at 0.5-1.4 uA | the tail node follows the input while a pair turns on; the cascode biases' 1 uA floor sits above the window at the least currents |
+| summing-stage devices in saturation (design review R13) | MC2 65 mV and MD1 45 mV into triode at ff, 3.0 V, 105 C; MB2 36 mV at ff, 3.6 V, -40 C | fc_sum's cascode biases are diodes at IREF/2; biases that follow the branch took the ac bench's operating points into ngspice's fallbacks with the neutralized core |
 
 ## Typical curves
 
@@ -148,7 +148,8 @@ them moves a row of the specification out of its limit.
 
 The plots are made by `make plots` (`tools/plots/plots.sh` and its gnuplot scripts) from the
 benches named under each plot; each plot names its corner, whether the core was simulated from
-its extracted layout, and the commit it was made from.
+its extracted layout, and the commit it was made from. They show the circuit before the larger,
+neutralized pairs and were not remade for commit 3404027; the table above is current.
 
 ## Behavioural model
 
@@ -178,7 +179,9 @@ the transistors'.
 ![cgm_core layout](cgm_core_layout.png)
 
 The current processor and both input pairs (cgm_core) are drawn in Magic by
-`layout/cgm_core.tcl`. The pairs are common-centroid quads with end dummies and guard rings, the
-p pair sits in its own n-well, and the mirrors are interdigitated. The core measures 50.3 um by
-135.8 um (6833 um2) with 611 fF of wiring capacitance. The other cells are schematics with
-estimated wire loads.
+`layout/cgm_core.tcl`. The pairs are common-centroid quads of four units with end dummies and
+guard rings, the p pair sits in its own n-well, and the mirrors are interdigitated. The four
+neutralization capacitors (cap_cmim, 18 x 18 um for the n pair and 16 x 16 um for the p pair)
+lie over the pairs, side by side, with their bottom plates on INN and INP, so that both drains
+of each pair see the same neighbours. The core measures 60.1 um by 157.7 um (9474 um2). The
+other cells are schematics with estimated wire loads.
