@@ -145,7 +145,8 @@ extreme, passives at the other).
        Open in part (listed as summing_headroom).
      - headroom bench (review), least Vds - Vdsat of the devices that must be saturated.
      - sim (review headroom bench, --schematic, commit d71cdfc): MC2 -65.1 mV and MD1 -44.7 mV
-       at ff_hot_3v0; MB2 -35.6 mV at ff_cold_3v6.
+       at ff_hot_3v0; MB2 -35.6 mV at ff_cold_3v6. A fourth attempt (tracking biases) and its
+       reason for not being kept are in R27.
    * - R14
      - The reversal mirrors worked as simple mirrors (cascodes at 8 to 119 mV).
      - medium
@@ -156,7 +157,7 @@ extreme, passives at the other).
        Open in part (listed as reversal_cascodes).
      - headroom bench (review); a 30-point hand run of its deck at tt.
      - sim (same runs): M18 -20.8 mV at ss and -106.7 mV at ss_hot_3v0, M16 -74.6 mV at
-       ff_hot_3v0, M15 -44.8 mV at ff_cold_3v6.
+       ff_hot_3v0, M15 -44.8 mV at ff_cold_3v6. Superseded by R27's replica biases (kept).
    * - R15
      - Start-up timed from a fixed 2.97 V.
      - low
