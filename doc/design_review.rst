@@ -3,10 +3,10 @@ Design review
 
 This is the project's review table. It holds every finding of the reviews: the plan's review
 before any circuit (R1 to R8), the second review of the plan (cases 1 to 3), the review of the
-first cut (R9 to R23), the review of the drawn core, the model and the logic (R24 to R35) and the
-review of the robustness plan (P1 to P5). Each row gives the failing case, its severity, the fix
-or the reason for none, the test or run that covers it, and its latest result with the run that
-made it.
+first cut (R9 to R23), the review of the drawn core, the model and the logic (R24 to R35), the
+review of the robustness plan (P1 to P5) and the review of the datasheet's conditions (D1). Each
+row gives the failing case, its severity, the fix or the reason for none, the test or run that
+covers it, and its latest result with the run that made it.
 
 Figures marked CI come from ``signoff run`` in the clean-clone ``.ci/run`` of commit 3404027,
 with cgm_core extracted from its layout and the other cells as schematics; rows that still name
@@ -384,3 +384,9 @@ extreme, passives at the other).
      - Copies at most 1/8 of their branch.
      - iq bench, row supply_current.
      - CI: supply current 461 uA at tt (limit 500).
+   * - D1
+     - Five datasheet figures held under narrower conditions than stated.
+     - low
+     - Rows and text name their conditions.
+     - Documents only.
+     - Excursion, trimmed offset over temperature, settling step, supply current, sampling after DONE.

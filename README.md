@@ -56,22 +56,22 @@ and ff process with that corner's passives.
 | gain margin, lowest over Vcm (dB) | >= 10 | 20.9 | 16.8 | 24.9 | extracted |
 | THD, 10 kHz, 0.15 V .. VDD-0.15 V, nominal (dBc) | <= -66 | -94 | -90.5 | -90.3 | extracted |
 | THD after the trim, worst of 16 samples (dBc) | <= -66; -69 project | -76.2 | -72.5 | -79.9 | extracted |
-| settling to 0.1 % of 1 V (ns) | <= 1000 | 78.7 | 94.9 | 74.5 | extracted |
-| supply current, no signal (uA) | <= 500 | 461 |  |  | extracted |
+| settling to 0.1 % of a 1 V step about VDD/2 (ns) | <= 1000 | 78.7 | 94.9 | 74.5 | extracted |
+| supply current, no signal, IN at VDD/2 (uA) | <= 500 | 461 |  |  | extracted |
 | abs(Vos) after trim, 16 samples (mV) | <= 0.6 | 0.174 | 0.212 | 0.201 | extracted |
 | clocks from EN to DONE | <= 128 | 115 | 115 | 115 | extracted |
 | offset before trim, 16 samples (mV, reported) | - | -7.5 .. 6.9 | -7.3 .. 6.4 | -7.9 .. 7.6 | extracted |
 | offset change over Vcm after trim (mV, stretch) | 2 | 2.69 | 2.59 | 3.06 | extracted |
 | whole circuit: worst abs(OUT - IN) (mV) | <= 2 | 0.178 | 0.216 | 0.218 | extracted |
 | start-up with EN low, slower power-up (us) | <= 10 | 0.0306 | 0.14 | 0 | extracted |
-| trim-mode node excursion beyond a rail (mV, project) | <= 100 | 67.2 | 89.2 | 91 | extracted |
+| trim-mode node excursion beyond a rail, trim_sw and CCP/CCN during the decisions, IN at VDD/2 (mV, project) | <= 100 | 67.2 | 89.2 | 91 | extracted |
 | model UGF against transistors, worst of 7 Vcm points (%) | <= 10 | not measured | not measured | not measured | model vs extracted |
 | model SFDR, 16k-point full-swing record (dB, stretch) | >= 80 | not measured | not measured | not measured | model vs extracted |
 | UGF at 3.0 V, 105 C (MHz) | >= 10 | | 11.5 | 15.2 | extracted |
 | phase margin at 3.0 V, 105 C (deg) | >= 55 | | 103 | 88.4 | extracted |
 | UGF at 3.6 V, -40 C (MHz) | >= 10 | | not measured | not measured | extracted |
 | phase margin at 3.6 V, -40 C (deg) | >= 55 | | not measured | not measured | extracted |
-| trim-mode node excursion at 3.6 V, -40 C (mV, project) | <= 100 | |  | 74 | extracted |
+| the same trim-mode node excursion at 3.6 V, -40 C (mV, project) | <= 100 | |  | 74 | extracted |
 | SAR bench failures / reset unknown outputs | 0 / 0 | 0 / 0 | | | RTL (Icarus) |
 | flow: routing violations, setup / hold slack (ns) | 0, >= 0 | 0, 78.5 / 0.108 | | | gate level |
 
@@ -83,8 +83,8 @@ drain-to-gate transcapacitance, which is why the phase margin now exceeds 80 deg
 change over common mode after the trim (a stretch row) is still missed: the n and p pairs'
 offsets differ at random and the trim cancels only their mix at mid-supply. The trim-mode rows
 bound how far any node of trim_sw and the Miller capacitors' inner plates leave the rails during
-railed decisions. Start-up reads 0 us where OUT is already within 20 mV of IN when VDD reaches
-90 %. The drawn core alone (`signoff/core.toml`, same run) passes DRC and LVS, with a gm spread
+railed decisions with IN at VDD/2; the datasheet names the nodes and moments they do not
+bound. Start-up reads 0 us where OUT is already within 20 mV of IN when VDD reaches 90 %. The drawn core alone (`signoff/core.toml`, same run) passes DRC and LVS, with a gm spread
 of 6.80 / 5.97 / 7.14 % at tt / ss / ff (limit 20 %) and an area of 9474 um2. Open items are listed in
 `signoff/pending`.
 

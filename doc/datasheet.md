@@ -9,7 +9,8 @@ and Tadic, sections 2 and 3), so the input transconductance stays flat within a 
 rail to rail and the loop gain, bandwidth and settling do not change as the input crosses
 mid-supply. A folded-cascode summing stage and a class-AB output stage with cascoded Miller
 compensation follow. At enable, a 6-bit successive-approximation search run by a small
-SystemVerilog block (trim_sar, 1.2 V logic) trims the offset to below 0.6 mV.
+SystemVerilog block (trim_sar, 1.2 V logic) trims the offset to below 0.6 mV at the temperature
+and supply of the trim.
 
 ```
  IREF 10uA -> bias -- VB1, VB3, cascode biases, class-AB references -------------------+
@@ -78,7 +79,10 @@ trim_sar then:
 
 DONE rises on the 115th rising clock edge after EN (11.5 us at 10 MHz). The code is held while EN
 stays high; lowering EN returns the code to 100000 and clears DONE. IN is not buffered while TMODE
-is high, so keep the ADC from sampling until DONE.
+is high, so keep the ADC from sampling until OUT has settled after DONE.
+
+The trimmed offset holds at the temperature and supply of the trim. The code does not follow
+temperature, so trim again (EN low, then high) after a large change of temperature.
 
 ## Performance
 
@@ -99,24 +103,29 @@ over mismatch give the worst of 16 fixed-seed samples a corner. The rows at 3.0 
 | gain margin, lowest over Vcm (dB) | >= 10 | 20.9 | 16.8 | 24.9 | extracted |
 | THD, 10 kHz, 0.15 V .. VDD-0.15 V, nominal (dBc) | <= -66 | -94 | -90.5 | -90.3 | extracted |
 | THD after the trim, worst of 16 samples (dBc) | <= -66; -69 project | -76.2 | -72.5 | -79.9 | extracted |
-| settling to 0.1 % of 1 V (ns) | <= 1000 | 78.7 | 94.9 | 74.5 | extracted |
-| supply current, no signal (uA) | <= 500 | 461 |  |  | extracted |
+| settling to 0.1 % of a 1 V step about VDD/2 (ns) | <= 1000 | 78.7 | 94.9 | 74.5 | extracted |
+| supply current, no signal, IN at VDD/2 (uA) | <= 500 | 461 |  |  | extracted |
 | abs(Vos) after trim, 16 samples (mV) | <= 0.6 | 0.174 | 0.212 | 0.201 | extracted |
 | clocks from EN to DONE | <= 128 | 115 | 115 | 115 | extracted |
 | offset before trim, 16 samples (mV, reported) | - | -7.5 .. 6.9 | -7.3 .. 6.4 | -7.9 .. 7.6 | extracted |
 | offset change over Vcm after trim (mV, stretch) | 2 | 2.69 | 2.59 | 3.06 | extracted |
 | whole circuit: worst abs(OUT - IN) (mV) | <= 2 | 0.178 | 0.216 | 0.218 | extracted |
 | start-up with EN low, slower power-up (us) | <= 10 | 0.0306 | 0.14 | 0 | extracted |
-| trim-mode node excursion beyond a rail (mV, project) | <= 100 | 67.2 | 89.2 | 91 | extracted |
+| trim-mode node excursion beyond a rail, trim_sw and CCP/CCN during the decisions, IN at VDD/2 (mV, project) | <= 100 | 67.2 | 89.2 | 91 | extracted |
 | model UGF against transistors, worst of 7 Vcm points (%) | <= 10 | not measured | not measured | not measured | model vs extracted |
 | model SFDR, 16k-point full-swing record (dB, stretch) | >= 80 | not measured | not measured | not measured | model vs extracted |
 | UGF at 3.0 V, 105 C (MHz) | >= 10 | | 11.5 | 15.2 | extracted |
 | phase margin at 3.0 V, 105 C (deg) | >= 55 | | 103 | 88.4 | extracted |
 | UGF at 3.6 V, -40 C (MHz) | >= 10 | | not measured | not measured | extracted |
 | phase margin at 3.6 V, -40 C (deg) | >= 55 | | not measured | not measured | extracted |
-| trim-mode node excursion at 3.6 V, -40 C (mV, project) | <= 100 | |  | 74 | extracted |
+| the same trim-mode node excursion at 3.6 V, -40 C (mV, project) | <= 100 | |  | 74 | extracted |
 | SAR bench failures / reset unknown outputs | 0 / 0 | 0 / 0 |  |  | RTL (Icarus) |
 | flow: routing violations, setup / hold slack (ns) | 0, >= 0 | 0, 78.5 / 0.108 |  |  | gate level (OpenROAD) |
+
+The reader's internal node during the decisions, and CCP at the hand-back with IN near a rail, go
+more than 100 mV beyond the rails. The settling row is for steps about VDD/2; a falling step from
+near VDD takes longer. The supply-current row holds with IN at VDD/2, where the load draws no
+current; the buffer's own current rises as IN goes above mid-supply.
 
 THD after the trim uses a bisection of operating points in place of the SAR, which runs in the
 trim and top benches. On 96 further samples at ss (`make population`, seed 96) THD after the trim

@@ -99,12 +99,12 @@ stage; the pairs' larger area carries THD after the trim instead.
   (doc/failures.md 22); S_cc follows S_fb by one gate. Without VDDL the code shifters rest at
   100000 (bit 5's shifter is wired inverted), the SAR's reset code.
 - While S_cc is open, park switches hold CCP at VDD and CCN at VSS, so that no node of trim_sw
-  leaves the rails by more than 100 mV (row trim_node_excursion, doc/failures.md 47-48). They
-  turn on two gates after S_cc opens and off as TDB rises, before S_cc closes. The drivers'
-  light nodes carry kit MIM capacitors (NCB, NCD) against the gate-drain kick of fast edges;
-  keep MIM capacitors off nodes that float in DC, since one on the NOR's middle node stopped
-  the operating point at 3.6 V, -40 C. On reclosing DN2
-  and DP2 step by ~0.3 V and recover within the unity-gain phase.
+  leaves the rails by more than 100 mV during the decisions (row trim_node_excursion,
+  doc/failures.md 47-48). They turn on two gates after S_cc opens and off as TDB rises, before
+  S_cc closes. The drivers' light nodes carry kit MIM capacitors (NCB, NCD) against the gate-drain
+  kick of fast edges; keep MIM capacitors off nodes that float in DC, since one on the NOR's
+  middle node stopped the operating point at 3.6 V, -40 C. On reclosing DN2 and DP2 step by ~0.3 V
+  and recover within the unity-gain phase.
 - S_fb (20/0.45 um n, 40/0.4 um p) has 272 Ohm over 0..VDD at ss; its pole with the input
   pairs' capacitance on INN lies near 0.5 GHz, and the neutralized pairs leave the loop 80 deg
   or more of phase margin. The faster switch of doc/failures.md 49 (168 Ohm) was not kept
