@@ -109,9 +109,13 @@ the IHP SG13G2 kit under `$PDK_ROOT`, as this machine kind has them, and tclsh w
   another seed (about 2.3 core-hours, outside CI); its figures are in `doc/design_review.rst`
   (R25).
 
-The clean-clone `.ci/run` of commit 3404027 took 35 minutes on 8 cores and 2.41 core-hours
-of CPU (user + sys from /usr/bin/time), inside the 3 core-hours that fit a 2-core machine in CI's
-120 minutes. That run shared the machine with the population run and the plots, which inflates the CPU figure; it stopped after `signoff/buffer.toml` ended SIGNOFF FAIL, so `signoff/core.toml` ran in it only as its own earlier run of commit ba7f0fe (SIGNOFF PASS; the core has not changed since). The failing rows (model_ugf, the two loop rows at 3.6 V, -40 C, and the model pole fault that needs model_ugf) were then listed in `signoff/pending`, so the configuration is expected to end SIGNOFF OPEN; no whole run of that commit was made before it was submitted.
+The clean-clone `.ci/run` of commit 8985879 (same circuit as 3404027; empty HOME, 8 cores, no
+other work on the machine) ran for 52 minutes and took 4.55 core-hours of CPU (user + sys from
+/usr/bin/time), more than the 3 core-hours that fit a 2-core machine in CI's 120 minutes; the
+buffer's CPU share was not timed apart, but its `signoff run` took 50 of the 52 minutes of
+wall time. It exited 0: `signoff/buffer.toml` ended SIGNOFF OPEN, its failed items (model_ugf,
+the two loop rows at 3.6 V, -40 C, and the model pole fault) all in `signoff/pending`, with every
+other figure as in the table above, and `signoff/core.toml` ended SIGNOFF PASS.
 
 Design notes are in `doc/design.md`, the failures met and their fixes in `doc/failures.md`, and
 the review findings with their tests in `doc/design_review.rst`.
