@@ -388,5 +388,6 @@ extreme, passives at the other).
      - Five datasheet figures held under narrower conditions than stated.
      - low
      - Rows and text name their conditions.
-     - Documents only.
-     - Excursion, trimmed offset over temperature, settling step, supply current, sampling after DONE.
+     - Datasheet and README text.
+     - Excursion, settling and supply rows name their conditions; trimmed offset and sampling after
+       DONE stated (commit 8985879).

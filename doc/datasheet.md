@@ -123,9 +123,8 @@ over mismatch give the worst of 16 fixed-seed samples a corner. The rows at 3.0 
 | flow: routing violations, setup / hold slack (ns) | 0, >= 0 | 0, 78.5 / 0.108 |  |  | gate level (OpenROAD) |
 
 The reader's internal node during the decisions, and CCP at the hand-back with IN near a rail, go
-more than 100 mV beyond the rails. The settling row is for steps about VDD/2; a falling step from
-near VDD takes longer. The supply-current row holds with IN at VDD/2, where the load draws no
-current; the buffer's own current rises as IN goes above mid-supply.
+more than 100 mV beyond the rails. A 1 V step falling from near VDD takes longer to settle. With
+IN at VDD/2 the load draws no current; the buffer's own current rises as IN goes above mid-supply.
 
 THD after the trim uses a bisection of operating points in place of the SAR, which runs in the
 trim and top benches. On 96 further samples at ss (`make population`, seed 96) THD after the trim
