@@ -4,8 +4,8 @@ Design review
 This is the project's review table. It holds every finding of the reviews: the plan's review
 before any circuit (R1 to R8), the second review of the plan (cases 1 to 3), the review of the
 first cut (R9 to R23), the review of the drawn core, the model and the logic (R24 to R35), the
-review of the robustness plan (P1 to P5) and the review of the datasheet's conditions (D1). Each
-row gives the failing case, its severity, the fix or the reason for none, the test or run that
+review of the robustness plan (P1 to P5), the review of the neutralized design (R36 to R40) and
+the review of the datasheet's conditions (D1). Each row gives the failing case, its severity, the fix or the reason for none, the test or run that
 covers it, and its latest result with the run that made it.
 
 Figures marked CI come from ``signoff run`` in the clean-clone ``.ci/run`` of commit 3404027,
@@ -259,7 +259,8 @@ extreme, passives at the other).
      - Pairs at four times their area (n 32/8 um, p 56/4 um, 0.75 mV sigma of the difference),
        their drain-to-gate transcapacitance neutralized by cross-coupled MIM capacitors (the
        larger pairs alone took the phase margin at ff, 3.6 V, -40 C from 58.5 to 27.1 deg);
-       fc_sum's share cut from 0.90 to 0.53 mV (doc/failures.md 42, 45, 52).
+       fc_sum's share stays 0.90 mV with the kept bottom mirror, so P2's 0.45 mV budget is unmet
+       and the pairs' area carries the margin (doc/failures.md 42, 45, 52, 58).
      - project row thd_mismatch_margin (-69 dBc on the CI's 16 samples a corner);
        ``make population`` (thd and trim at ss, 96 samples, seed 96).
      - CI: thd_mismatch_margin worst -76.2 / -72.5 / -79.9 dBc at tt / ss / ff (met); thd_mismatch the same. ``make population`` (commit 4eed559, ss, 96 samples,
@@ -384,6 +385,42 @@ extreme, passives at the other).
      - Copies at most 1/8 of their branch.
      - iq bench, row supply_current.
      - CI: supply current 461 uA at tt (limit 500).
+   * - R36
+     - A full-range input step forward-biases the summing stage's junctions in normal mode; a
+       sampling kick puts CCP above VDD.
+     - high
+     - Not fixed yet: clamps that stay off in normal swing, or a summing stage that sources the
+       neutralization capacitors' current, keeping every loop margin.
+     - Planned: a full-range step and sampling-kick bench with a project row (100 mV beyond a rail).
+     - Open: not built (signoff/pending full_range_step).
+   * - R37
+     - Two loop rows met before (UGF and PM at 3.6 V, -40 C) stand in pending: every point's
+       operating point starts cold and gmin stepping tips trim_sw's drivers.
+     - high
+     - Not fixed yet: warm-start each point's operating point from one dc sweep of Vcm.
+     - ac rows at 3.6 V, -40 C with no fallback (tools/oplog.tcl).
+     - CI (commit 8985879): still no operating point at ss and ff, Vcm 3.0 and 3.25 V; both rows
+       in signoff/pending.
+   * - R38
+     - The pending reason of reversal_cascodes said no cascode bias prevents the tails' cascodes
+       leaving saturation; the 1 uA floor sets VCN there.
+     - low
+     - Reason corrected in signoff/pending; the lower floor (0.1-0.2 uA) is not built.
+     - Headroom deck in 0.05 V steps at the seven corners.
+     - Open: reason corrected, circuit unchanged (reversal_cascodes pending).
+   * - R39
+     - R25 credited fc_sum with a cut to 0.53 mV that was taken out.
+     - low
+     - R25 states the kept share (0.90 mV) and that the 0.45 mV budget is unmet.
+     - Reading R25 against doc/failures.md 52 and 58.
+     - Fixed in R25.
+   * - R40
+     - The locked model_ugf, met before, stands in pending; model SFDR unmeasured, the model pole
+       fault unjudged.
+     - medium
+     - Not fixed yet: the model's loop to carry the fitted zero (and R28's output stage).
+     - Model rows; the pole fault caught.
+     - CI (commit 8985879): model_ugf gives no value at tt, ss, ff (signoff/pending).
    * - D1
      - Five datasheet figures held under narrower conditions than stated.
      - low
