@@ -109,10 +109,10 @@ the IHP SG13G2 kit under `$PDK_ROOT`, as this machine kind has them, and tclsh w
   another seed (about 2.3 core-hours, outside CI); its figures are in `doc/design_review.rst`
   (R25).
 
-The clean-clone `.ci/run` of commit 8985879 (same circuit as 3404027; empty HOME, 8 cores, no
-other work on the machine) ran for 52 minutes and took 4.55 core-hours of CPU (user + sys from
+The clean-clone `.ci/run` of commit 70e1629 (same circuit as 3404027; empty HOME, 8 cores, no
+other work on the machine) ran for 54 minutes and took 4.66 core-hours of CPU (user + sys from
 /usr/bin/time), more than the 3 core-hours that fit a 2-core machine in CI's 120 minutes; the
-buffer's CPU share was not timed apart, but its `signoff run` took 50 of the 52 minutes of
+buffer's CPU share was not timed apart, but its `signoff run` took 52 of the 54 minutes of
 wall time. It exited 0: `signoff/buffer.toml` ended SIGNOFF OPEN, its failed items (model_ugf,
 the two loop rows at 3.6 V, -40 C, and the model pole fault) all in `signoff/pending`, with every
 other figure as in the table above, and `signoff/core.toml` ended SIGNOFF PASS.
